@@ -1,0 +1,5 @@
+# SIZING TABLES
+.PHONY: tables
+
+tables:
+	python3 -m kokvane.sizing sizing/tables
