@@ -1,4 +1,3 @@
-* Lumped 2.0 nH differential tank coil, Q = 12 at 5 GHz
 .subckt coil p n ct
 * two 1.0 nH halves to the centre tap
 l_p p p_mid 1.0n

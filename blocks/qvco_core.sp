@@ -1,30 +1,29 @@
-* Series-coupled quadrature VCO core with its trim banks
 .include trim_bank.sp
 
 .subckt qvco_core tank_ip tank_in tank_qp tank_qn vtune code5 code4 code3 code2 code1 code0 round
 + ibias_i ibias_q vddo vdd vss
 
 * CORE I
-* Nx=4 keeps 0.875 mA a side at about a quarter of peak-ft density (163 GHz at tt)
-* and gives re near 7 Ohm against the 377 Ohm tank.
+* Nx=4 keeps 1.25 mA a side near a seventh of peak-ft current (about 165 GHz at tt)
+* and gives re near 7 Ohm against the 340 Ohm loaded tank.
 xq1 tank_ip tank_in emit_ip vss npn13G2 Nx=4
 xq2 tank_in tank_ip emit_in vss npn13G2 Nx=4
-* Coupling devices sit in deep triode, about 45 mV and 50 Ohm at 0.875 mA.
+* Coupling devices sit in deep triode, about 20 Ohm at 1.25 mA, so the stack keeps gm R near 3.6.
 * Their bulk is the tail node inside an isolated p-well, so gate to bulk stays under 1.2 V.
-xm1 emit_ip gate_ip tail_i tail_i sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
-xm2 emit_in gate_in tail_i tail_i sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
-xiso_i tail_i vddo vss isolbox l=20u w=24u     ; both coupling devices of core I
-* 14:2 mirror of the 0.25 mA leg gives 1.75 mA, Vdsat near 0.2 V for the 0.4 V left at slow
-xtail_i tail_i ibias_i vss vss sg13_lv_nmos w=70u l=0.5u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
+xm1 emit_ip gate_ip tail_i tail_i sg13_lv_nmos w=90u l=0.13u ng=30 as=18p ad=17.1p ps=108u pd=101.4u
+xm2 emit_in gate_in tail_i tail_i sg13_lv_nmos w=90u l=0.13u ng=30 as=18p ad=17.1p ps=108u pd=101.4u
+xiso_i tail_i vddo vss isolbox l=30u w=40u     ; both coupling devices of core I
+* 20:2 mirror of the 0.25 mA leg gives 2.5 mA, Vdsat near 0.2 V for the 0.4 V left at slow
+xtail_i tail_i ibias_i vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 xref_i ibias_i ibias_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * CORE Q
 xq3 tank_qp tank_qn emit_qp vss npn13G2 Nx=4
 xq4 tank_qn tank_qp emit_qn vss npn13G2 Nx=4
-xm3 emit_qp gate_qp tail_q tail_q sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
-xm4 emit_qn gate_qn tail_q tail_q sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
-xiso_q tail_q vddo vss isolbox l=20u w=24u
-xtail_q tail_q ibias_q vss vss sg13_lv_nmos w=70u l=0.5u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
+xm3 emit_qp gate_qp tail_q tail_q sg13_lv_nmos w=90u l=0.13u ng=30 as=18p ad=17.1p ps=108u pd=101.4u
+xm4 emit_qn gate_qn tail_q tail_q sg13_lv_nmos w=90u l=0.13u ng=30 as=18p ad=17.1p ps=108u pd=101.4u
+xiso_q tail_q vddo vss isolbox l=30u w=40u
+xtail_q tail_q ibias_q vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 xref_q ibias_q ibias_q vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * COUPLING
@@ -68,8 +67,8 @@ xrv_bottom var_bias vss vss rppd w=0.5u l=100u
 xcvb var_bias vss cap_cmim w=10u l=10u
 
 * FIXED TANK CAPACITANCE
-xcf_i tank_ip tank_in cap_cmim w=15.3u l=15.3u  ; centres 4.55 to 5.3 GHz at tt
-xcf_q tank_qp tank_qn cap_cmim w=15.3u l=15.3u
+xcf_i tank_ip tank_in cap_cmim w=14.3u l=14.3u  ; centres the tuning range at tt
+xcf_q tank_qp tank_qn cap_cmim w=14.3u l=14.3u
 
 * TRIM BANKS
 * Bank I adds capacitance with the code, bank Q with its inverse. The round unit

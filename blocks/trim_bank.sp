@@ -1,5 +1,3 @@
-* Binary trim bank, one per tank
-
 * UNIT CAPACITORS
 * Two minimum MIMs in series give about 1 fF, half what the rules allow in one plate.
 * The middle node has no DC path, so the benches run with rshunt.
