@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all test signoff pytest demo pending
+.PHONY: all test signoff pytest demo pending lvstress
 
 all: test
 
@@ -24,3 +24,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: pytest signoff pending
+
+# GENERATED BENCH FILES
+lvstress:
+	python3 -m kokvane.lvstress

@@ -4,20 +4,23 @@ Kokvane phase noise at 1 MHz, Leeson estimate
 .include rig.inc
 
 .param vtune_v=0.6 code=32 round_on=0 kick=1 t_en=1n t_strobe=1 en_dc=0
-.tran 2p 20n
+* The step is capped at 3 ps because a free step ended in a failed HBT solution at tstop.
+.tran 2p 20n 0 3p
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * PROBE
 * .noise needs an input source; it carries no current in the transient
 i_probe tank_ip tank_in dc 0 ac 1
-* ngspice gives no access to the temperature from .control, so a source reads it out
-b_thermometer thermometer 0 v=temper
+* ngspice gives no access to the temperature from .control, so a resistor with a
+* temperature coefficient of 1%/K reads it out
+v_thermometer thermometer 0 1
+r_thermometer thermometer 0 1k tc1=0.01
 
 .control
 * Amplitude and frequency from a short transient, then the noise factor F from .noise at
 * the bias point: every contribution over that of the coils' own loss. ngspice has no
 * periodic noise, so this is an estimate with the coil's Q of 12 and no flicker corner.
-save v(tank_ip) v(tank_in) v(thermometer)
+save v(tank_ip) v(tank_in) i(v_thermometer)
 run
 let vi = v(tank_ip) - v(tank_in)
 meas tran t_first when vi=0 rise=1 td=12n
@@ -25,7 +28,8 @@ meas tran t_last when vi=0 rise=31 td=12n
 meas tran amplitude_pp pp vi from=12n to=20n
 let f0 = 30/(t_last - t_first)
 let amplitude = amplitude_pp/2
-meas tran celsius find v(thermometer) at=10n
+meas tran thermometer_a find i(v_thermometer) at=10n
+let celsius = 27 + (1/(-thermometer_a*1k) - 1)/0.01
 
 alterparam en_dc = 1
 reset

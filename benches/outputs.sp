@@ -10,8 +10,7 @@ Kokvane outputs from enable, mid code, vtune 0.6 V
 .control
 save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(v_vddo) i(v_vdd)
 + v(xdut.xcore.emit_ip) v(xdut.xcore.emit_in) v(xdut.xcore.emit_qp) v(xdut.xcore.emit_qn)
-+ v(xdut.xcore.gate_ip) v(xdut.xcore.gate_in) v(xdut.xcore.gate_qp) v(xdut.xcore.gate_qn)
-+ v(xdut.xcore.tail_i) v(xdut.xcore.tail_q)
+.include lv_save.inc
 run
 
 * SUPPLY CURRENT while oscillating
@@ -34,30 +33,8 @@ while index <= 4
   let index = index + 1
 end
 
-* LV STRESS from enable on
-* coupling devices: gate against source and bulk (the tail) and against drain;
-* buffer pairs: drain against bulk
-let lv_1 = v(xdut.xcore.gate_ip) - v(xdut.xcore.tail_i)
-let lv_2 = v(xdut.xcore.gate_in) - v(xdut.xcore.tail_i)
-let lv_3 = v(xdut.xcore.gate_qp) - v(xdut.xcore.tail_q)
-let lv_4 = v(xdut.xcore.gate_qn) - v(xdut.xcore.tail_q)
-let lv_5 = v(xdut.xcore.gate_ip) - v(xdut.xcore.emit_ip)
-let lv_6 = v(xdut.xcore.gate_in) - v(xdut.xcore.emit_in)
-let lv_7 = v(xdut.xcore.gate_qp) - v(xdut.xcore.emit_qp)
-let lv_8 = v(xdut.xcore.gate_qn) - v(xdut.xcore.emit_qn)
-let lv_9 = v(out_ip)
-let lv_10 = v(out_in)
-let lv_11 = v(out_qp)
-let lv_12 = v(out_qn)
-let lv_vmax_v = 0
-let index = 1
-while index <= 12
-  meas tran lv_peak max lv_{$&index} from=1n to=45n
-  if lv_peak > lv_vmax_v
-    let lv_vmax_v = lv_peak
-  end
-  let index = index + 1
-end
+* LV STRESS from enable on, every terminal pair of every thin-oxide device
+.include lv_measure.inc
 print idd_ma vce_peak_v lv_vmax_v
 
 set wr_vecnames

@@ -51,3 +51,106 @@ Loop gain below 3
    varactors'. Attempt 1: 90 um coupling devices (about 20 Ohm) and 2.5 mA tails gave 3.57 at
    tt and 3.43 at slow, but 2.39 at fast, where the tank's loss rises by 40% and the HBTs' gm
    falls with temperature.
+
+Sizing of the supply current
+   With 2.5 mA tails and the buffers at 3.7 mA each, the outputs bench read 14.7 mA at tt
+   against the 14 mA row. The buffer tail mirror went from 14 to 12, and the bench then read
+   13.8 mA with 468 mV of output swing. The margin is small, and the bias block (1.38 mA) is the
+   next place to save.
+
+Sequence
+   Every transistor bench measures the lag of Q behind I and stops with an error if Q leads.
+   With the short series poly in the coupling path the core came up in the right sequence with
+   either kick polarity at every corner tried so far (startup bench at slow, tune bench at all
+   three corners). No extra lag was needed to suppress the other mode, so the series poly stays
+   short. This is a measured result for these corners, not a margin, and the mismatch runs must
+   confirm it.
+
+CML buffer
+----------
+
+Swing short at 5 GHz
+   3.5 mA into 170 Ohm with 80 fF outside gave 0.46 to 0.50 V. 0.37 V at the gates steers only
+   part of the tail, and the output pole near 6 GHz costs about a quarter. The buffer now has an
+   assist pair that shares the tail and takes its gates from the outputs through cap_cmim
+   (positive feedback at 5 GHz, none at DC), 240 Ohm loads and a 19 um pair. The net output
+   conductance stays positive from 10 MHz to 30 GHz, so it cannot latch.
+
+Tail mirror out of headroom at slow
+   The tail node sits at 40 to 80 mV. The reference device now sits under a replica of one pair
+   device, so its drain follows the tail node.
+
+Thin-oxide drains at 1.26 V with en low
+   With the tail off the loads pull every drain to vdd. Switched rppd bleed legs hold them at
+   1.144 V at fast. The first version released on a fixed 3 ns RC, before the tail had turned
+   on, and reached 1.24 to 1.26 V. The release now follows a sense of the tail gate.
+
+Assist gates at 1.185 V when en falls
+   The outputs step up by 0.3 V as the tail turns off. The assist bias resistors were halved to
+   2.5 kOhm, which gives 1.136 V with no loss of swing.
+
+Bias block
+----------
+
+Leg current spread
+   The leg drains sit between 0.27 and 0.60 V across corners, so single mirror devices spread
+   by -13% to +9%. Self-cascode mirror devices and a PMOS ratio of 2.63 hold the legs within 6%.
+
+Slow turn-on
+   The 1.3 pF tail-gate load alone takes 3.1 ns at 0.25 mA, so the 3 ns budget cannot hold at
+   that leg current. A kick capacitor from en onto ibias and a short turn-on pulse on the PMOS
+   gates save 2 to 3 ns, and the legs settle to 2% in 6.0 ns at slow. The startup row (15 ns at
+   slow) is met with this, at 5.1 ns. A thin-oxide PMOS mirror behind a thick-oxide head switch,
+   switched boost legs and a charge-sharing capacitor were tried and dropped.
+
+Comparator
+----------
+
+Thick-oxide latch did not resolve at slow
+   At ss and 0 C the hv thresholds are about 0.68 V and 0.76 V, together above the 1.14 V
+   supply, and both latch outputs stalled near 0.65 V through the strobe. The latch is now
+   thin-oxide on a 6/7 vdd rail from an rppd divider with 1 pF, and only the output stages and
+   the SR latch are sg13_hv. The worst thin-oxide pair is 1.157 V at fast.
+
+Input pair kicked its drains over 1.2 V
+   After a long reset the tail floats high, and when it turns on the large pair's channel charge
+   is pushed into its drains, 1.4 to 1.7 V at fast. The large pair now sits in a static two-stage
+   preamplifier and the latch pair is only 1 um square.
+
+Hysteresis from the latch outputs
+   The first latch gave an offset sigma of 4.6 mV, because its internal nodes were precharged
+   through followers and the SR latch loaded the two outputs by its state. Identical buffers now
+   drive a NOR SR latch.
+
+Preamplifier drains near vdd
+   Fully steered, a drain reached vdd and its load went past 1.2 V at fast. A common resistor
+   above each stage's loads holds the drains at least 0.1 V below vdd, and 100 fF on each latch
+   input holds the tail recharge kick under 1.2 V.
+
+Clock level shifter
+   A thick-oxide inverter across both rails undershot to -0.25 V and delayed the reset at slow.
+   The strobe is divided down by a 6:1 rppd divider instead.
+
+I/Q detector
+------------
+
+PMOS-only mixer
+   The Q swing on the switches is as large as the I swing on their gates, so the conductance
+   followed Q - I. Each mixer had a 28 mV offset and the gain was 3.3 mV per degree.
+   Transmission gates take Q out of the conductance. Their NMOS sit in isolated p-wells on the
+   output common mode, which the layout must draw with isolbox.
+
+Gain across corners
+   A divider gate bias gave 9.8 mV per degree at slow and 3.5 at fast. The gates are now biased
+   from replica devices in one string from vdd, whose midpoint is the output common mode.
+
+Slow low-pass
+   With 50 kOhm, 200 fF, 2.5 kOhm and 2 pF the first resistor charged every capacitor and the
+   slow time constant was about 80 ns. Since the preamplifier keeps the comparator's kickback
+   to 25 to 40 uV, the network is now 6 kOhm, 0.5 pF, 4 kOhm and 0.25 pF.
+
+Detector offset under mismatch
+   Over 10 seeds at tt the detector's offset sigma is about 1.9 mV (0.29 degrees), against the
+   0.12 degrees the error budget allows. A version with 0.26 um switches gave 1.2 mV but only
+   5.3 mV per degree at fast. The comparator (0.42 mV sigma) takes back part of the budget. The
+   cal bench must carry both offsets, and the budget is to be recomputed then.
