@@ -154,3 +154,14 @@ Detector offset under mismatch
    0.12 degrees the error budget allows. A version with 0.26 um switches gave 1.2 mV but only
    5.3 mV per degree at fast. The comparator (0.42 mV sigma) takes back part of the budget. The
    cal bench must carry both offsets, and the budget is to be recomputed then.
+
+Loop gain, attempt 2 (not adopted)
+   The varactors take 60% of the tank's loss at fast: with them removed the loopgain deck gives
+   5.8 there instead of 2.4. Their loss peaks where the channel is weakly inverted, which at
+   fast sits right at vtune 0.6 V. Each varactor was split into two halves biased at 1.40 V and
+   1.05 V, so that only one half is in that region at a time. gm_r rose to 2.84 at fast but fell
+   to 3.24 at tt, and the tuning range moved down by 3%. These figures are from plain ngspice
+   runs of the loopgain and tune decks with the detector and comparator left out. The change
+   does not meet the row at fast either, so the single-bias varactor stays. The next attempt is
+   a varactor of better Q, either shorter fingers of the same device at a lower gate bias or
+   the PDK's own varicap with its extraction.

@@ -23,13 +23,15 @@ whose cover is not built yet stands in ``signoff/pending``.
      - no oscillation
      - Coupling devices in deep triode (about 45 mV and 50 Ohm at 0.875 mA), npn13G2 Nx=4,
        bulk on the tail node inside an isolated p-well.
-     - loopgain bench at every corner, outputs bench (lv_vmax_v), startup bench.
+     - loopgain bench at every corner: 3.72 tt, 3.45 slow, 2.40 fast (pending at fast).
+       outputs bench lv_vmax_v at most 1.185 V; startup 5.1 ns at slow. Schematic.
    * - R2
      - A search that keeps a bit on comp low ends up to a whole step below quadrature.
      - calibrated error
      - Unit of two minimum cap_cmim in series, one extra unit on bank Q switched by round
        during the search.
-     - Logic bench cases with fractional quadrature codes in both directions; cal row.
+     - Logic bench cases with fractional quadrature codes in both directions: pass. cal row:
+       not built yet.
    * - R3
      - The model's K needs the large-signal coupling ratio, which a bias-point bench does not give.
      - model agreement
@@ -42,39 +44,44 @@ whose cover is not built yet stands in ``signoff/pending``.
      - decision rows
      - Every bench kicks coil I from outside the IP with a kT/C-sized pulse, and every
        transistor bench checks the sequence and fails on a swap.
-     - startup bench with both kick polarities; extractor's swapped-sequence test; decision bench.
+     - startup bench with both kick polarities, extractor's swapped-sequence tests, sequence
+       check in every transistor bench: pass at every corner run.
    * - R5
      - With det_p on in_p the search runs to 63.
      - decision rows
      - det_p drives the comparator's in_n; comp is high when the error is negative.
-     - decision bench at codes 24 and 40.
+     - decision bench at codes 24 and 40: right at tt, slow and fast (schematic).
    * - R6
      - Rail-spanning sg13_lv devices see 1.26 V at the fast corner.
      - lv stress
      - Rail-spanning devices are sg13_hv; the CML bleed keeps lv drains below 1.15 V.
-     - outputs bench (lv_vmax_v) at every corner.
+     - outputs bench lv_vmax_v over all 212 thin-oxide terminal pairs: 1.10, 1.07 and 1.185 V
+       at tt, slow and fast.
    * - R7
      - A varactor DC-coupled between tank and vtune stays in accumulation and tunes 2.4%.
      - tuning rows
      - hv MOS varactors AC-coupled through cap_cmim with their gates biased inside.
-     - tune bench at every corner.
+     - tune bench at every corner: met on the schematic; extraction not built yet.
    * - R8
      - 50 uA bias legs take 15 ns to charge a tail gate at the slow corner.
      - start-up
      - Legs of 0.25 mA or more; en steers the bench current instead of breaking it.
-     - startup bench at the slow corner.
+     - startup bench at the slow corner: 5.1 ns against 15. The bias legs settle in 6 ns, not
+       the 3 ns planned.
    * - R9
      - A dead core or an error beyond the range drives every decision one way and done rises
        on a wrong code.
      - function in a system
      - sar_cal restarts once on 0 or 63 and leaves done low on a repeat.
-     - Logic bench cases with a dead oscillator and errors beyond the range each way.
+     - Logic bench cases with a dead oscillator and errors beyond the range each way: pass.
    * - R10
      - At m = 1 the tank swings about 0.37 V, and 3 mA buffers give less than the 0.56 V the
        detector needs at slow.
      - detector gain
-     - Buffers of 3.5 mA into about 170 Ohm.
-     - outputs and detector benches at every corner.
+     - Buffers of about 3.2 mA into 240 Ohm with an assist pair, and the core tails carry 2.5 mA,
+       so its tank swings about 0.5 V.
+     - outputs swing at least 434 mV and detector gain at least 5.58 mV per degree, through the
+       real buffers, at every corner.
    * - R11
      - Counting every run came to 240 core-minutes against 150.
      - CI time
@@ -84,7 +91,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - The analog top's clk pin drove nothing.
      - tidiness
      - clk goes to sar_cal alone; the analog top has strobe.
-     - The netlist.
+     - The analog top's netlist has no clk pin.
    * - R13
      - Phase error is signed but its rows set only a maximum, so one seed at -4 degrees passes
        a 1.5 degree row when the others sit near +1. A model slope half the transistors' reads
