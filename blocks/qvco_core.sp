@@ -48,9 +48,7 @@ xcg gate_bias vss cap_cmim w=10u l=10u
 
 * VARACTORS
 * AC-coupled hv devices, source and drain on vtune, so the frequency rises with vtune.
-* The gates sit at 1.1 V from the divider. That keeps the C-V step inside 0.1 to 1.1 V and puts
-* the calibration point, vtune 0.6 V, on its low-capacitance side, where the varactors load the
-* tank least.
+* The gates sit at 1.25 V from the divider, which puts the C-V step inside 0.1 to 1.1 V.
 xcv_ip tank_ip var_ip cap_cmim w=40u l=40u    ; 2.4 pF, four times the varactor's peak
 xcv_in tank_in var_in cap_cmim w=40u l=40u
 xcv_qp tank_qp var_qp cap_cmim w=40u l=40u
@@ -64,7 +62,7 @@ xrv_ip var_ip var_bias vss rppd w=0.5u l=40u
 xrv_in var_in var_bias vss rppd w=0.5u l=40u
 xrv_qp var_qp var_bias vss rppd w=0.5u l=40u
 xrv_qn var_qn var_bias vss rppd w=0.5u l=40u
-xrv_top vddo var_bias vss rppd w=0.5u l=36u
+xrv_top vddo var_bias vss rppd w=0.5u l=20u
 xrv_bottom var_bias vss vss rppd w=0.5u l=100u
 xcvb var_bias vss cap_cmim w=10u l=10u
 

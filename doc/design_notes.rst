@@ -35,8 +35,8 @@ Weak coupling and a drifting quadrature
 
 Tuning centred too high
    With the varactor gates at vddo, the C-V step sat near the top of the 0.1 to 1.1 V range, so
-   most of the tuning happened above 0.6 V. The gates are now biased at 1.25 V from an rppd
-   divider on vddo.
+   most of the tuning happened above 0.6 V. The gates were moved to 1.25 V from an rppd
+   divider on vddo, and later to 1.1 V (loop gain, attempt 3).
 
 Larger varactors stopped the oscillator
    Doubling the varactors to widen the tuning range left no oscillation at vtune 0.1 and 0.6 V.
@@ -162,6 +162,31 @@ Loop gain, attempt 2 (not adopted)
    1.05 V, so that only one half is in that region at a time. gm_r rose to 2.84 at fast but fell
    to 3.24 at tt, and the tuning range moved down by 3%. These figures are from plain ngspice
    runs of the loopgain and tune decks with the detector and comparator left out. The change
-   does not meet the row at fast either, so the single-bias varactor stays. The next attempt is
-   a varactor of better Q, either shorter fingers of the same device at a lower gate bias or
-   the PDK's own varicap with its extraction.
+   does not meet the row at fast either, so the single-bias varactor stays.
+
+Loop gain, attempt 3 (not adopted)
+   A single varactor's Q is about 13 at every bias, so its loss follows the capacitance it
+   presents. At fast the 1.31 V gate bias left it mostly inverted at vtune 0.6 V. The gate bias
+   was lowered to 1.1 V (the divider's top resistor from 10 to 19 kOhm), which puts the
+   calibration point on the low-capacitance side of the C-V step. The ends of the tuning range
+   did not move, since the varactors are fully inverted at 0.1 V and depleted at 1.1 V either
+   way. The whole signoff run on a clean clone gave gm_r of 3.75, 3.44 and 3.47 at tt, slow and
+   fast, so the row was met. At vtune 0.1 V the loop gain was 2.10, 2.01 and 1.92, although the
+   core still starts there at every corner (tune bench); the loopgain bench prints that figure
+   as gm_r_vlo, which no row judges.
+
+   The same run failed lv_stress at fast with 1.269 V. The tank now swings more at vtune 0.6 V,
+   and during start-up, 2 ns after en, the CML buffers' input gates (biased at 0.73 vdd and fed
+   93% of the tank swing) reached 1.27 V against the grounded bulk. The change was taken back,
+   so the row stays pending at 2.40. Keeping the lower varactor bias needs the buffers' gate
+   bias lowered or the start-up overshoot of the tank amplitude removed, and the buffer's tail
+   headroom at slow must then be checked.
+
+CI time
+-------
+
+``bash .ci/run`` on a clean clone of the repository, on this machine's 8 cores with an empty
+HOME, took 800 s (13.3 minutes) for the first whole run, while other simulations shared the cores, and
+about 15 minutes (858 s in the spec check) for the run with the varactor bias change, which
+failed lv_stress and was taken back. The plan's budget is 30 minutes. The
+spec check alone (every bench at every corner, 90 comparator samples) is most of it.
