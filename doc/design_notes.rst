@@ -51,6 +51,8 @@ Loop gain below 3
    varactors'. Attempt 1: 90 um coupling devices (about 20 Ohm) and 2.5 mA tails gave 3.57 at
    tt and 3.43 at slow, but 2.39 at fast, where the tank's loss rises by 40% and the HBTs' gm
    falls with temperature.
+   At vtune 0.1 V, where the varactors present their full capacitance, the same bench gives
+   2.06, 1.96 and 1.89 at tt, slow and fast (printed as gm_r_vlo, no row).
 
 Sizing of the supply current
    With 2.5 mA tails and the buffers at 3.7 mA each, the outputs bench read 14.7 mA at tt
@@ -186,7 +188,8 @@ CI time
 -------
 
 ``bash .ci/run`` on a clean clone of the repository, on this machine's 8 cores with an empty
-HOME, took 800 s (13.3 minutes) for the first whole run, while other simulations shared the cores, and
-about 15 minutes (858 s in the spec check) for the run with the varactor bias change, which
-failed lv_stress and was taken back. The plan's budget is 30 minutes. The
-spec check alone (every bench at every corner, 90 comparator samples) is most of it.
+HOME, took 800 s (13.3 minutes) for the first whole run, while other simulations shared the
+cores, and 851 s (14.2 minutes) for the run of the current design, both green with SIGNOFF
+OPEN. The run with the varactor bias change took about 15 minutes and failed lv_stress, so that
+change was taken back. The plan's budget is 30 minutes. The spec check (every bench at every
+corner, 90 comparator samples) takes about 840 s of it.

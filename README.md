@@ -27,11 +27,9 @@ opposite senses.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated by ngspice
-through `signoff run signoff/kokvane.toml`, bench by bench. lv_vmax_v and the detector gain are
-from `signoff sim signoff/kokvane.toml BENCH --corner C` on the same netlists, after the outputs
-bench measured every thin-oxide terminal pair and the detector bench was given real buffers.
-Rows marked pending are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (no layout is extracted yet), simulated by ngspice in
+the `signoff run signoff/kokvane.toml` that `.ci/run` makes, bench by bench. Rows marked pending
+are listed, with their reasons, in `signoff/pending`.
 
 | row | bench figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -55,6 +53,9 @@ Rows marked pending are listed, with their reasons, in `signoff/pending`.
 The outputs bench also prints the oscillation frequency and the phase error before any trim at
 code 32 and vtune 0.6 V: 5.04 GHz and +0.20 degrees at tt, 5.00 GHz and +0.17 at slow,
 4.92 GHz and -0.04 at fast, with no mismatch. Figures in brackets are outside the row's corners.
+The loopgain bench also prints gm_r_vlo, the loop gain at vtune 0.1 V, which no row judges:
+2.06, 1.96 and 1.89 at tt, slow and fast. The core still starts there at every corner (tune
+bench).
 
 ## Layout of the repository
 
