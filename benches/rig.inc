@@ -47,8 +47,9 @@ xcoil_i tank_ip tank_in vddo coil
 xcoil_q tank_qp tank_qn vddo coil
 
 * KICK
-* 5 uA for 20 ps into coil I leaves about 0.1 mV on the tank, its kT/C noise
-i_kick tank_ip tank_in pulse(0 {5u*kick} {t_en+0.5n} 5p 5p 15p 1)
+* 1.5 uA for 20 ps into coil I leaves about 60 uV across the tank's 0.5 pF, below its
+* kT/C noise of about 90 uV
+i_kick tank_ip tank_in pulse(0 {1.5u*kick} {t_en+0.5n} 5p 5p 15p 1)
 
 * OUTPUT LOADS
 * link clock buffer input and its wire, 50 fF a pin

@@ -4,7 +4,8 @@ Kokvane start-up from enable, both kick polarities
 .include rig.inc
 
 .param vtune_v=0.6 code=32 round_on=0 kick=1 t_en=1n t_strobe=1 en_dc=0
-.tran 2p 30n
+* The step is capped at 3 ps because a free step can end in a failed HBT solution at tstop.
+.tran 2p 30n 0 3p
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control

@@ -68,6 +68,19 @@ Sequence
    short. This is a measured result for these corners, not a margin, and the mismatch runs must
    confirm it.
 
+Benches
+-------
+
+Kick larger than the tank's noise
+   The first kick, 5 uA for 20 ps, left about 0.18 mV across the tank's 0.5 pF of differential
+   capacitance, twice its kT/C noise of about 90 uV. It is now 1.5 uA, about 60 uV, and the
+   startup bench at slow went from 5.10 to 5.21 ns.
+
+Failed HBT solution at the end of a transient
+   The noise bench, and later the startup bench at slow, stopped with 'timestep too small' at
+   exactly tstop, in an npn13G2 of the core. Every whole-circuit transient now caps its step at
+   3 ps, which cleared it and moved the tune bench's figures by about 0.1%.
+
 CML buffer
 ----------
 
