@@ -79,22 +79,22 @@ Operating figures at typical
      - Value
      - Source
    * - Tuning range at code 32
-     - 4.52 to 5.21 GHz
+     - 4.51 to 5.20 GHz
      - tune bench, schematic
    * - Frequency at vtune 0.6 V
-     - 5.04 GHz
+     - 5.03 GHz
      - outputs bench, schematic
    * - Output swing, peak differential
      - 468 mV
      - outputs bench, schematic
    * - Phase error at code 32, no mismatch
-     - +0.20 degrees
+     - +0.19 degrees
      - outputs bench, schematic
    * - Total supply current
      - 13.8 mA
      - outputs bench, schematic
    * - Start-up, enable to 90% amplitude (slow)
-     - 5.1 ns
+     - 5.2 ns
      - startup bench, schematic
    * - Detector gain
      - 6.4 mV per degree

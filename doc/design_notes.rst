@@ -115,7 +115,7 @@ Slow turn-on
    The 1.3 pF tail-gate load alone takes 3.1 ns at 0.25 mA, so the 3 ns budget cannot hold at
    that leg current. A kick capacitor from en onto ibias and a short turn-on pulse on the PMOS
    gates save 2 to 3 ns, and the legs settle to 2% in 6.0 ns at slow. The startup row (15 ns at
-   slow) is met with this, at 5.1 ns. A thin-oxide PMOS mirror behind a thick-oxide head switch,
+   slow) is met with this, at 5.2 ns. A thin-oxide PMOS mirror behind a thick-oxide head switch,
    switched boost legs and a charge-sharing capacitor were tried and dropped.
 
 Comparator
@@ -202,7 +202,8 @@ CI time
 
 ``bash .ci/run`` on a clean clone of the repository, on this machine's 8 cores with an empty
 HOME, took 800 s (13.3 minutes) for the first whole run, while other simulations shared the
-cores, and 851 s (14.2 minutes) for the run of the current design, both green with SIGNOFF
-OPEN. The run with the varactor bias change took about 15 minutes and failed lv_stress, so that
+cores, and 851 s (14.2 minutes) for the run before the kick and step changes, both green with
+SIGNOFF OPEN. The run of the current design took 638 s (10.6 minutes), green with SIGNOFF OPEN;
+the 3 ps step cap made the transients faster, not slower. The run with the varactor bias change took about 15 minutes and failed lv_stress, so that
 change was taken back. The plan's budget is 30 minutes. The spec check (every bench at every
-corner, 90 comparator samples) takes about 840 s of it.
+corner, 90 comparator samples) takes most of it, 633 s in the last run.

@@ -24,7 +24,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Coupling devices in deep triode (about 45 mV and 50 Ohm at 0.875 mA), npn13G2 Nx=4,
        bulk on the tail node inside an isolated p-well.
      - loopgain bench at every corner: 3.72 tt, 3.45 slow, 2.40 fast (pending at fast).
-       outputs bench lv_vmax_v at most 1.185 V; startup 5.1 ns at slow. Schematic.
+       outputs bench lv_vmax_v at most 1.17 V; startup 5.2 ns at slow. Schematic.
    * - R2
      - A search that keeps a bit on comp low ends up to a whole step below quadrature.
      - calibrated error
@@ -55,7 +55,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Rail-spanning sg13_lv devices see 1.26 V at the fast corner.
      - lv stress
      - Rail-spanning devices are sg13_hv; the CML bleed keeps lv drains below 1.15 V.
-     - outputs bench lv_vmax_v over all 212 thin-oxide terminal pairs: 1.10, 1.07 and 1.185 V
+     - outputs bench lv_vmax_v over all 212 thin-oxide terminal pairs: 1.10, 1.07 and 1.17 V
        at tt, slow and fast.
    * - R7
      - A varactor DC-coupled between tank and vtune stays in accumulation and tunes 2.4%.
@@ -66,7 +66,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - 50 uA bias legs take 15 ns to charge a tail gate at the slow corner.
      - start-up
      - Legs of 0.25 mA or more; en steers the bench current instead of breaking it.
-     - startup bench at the slow corner: 5.1 ns against 15. The bias legs settle in 6 ns, not
+     - startup bench at the slow corner: 5.2 ns against 15. The bias legs settle in 6 ns, not
        the 3 ns planned.
    * - R9
      - A dead core or an error beyond the range drives every decision one way and done rises
