@@ -6,7 +6,6 @@ Kokvane one search decision each way of quadrature
 .param vtune_v=0.6 code=24 round_on=1 kick=1 t_en=1n t_strobe=60n en_dc=0
 * The step is capped at 3 ps because a free step can end in a failed HBT solution at tstop.
 .tran 2p 66n 0 3p
-.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn) v(comp) v(vdd) v(xdut.det_p) v(xdut.det_n)
@@ -14,15 +13,8 @@ foreach setting 24 40
   alterparam code = $setting
   reset
   run
-  let vi = v(tank_ip) - v(tank_in)
-  let vq = v(tank_qp) - v(tank_qn)
-  meas tran t_first when vi=0 rise=1 td=50n
-  meas tran t_next when vi=0 rise=2 td=50n
-  meas tran t_q when vq=0 rise=1 td=t_first
-  let lag_deg = (t_q - t_first)/(t_next - t_first)*360
-  if lag_deg > 180
-    echo "Error: I/Q sequence swapped at code $setting, Q leads I"
-  end
+  let sequence_from = 50n
+  .include sequence.inc
 
   let detector = v(xdut.det_p) - v(xdut.det_n)
   meas tran det_mv avg detector from=55n to=60n

@@ -4,7 +4,6 @@ Kokvane small-signal loop gain of the oscillating stack
 .include rig.inc
 
 .param vtune_v=0.6 code=32 round_on=0 kick=0 t_en=0 t_strobe=1 en_dc=1
-.option method=gear reltol=1e-4 rshunt=1e12
 
 * PROBE
 * differential test current into tank I

@@ -6,7 +6,6 @@ Kokvane phase noise at 1 MHz, Leeson estimate
 .param vtune_v=0.6 code=32 round_on=0 kick=1 t_en=1n t_strobe=1 en_dc=0
 * The step is capped at 3 ps because a free step can end in a failed HBT solution at tstop.
 .tran 2p 20n 0 3p
-.option method=gear reltol=1e-4 rshunt=1e12
 
 * PROBE
 * .noise needs an input source; it carries no current in the transient

@@ -6,7 +6,6 @@ Kokvane outputs from enable, mid code, vtune 0.6 V
 .param vtune_v=0.6 code=32 round_on=0 kick=1 t_en=1n t_strobe=1 en_dc=0
 * The step is capped at 3 ps because a free step can end in a failed HBT solution at tstop.
 .tran 2p 45n 0 3p
-.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(v_vddo) i(v_vdd)

@@ -1,6 +1,6 @@
 * UNIT CAPACITORS
 * Two minimum MIMs in series give about 1 fF, half what the rules allow in one plate.
-* The middle node has no DC path, so the benches run with rshunt.
+* The middle node has no DC path, so every simulation runs with rshunt (signoff/kokvane.toml).
 .subckt trim_unit top bottom
 xc_top top mid cap_cmim w=1.14u l=1.14u      ; smallest MIM the rules allow
 xc_bottom mid bottom cap_cmim w=1.14u l=1.14u
