@@ -197,13 +197,29 @@ Loop gain, attempt 3 (not adopted)
    bias lowered or the start-up overshoot of the tank amplitude removed, and the buffer's tail
    headroom at slow must then be checked.
 
+Search logic and tables
+-----------------------
+
+Wrong expected code in a logic case
+   The late-oscillator case expected code 25 with a 1.5 mV detector offset, but that offset
+   stays once the core runs and moves the target by 0.6 of a code, so the right answer was 26.
+   The case now uses 0.3 mV, which still sends the dead first search to 63. The logic was not
+   changed.
+
+HBT operating points when hot
+   At 80 C and above every fresh npn13G2 operating point prints a NaN warning from the
+   temperature limiting function, and some print a singular matrix at the base node, which
+   dynamic gmin stepping recovers. The sizing runs accept the warnings but check each point's
+   collector current against a continuous DC sweep to 0.5%.
+
 CI time
 -------
 
 ``bash .ci/run`` on a clean clone of the repository, on this machine's 8 cores with an empty
 HOME, took 800 s (13.3 minutes) for the first whole run, while other simulations shared the
 cores, and 851 s (14.2 minutes) for the run before the kick and step changes, both green with
-SIGNOFF OPEN. The run of the current design took 638 s (10.6 minutes), green with SIGNOFF OPEN;
-the 3 ps step cap made the transients faster, not slower. The run with the varactor bias change took about 15 minutes and failed lv_stress, so that
+SIGNOFF OPEN. The run after the kick and step changes took 638 s (10.6 minutes), and the run of
+the current tree 544 s, both green with SIGNOFF OPEN. The 3 ps step cap made the transients
+faster, not slower. The run with the varactor bias change took about 15 minutes and failed lv_stress, so that
 change was taken back. The plan's budget is 30 minutes. The spec check (every bench at every
-corner, 90 comparator samples) takes most of it, 633 s in the last run.
+corner, 90 comparator samples) takes most of it, 538 s in the last run.
