@@ -18,7 +18,7 @@ vstrobe strobe_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 rstrobe strobe_src clk 50
 
 * DEVICE UNDER TEST
-xdut in_p in_n clk comp vdd 0 strongarm
+xdut in_p in_n clk vdd comp vdd 0 strongarm
 ccomp comp 0 3f   ; one logic input
 
 * BISECTION

@@ -39,7 +39,7 @@ xload_qn q_n 0 cap_cmim w=5.77u l=5.77u
 xdet i_p i_n q_p q_n det_p det_n vdd 0 iq_detector
 vstrobe strobe_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rstrobe strobe_src clk 50
-xcomp det_n det_p clk comp vdd 0 strongarm
+xcomp det_n det_p clk en comp vdd 0 strongarm
 ccomp comp 0 3f   ; one logic input
 
 * TWO PHASES

@@ -9,32 +9,35 @@ xbias_p gate_p vbias vss rppd w=0.5u l=9.5u   ; 5 kOhm, settles the gate level i
 xbias_n gate_n vbias vss rppd w=0.5u l=9.5u
 
 * GATE BIAS
-* Ratiometric to vdd, so the gate peak stays under 1.2 V at the fast corner.
-xdivider_top vdd vbias vss rppd w=0.5u l=9.5u   ; 5 kOhm
-xdivider_bot vbias vss vss rppd w=0.5u l=27u    ; 14 kOhm, vbias 0.73 vdd at 63 uA
+* A diode at the pair's current density over a fixed drop sets the gates, so their level follows the
+* threshold. It sits lowest at the fast corner, where the tank swings most, and leaves the tail its
+* headroom at slow.
+xbias_top vdd vbias vss rppd w=0.5u l=14.5u   ; 7.5 kOhm, about 55 uA
+xbias_diode vbias vbias head vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 55 uA/um, the pair's density at balance
+xbias_head head vss vss rppd w=0.5u l=3.6u    ; 2 kOhm, 0.06 V for the tail at slow and 0.15 V at fast
 xvbias_cap vbias vss cap_cmim w=20u l=20u      ; holds vbias against 2 f0 ripple
 
 * INPUT PAIR
-xpair_p out_n gate_p tail vss sg13_lv_nmos w=19u l=0.13u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u   ; 19 um holds the tank load near 35 fF
-xpair_n out_p gate_n tail vss sg13_lv_nmos w=19u l=0.13u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u
+xpair_p drain_n gate_p tail vss sg13_lv_nmos w=19u l=0.13u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u   ; 19 um holds the tank load near 35 fF
+xpair_n drain_p gate_n tail vss sg13_lv_nmos w=19u l=0.13u ng=4 as=5.035p ad=3.61p ps=30.62u pd=20.52u
 
 * ASSIST PAIR
 * At 0.4 V of tank swing the input pair steers only part of the tail at the slow corner. This pair
 * shares the tail and takes its gates from the outputs through cap_cmim, so it adds positive
 * feedback at 5 GHz and none at DC. It cancels about two thirds of the load conductance at slow
 * and half at fast, and the net output conductance stays positive from 10 MHz to 30 GHz.
-xfeed_p out_p cross_p cap_cmim w=10u l=10u   ; 0.15 pF against about 15 fF of gate
-xfeed_n out_n cross_n cap_cmim w=10u l=10u
+xfeed_p drain_p cross_p cap_cmim w=10u l=10u   ; 0.15 pF against about 15 fF of gate
+xfeed_n drain_n cross_n cap_cmim w=10u l=10u
 * The assist gates see the full output step when en falls. Their bias resistors are half the input
 * ones so that step decays in 0.4 ns and the gates stay under 1.15 V.
 xfbias_p cross_p vbias vss rppd w=0.5u l=4.75u   ; 2.5 kOhm
 xfbias_n cross_n vbias vss rppd w=0.5u l=4.75u
-xcross_p out_n cross_p tail vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; a third of the tail at balance
-xcross_n out_p cross_n tail vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xcross_p drain_n cross_p tail vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; a third of the tail at balance
+xcross_n drain_p cross_n tail vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * LOADS
-xload_p top out_p vss rsil w=2u l=68u   ; 240 Ohm, 1 mA/um average
-xload_n top out_n vss rsil w=2u l=68u
+xload_p top drain_p vss rsil w=2u l=68u   ; 240 Ohm, 1 mA/um average
+xload_n top drain_n vss rsil w=2u l=68u
 xhead vdd top vss rsil w=8u l=13.5u        ; 13 Ohm, 50 mV off the high level
 
 * TAIL MIRROR
@@ -58,10 +61,19 @@ xbleed_en bleed_on en vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p p
 xbleed_keep bleed_on vss vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; about 3 uA, loses to the sense
 xsense_shield bleed_on vdd sense vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; keeps vdd off the thin-oxide sense
 xsense sense ibias vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; senses the tail gate
-xbleed_p out_p bleed_p vss rppd w=0.5u l=3u             ; 1.5 kOhm with the switch, 0.45 mA a side at fast
-xbleed_n out_n bleed_n vss rppd w=0.5u l=3u
+xbleed_p drain_p bleed_p vss rppd w=0.5u l=3u             ; 1.5 kOhm with the switch, 0.45 mA a side at fast
+xbleed_n drain_n bleed_n vss rppd w=0.5u l=3u
 xbleed_sw_p bleed_p bleed_on vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xbleed_sw_n bleed_n bleed_on vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* OUTPUT COUPLING
+* The pins are AC-coupled and biased from one node, so a DC offset of the pair, the assist pair or
+* the loads never reaches them. A DC offset shifts the zero crossings that the link samples, and the
+* AC-coupled detector cannot see it.
+xout_p out_p drain_p cap_cmim w=26u l=26u   ; 1 pF, about 8% of swing against the pin's load
+xout_n out_n drain_n cap_cmim w=26u l=26u
+xpin_p out_p vbias vss rppd w=0.5u l=38u     ; 20 kOhm, 20 ns with the coupling capacitor
+xpin_n out_n vbias vss rppd w=0.5u l=38u
 
 * WIRE LOADS
 c_in_p in_p vss 2f         ; estimate, top plate and strap from the tank
@@ -70,8 +82,10 @@ c_gate_p gate_p vss 3f     ; estimate, bottom plate and gate strap
 c_gate_n gate_n vss 3f
 c_cross_p cross_p vss 2f
 c_cross_n cross_n vss 2f
-c_out_p out_p vss 5f       ; estimate, drain straps and output route
-c_out_n out_n vss 5f
+c_drain_p drain_p vss 15f    ; estimate, drain straps and the coupling capacitor's bottom plate
+c_drain_n drain_n vss 15f
+c_out_p out_p vss 3f         ; estimate, output route
+c_out_n out_n vss 3f
 c_tail tail vss 4f
 c_top top vss 3f
 c_ibias ibias vss 3f

@@ -38,6 +38,7 @@ xrg_bp_n bp_n vgp vss rppd w=0.5u l=97u
 * Transmission gates, so the switched signal moves the nmos and pmos overdrives in opposite senses
 * and drops out of the conductance. The pmos wells and the nmos isolated p-wells are tied to cm, so
 * no terminal pair sees more than about 0.9 V.
+xiso cm vdd vss isolbox l=30u w=24u   ; the eight nmos switches and the replica, n-ring on vdd
 xa1n ma_n an_p sa_p cm sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; small for a light load on the buffers
 xa1p ma_n ap_n sa_p cm sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; three times the nmos, equal conductance
 xa2n ma_n an_n sa_n cm sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xa1n

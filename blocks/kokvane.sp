@@ -30,5 +30,5 @@ c_tap_qn det_qn vss 15f
 xdetector det_ip det_in det_qp det_qn det_p det_n vdd vss iq_detector
 
 * det_p - det_n follows the phase error, and comp must be high when the error is negative
-xcomparator det_n det_p strobe comp vdd vss strongarm
+xcomparator det_n det_p strobe en comp vdd vss strongarm
 .ends kokvane

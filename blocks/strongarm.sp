@@ -1,4 +1,4 @@
-.subckt strongarm in_p in_n clk comp vdd vss
+.subckt strongarm in_p in_n clk en comp vdd vss
 
 * BIAS
 xref_res vdd nbias vss rppd w=1u l=320u                   ; about 9 uA at typical
@@ -83,10 +83,18 @@ xsr_np1 comp_b set vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2
 xsr_np2 comp_b comp vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum
 xsr_pp1 sr_p set vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; stack of two, twice the width
 xsr_pp2 comp_b comp sr_p vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; stack of two, twice the width
-xsr_nn1 comp reset vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum, nor of reset and comp_b
+* comp is also held low while en is low, so the search sees a clean low from power-up until the
+* first strobe instead of the latch's metastable mid-rail point.
+xsr_nn1 comp reset vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum, nor of reset, comp_b and en_b
 xsr_nn2 comp comp_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum
-xsr_pn1 sr_n reset vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; stack of two, twice the width
-xsr_pn2 comp comp_b sr_n vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; stack of two, twice the width
+xsr_nn3 comp en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum
+xsr_pn3 sr_e en_b vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; stack of three, three times the width
+xsr_pn1 sr_n reset sr_e vdd sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; stack of three, three times the width
+xsr_pn2 comp comp_b sr_n vdd sg13_hv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; stack of three, three times the width
+
+* CLEAR
+xclr_p en_b en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum, drives two gates
+xclr_n en_b en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
 c_pre_p pre_p vss 5f   ; estimate, load resistor to second pair
@@ -107,4 +115,5 @@ c_set set vss 1f
 c_reset reset vss 1f
 c_comp comp vss 2f
 c_comp_b comp_b vss 2f
+c_en_b en_b vss 1f
 .ends strongarm
