@@ -31,19 +31,6 @@ xleg_bot_buf_i mid_buf_i ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad
 xleg_top_buf_q gate_buf_q ibias mid_buf_q vss sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xleg_bot_buf_q mid_buf_q ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* TURN-ON PULSE
-* The 100 uA legs alone take about 2 ns to pull the PMOS gates 0.5 V down from their off level.
-* The pulse node turns the pull-downs on for about 2 ns after en rises. The rise node falls
-* slowly at turn-off, so the pulse node stays within 0.12 V of vss.
-xrise_p rise en_b vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; fast rise at turn-on
-xrise_n rise en_b vss vss sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, slow fall at turn-off
-xpulse_cap rise pulse cap_cmim w=8u l=8u   ; 0.1 pF
-xpulse_res pulse vss vss rppd w=0.5u l=38u   ; 20 kOhm, 3 ns with the pull-down gates
-xpull_core_i gate_core_i pulse vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpull_core_q gate_core_q pulse vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpull_buf_i gate_buf_i pulse vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpull_buf_q gate_buf_q pulse vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
 * PMOS MIRRORS
 * Thick-oxide devices, since each output is pulled to vss by its load while en is low.
 xpdiode_core_i gate_core_i gate_core_i vdd vdd sg13_hv_pmos w=68u l=0.45u ng=4 as=18.02p ad=12.92p ps=104.1u pd=69.52u   ; 100 uA at 0.87 V at slow, which leaves the legs 0.27 V

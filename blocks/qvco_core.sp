@@ -4,71 +4,89 @@
 + ibias_i ibias_q vddo vdd vss
 
 * CORE I
-* Nx=4 keeps 1.25 mA a side near a seventh of peak-ft current (about 165 GHz at tt)
-* and gives re near 7 Ohm against the 340 Ohm loaded tank.
-xq1 tank_ip tank_in emit_ip vss npn13G2 Nx=4
-xq2 tank_in tank_ip emit_in vss npn13G2 Nx=4
-* Coupling devices sit in deep triode, about 20 Ohm at 1.25 mA, so the stack keeps gm R near 3.6.
+* Nx=4 keeps 1.4 mA a side near a seventh of peak-ft current and re near 7 Ohm
+xq1 tank_ip base_ip emit_ip vss npn13G2 Nx=4
+xq2 tank_in base_in emit_in vss npn13G2 Nx=4
+* The coupling devices stay in triode. Their gate trough comes within about 0.1 V of threshold, so
+* the other tank modulates their on-resistance strongly and the coupling ratio stays near one.
 * Their bulk is the tail node inside an isolated p-well, so gate to bulk stays under 1.2 V.
-xm1 emit_ip gate_ip tail_i tail_i sg13_lv_nmos w=90u l=0.13u ng=30 as=18p ad=17.1p ps=108u pd=101.4u
-xm2 emit_in gate_in tail_i tail_i sg13_lv_nmos w=90u l=0.13u ng=30 as=18p ad=17.1p ps=108u pd=101.4u
+xm1 emit_ip gate_ip tail_i tail_i sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
+xm2 emit_in gate_in tail_i tail_i sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
 xiso_i tail_i vddo vss isolbox l=30u w=40u     ; both coupling devices of core I
-* 20:2 mirror of the 0.25 mA leg gives 2.5 mA, Vdsat near 0.2 V for the 0.4 V left at slow
-xtail_i tail_i ibias_i vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+xtail_i tail_i ibias_i vss vss sg13_lv_nmos w=112u l=0.5u ng=22 as=22.6p ad=21.3p ps=131.2u pd=120.3u   ; 2.8 mA from the 0.25 mA leg
 xref_i ibias_i ibias_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * CORE Q
-xq3 tank_qp tank_qn emit_qp vss npn13G2 Nx=4
-xq4 tank_qn tank_qp emit_qn vss npn13G2 Nx=4
-xm3 emit_qp gate_qp tail_q tail_q sg13_lv_nmos w=90u l=0.13u ng=30 as=18p ad=17.1p ps=108u pd=101.4u
-xm4 emit_qn gate_qn tail_q tail_q sg13_lv_nmos w=90u l=0.13u ng=30 as=18p ad=17.1p ps=108u pd=101.4u
+xq3 tank_qp base_qp emit_qp vss npn13G2 Nx=4
+xq4 tank_qn base_qn emit_qn vss npn13G2 Nx=4
+xm3 emit_qp gate_qp tail_q tail_q sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
+xm4 emit_qn gate_qn tail_q tail_q sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
 xiso_q tail_q vddo vss isolbox l=30u w=40u
-xtail_q tail_q ibias_q vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+xtail_q tail_q ibias_q vss vss sg13_lv_nmos w=112u l=0.5u ng=22 as=22.6p ad=21.3p ps=131.2u pd=120.3u
 xref_q ibias_q ibias_q vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* BASE COUPLING
+* The bases take the other collector through a MIM and sit at 0.84 vddo, so the base-collector
+* junctions stay below about 0.5 V forward at full swing. The coupling gates share the bias.
+xcb_ip tank_in base_ip cap_cmim w=18u l=18u   ; 0.49 pF, passes 90% of the swing
+xcb_in tank_ip base_in cap_cmim w=18u l=18u
+xcb_qp tank_qn base_qp cap_cmim w=18u l=18u
+xcb_qn tank_qp base_qn cap_cmim w=18u l=18u
+xrbb_ip base_ip base_bias vss rppd w=0.5u l=20u   ; 10 kOhm, 20 mV of base current drop
+xrbb_in base_in base_bias vss rppd w=0.5u l=20u
+xrbb_qp base_qp base_bias vss rppd w=0.5u l=20u
+xrbb_qn base_qn base_bias vss rppd w=0.5u l=20u
+xrbase_top vddo base_bias vss rppd w=0.5u l=6u
+xrbase_bottom base_bias vss vss rppd w=0.5u l=32u   ; 0.84 vddo
+xcbase base_bias vss cap_cmim w=20u l=20u
+
 * COUPLING
-* Core I takes Q, core Q takes inverted I. The 384 fF MIM against about 50 fF of gate
-* passes most of the tank swing, which gives about 0.4 degrees a code step.
-xcc_ip tank_qp lag_ip cap_cmim w=16u l=16u
-xcc_in tank_qn lag_in cap_cmim w=16u l=16u
-xcc_qp tank_in lag_qp cap_cmim w=16u l=16u
-xcc_qn tank_ip lag_qn cap_cmim w=16u l=16u
+* Core I takes Q, core Q takes inverted I.
+xcc_ip tank_qp lag_ip cap_cmim w=26u l=26u   ; 1 pF against about 120 fF of gate
+xcc_in tank_qn lag_in cap_cmim w=26u l=26u
+xcc_qp tank_in lag_qp cap_cmim w=26u l=26u
+xcc_qn tank_ip lag_qn cap_cmim w=26u l=26u
 * Short series poly with the gate capacitance adds a few degrees of lag in the coupling path.
 xrl_ip lag_ip gate_ip vss rppd w=2u l=0.5u
 xrl_in lag_in gate_in vss rppd w=2u l=0.5u
 xrl_qp lag_qp gate_qp vss rppd w=2u l=0.5u
 xrl_qn lag_qn gate_qn vss rppd w=2u l=0.5u
-* 10 kOhm bias feeds load the tank by less than 4%
-xrb_ip gate_ip gate_bias vss rppd w=0.5u l=20u
-xrb_in gate_in gate_bias vss rppd w=0.5u l=20u
-xrb_qp gate_qp gate_bias vss rppd w=0.5u l=20u
-xrb_qn gate_qn gate_bias vss rppd w=0.5u l=20u
-xrg_top vddo gate_bias vss rppd w=0.5u l=2u
-xcg gate_bias vss cap_cmim w=10u l=10u
+* 10 kOhm bias feeds, under 4% of the tank's loss
+xrb_ip gate_ip base_bias vss rppd w=0.5u l=20u
+xrb_in gate_in base_bias vss rppd w=0.5u l=20u
+xrb_qp gate_qp base_bias vss rppd w=0.5u l=20u
+xrb_qn gate_qn base_bias vss rppd w=0.5u l=20u
 
 * VARACTORS
-* AC-coupled hv devices, source and drain on vtune, so the frequency rises with vtune.
-* The gates sit at 1.25 V from the divider, which puts the C-V step inside 0.1 to 1.1 V.
-xcv_ip tank_ip var_ip cap_cmim w=40u l=40u    ; 2.4 pF, four times the varactor's peak
-xcv_in tank_in var_in cap_cmim w=40u l=40u
-xcv_qp tank_qp var_qp cap_cmim w=40u l=40u
-xcv_qn tank_qn var_qn cap_cmim w=40u l=40u
-* 10 um fingers at L=1u: Q near 15 in inversion, the best of the lengths tried
-xv_ip vtune var_ip vtune vss sg13_hv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u
-xv_in vtune var_in vtune vss sg13_hv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u
-xv_qp vtune var_qp vtune vss sg13_hv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u
-xv_qn vtune var_qn vtune vss sg13_hv_nmos w=150u l=1u ng=15 as=30p ad=30p ps=166u pd=166u
-xrv_ip var_ip var_bias vss rppd w=0.5u l=40u
+* Thin-oxide devices, AC-coupled, with source and drain on vtune, so the frequency rises with vtune.
+* A 0.25 um channel keeps their Q far above the coil's, so the loop gain barely moves with vtune.
+* The series MIM is about the varactor's peak, which halves the gate swing at the low end and keeps
+* every terminal pair under 1.2 V with the gates biased at 0.61 vdd.
+xcv_ip tank_ip var_ip cap_cmim w=30u l=30u    ; 1.35 pF
+xcv_in tank_in var_in cap_cmim w=30u l=30u
+xcv_qp tank_qp var_qp cap_cmim w=30u l=30u
+xcv_qn tank_qn var_qn cap_cmim w=30u l=30u
+xv_ip vtune var_ip vtune vss sg13_lv_nmos w=480u l=0.25u ng=120 as=70p ad=70p ps=520u pd=520u   ; 4 um fingers, 1.5 pF inverted, 0.45 pF depleted
+xv_in vtune var_in vtune vss sg13_lv_nmos w=480u l=0.25u ng=120 as=70p ad=70p ps=520u pd=520u
+xv_qp vtune var_qp vtune vss sg13_lv_nmos w=480u l=0.25u ng=120 as=70p ad=70p ps=520u pd=520u
+xv_qn vtune var_qn vtune vss sg13_lv_nmos w=480u l=0.25u ng=120 as=70p ad=70p ps=520u pd=520u
+xrv_ip var_ip var_bias vss rppd w=0.5u l=40u   ; 20 kOhm, under 1% of the tank's loss
 xrv_in var_in var_bias vss rppd w=0.5u l=40u
 xrv_qp var_qp var_bias vss rppd w=0.5u l=40u
 xrv_qn var_qn var_bias vss rppd w=0.5u l=40u
-xrv_top vddo var_bias vss rppd w=0.5u l=20u
-xrv_bottom var_bias vss vss rppd w=0.5u l=100u
+xrv_top vdd var_bias vss rppd w=0.5u l=30u
+xrv_bottom var_bias vss vss rppd w=0.5u l=47u   ; 0.61 vdd
 xcvb var_bias vss cap_cmim w=10u l=10u
 
+* TANK DAMPING
+* A fixed shunt sets the loaded Q near 5. The quadrature error per code step grows with the loaded
+* Q, and a fixed loss keeps the loop gain flat over vtune where a varactor's loss would not.
+xrq_i tank_ip tank_in vss rppd w=2u l=7.6u   ; 1.0 kOhm
+xrq_q tank_qp tank_qn vss rppd w=2u l=7.6u
+
 * FIXED TANK CAPACITANCE
-xcf_i tank_ip tank_in cap_cmim w=14.3u l=14.3u  ; centres the tuning range at tt
-xcf_q tank_qp tank_qn cap_cmim w=14.3u l=14.3u
+xcf_i tank_ip tank_in cap_cmim w=10u l=10u  ; centres the tuning range at tt
+xcf_q tank_qp tank_qn cap_cmim w=10u l=10u
 
 * TRIM BANKS
 * Bank I adds capacitance with the code, bank Q with its inverse. The round unit
@@ -83,10 +101,10 @@ xinv1 code1_b code1 vdd vss inverter_hv
 xinv0 code0_b code0 vdd vss inverter_hv
 
 * WIRE LOADS
-c_tank_ip tank_ip vss 10f                    ; tank routes to the coil pins, estimate
-c_tank_in tank_in vss 10f
-c_tank_qp tank_qp vss 10f
-c_tank_qn tank_qn vss 10f
+c_tank_ip tank_ip vss 25f                    ; tank routes to the coil pins, estimate
+c_tank_in tank_in vss 25f
+c_tank_qp tank_qp vss 25f
+c_tank_qn tank_qn vss 25f
 c_emit_ip emit_ip vss 2f
 c_emit_in emit_in vss 2f
 c_emit_qp emit_qp vss 2f
