@@ -13,8 +13,8 @@ xq2 tank_in base_in emit_in vss npn13G2 Nx=4
 xm1 emit_ip gate_ip tail_i tail_i sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
 xm2 emit_in gate_in tail_i tail_i sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
 xiso_i tail_i vddo vss isolbox l=30u w=40u     ; both coupling devices of core I
-xtail_i tail_i ibias_i vss vss sg13_lv_nmos w=112u l=0.5u ng=22 as=22.6p ad=21.3p ps=131.2u pd=120.3u   ; 2.8 mA from the 0.25 mA leg
-xref_i ibias_i ibias_i vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xtail_i tail_i ibias_i vss vss sg13_lv_nmos w=112u l=0.5u ng=22 as=22.6p ad=21.3p ps=131.2u pd=120.3u   ; 2.8 mA, 22.4 times the 0.125 mA leg
+xref_i ibias_i ibias_i vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * CORE Q
 xq3 tank_qp base_qp emit_qp vss npn13G2 Nx=4
@@ -23,7 +23,7 @@ xm3 emit_qp gate_qp tail_q tail_q sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=1
 xm4 emit_qn gate_qn tail_q tail_q sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
 xiso_q tail_q vddo vss isolbox l=30u w=40u
 xtail_q tail_q ibias_q vss vss sg13_lv_nmos w=112u l=0.5u ng=22 as=22.6p ad=21.3p ps=131.2u pd=120.3u
-xref_q ibias_q ibias_q vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xref_q ibias_q ibias_q vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * BASE COUPLING
 * The bases take the other collector through a MIM and sit at 0.84 vddo, so the base-collector
