@@ -25,8 +25,8 @@ rt_qp tank_src_qp tank_qp 170
 rt_qn tank_src_qn tank_qn 170
 
 * BUFFERS
-ibuf_i vdd_rest bias_i 250u
-ibuf_q vdd_rest bias_q 250u
+ibuf_i vdd_rest bias_i 125u
+ibuf_q vdd_rest bias_q 125u
 ven en_src 0 {vdd}
 ren en_src en 50
 xbuf_i tank_ip tank_in out_ip out_in bias_i en vdd 0 cml_buf

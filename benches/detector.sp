@@ -4,14 +4,14 @@ I/Q detector gain with its comparator strobing
 .include ../blocks/strongarm.sp
 
 .param lag=88
-.param swing=0.25
+.param swing={vddo > 1.55 ? 0.33 : 0.27}
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
 * TANKS AND BUFFERS
-* The tanks swing 0.5 V peak differential around vddo, about what the core gives at vtune 0.6 V,
-* through half the loaded tank resistance a side. The real buffers then set the detector's
+* The tanks swing around vddo through half the loaded tank resistance a side, at the least the
+* core gives over vtune: 0.66 V peak differential at the fast corner and 0.54 V at the others. The real buffers then set the detector's
 * drive at each corner.
 vt_ip tank_src_ip 0 sin({vddo} {swing} 5g 0 0 0)
 vt_in tank_src_in 0 sin({vddo} {swing} 5g 0 0 180)
@@ -21,8 +21,8 @@ rt_ip tank_src_ip tank_ip 170
 rt_in tank_src_in tank_in 170
 rt_qp tank_src_qp tank_qp 170
 rt_qn tank_src_qn tank_qn 170
-ibuf_i vdd bias_i 250u
-ibuf_q vdd bias_q 250u
+ibuf_i vdd bias_i 125u
+ibuf_q vdd bias_q 125u
 ven en_src 0 {vdd}
 ren en_src en 50
 xbuf_i tank_ip tank_in i_p i_n bias_i en vdd 0 cml_buf

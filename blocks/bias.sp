@@ -26,21 +26,21 @@ xleg_top_core_i gate_core_i ibias mid_core_i vss sg13_lv_nmos w=5u l=0.25u ng=1 
 xleg_bot_core_i mid_core_i ibias vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xleg_top_core_q gate_core_q ibias mid_core_q vss sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xleg_bot_core_q mid_core_q ibias vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xleg_top_buf_i gate_buf_i ibias mid_buf_i vss sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xleg_bot_buf_i mid_buf_i ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xleg_top_buf_q gate_buf_q ibias mid_buf_q vss sg13_lv_nmos w=10u l=0.25u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xleg_bot_buf_q mid_buf_q ibias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xleg_top_buf_i gate_buf_i ibias mid_buf_i vss sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xleg_bot_buf_i mid_buf_i ibias vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xleg_top_buf_q gate_buf_q ibias mid_buf_q vss sg13_lv_nmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xleg_bot_buf_q mid_buf_q ibias vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * PMOS MIRRORS
 * Thick-oxide devices, since each output is pulled to vss by its load while en is low.
-xpdiode_core_i gate_core_i gate_core_i vdd vdd sg13_hv_pmos w=34u l=0.45u ng=2 as=9.01p ad=6.46p ps=52.05u pd=34.76u   ; the buffer legs' density, so the same 0.27 V is left at slow
+xpdiode_core_i gate_core_i gate_core_i vdd vdd sg13_hv_pmos w=34u l=0.45u ng=2 as=9.01p ad=6.46p ps=52.05u pd=34.76u   ; 50 uA at the density that leaves the legs 0.27 V at slow
 xpout_core_i out_core_i gate_core_i vdd vdd sg13_hv_pmos w=89.5u l=0.45u ng=5 as=19.69p ad=17.0p ps=109.6u pd=91.4u   ; ratio 2.63, 0.125 mA into the core
 xpdiode_core_q gate_core_q gate_core_q vdd vdd sg13_hv_pmos w=34u l=0.45u ng=2 as=9.01p ad=6.46p ps=52.05u pd=34.76u
 xpout_core_q out_core_q gate_core_q vdd vdd sg13_hv_pmos w=89.5u l=0.45u ng=5 as=19.69p ad=17.0p ps=109.6u pd=91.4u
-xpdiode_buf_i gate_buf_i gate_buf_i vdd vdd sg13_hv_pmos w=68u l=0.45u ng=4 as=18.02p ad=12.92p ps=104.1u pd=69.52u
-xpout_buf_i out_buf_i gate_buf_i vdd vdd sg13_hv_pmos w=179u l=0.45u ng=10 as=39.38p ad=34.01p ps=219.2u pd=182.8u
-xpdiode_buf_q gate_buf_q gate_buf_q vdd vdd sg13_hv_pmos w=68u l=0.45u ng=4 as=18.02p ad=12.92p ps=104.1u pd=69.52u
-xpout_buf_q out_buf_q gate_buf_q vdd vdd sg13_hv_pmos w=179u l=0.45u ng=10 as=39.38p ad=34.01p ps=219.2u pd=182.8u
+xpdiode_buf_i gate_buf_i gate_buf_i vdd vdd sg13_hv_pmos w=34u l=0.45u ng=2 as=9.01p ad=6.46p ps=52.05u pd=34.76u
+xpout_buf_i out_buf_i gate_buf_i vdd vdd sg13_hv_pmos w=89.5u l=0.45u ng=5 as=19.69p ad=17.0p ps=109.6u pd=91.4u
+xpdiode_buf_q gate_buf_q gate_buf_q vdd vdd sg13_hv_pmos w=34u l=0.45u ng=2 as=9.01p ad=6.46p ps=52.05u pd=34.76u
+xpout_buf_q out_buf_q gate_buf_q vdd vdd sg13_hv_pmos w=89.5u l=0.45u ng=5 as=19.69p ad=17.0p ps=109.6u pd=91.4u
 
 * WIRE LOADS
 c_ibias ibias vss 5f                ; estimate, pin strap

@@ -42,15 +42,15 @@ xhead vdd top vss rsil w=8u l=13.5u        ; 13 Ohm, 50 mV off the high level
 
 * TAIL MIRROR
 * The reference device sits under a replica of one pair device at the pair's current density, so its
-* drain matches the tail node and the ratio of 14 holds with the tail at the edge of saturation.
-xtail tail ibias vss vss sg13_lv_nmos w=144u l=0.13u ng=24 as=29.16p ad=27.36p ps=165.7u pd=153.1u   ; ratio 12, 24 fingers of 6 um
-xref tail_ref ibias vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u      ; 0.25 mA, 2 fingers of 6 um
-xreplica ibias vbias tail_ref vss sg13_lv_nmos w=4.14u l=0.13u ng=1 as=1.408p ad=1.408p ps=8.96u pd=8.96u    ; 60 uA/um, the pairs' density at balance
+* drain matches the tail node and the ratio holds with the tail at the edge of saturation.
+xtail tail ibias vss vss sg13_lv_nmos w=114u l=0.13u ng=19 as=23.16p ad=21.66p ps=131.6u pd=121.2u   ; ratio 19, 19 fingers of 6 um
+xref tail_ref ibias vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; 0.125 mA, one finger of 6 um
+xreplica ibias vbias tail_ref vss sg13_lv_nmos w=2.07u l=0.13u ng=1 as=0.704p ad=0.704p ps=4.82u pd=4.82u    ; 60 uA/um, the pairs' density at balance
 
 * ENABLE
 xinv_p en_b en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; drives one switch gate
 xinv_n en_b en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtail_off ibias en_b vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; holds the tail off even against a full 0.25 mA
+xtail_off ibias en_b vss vss sg13_hv_nmos w=12u l=0.45u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; holds the tail off even against twice the 0.125 mA leg
 
 * OFF-STATE BLEED
 * With the tail off, the loads would pull every drain to vdd, 1.26 V at the fast corner. These legs

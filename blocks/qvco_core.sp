@@ -85,8 +85,8 @@ xrq_i tank_ip tank_in vss rppd w=2u l=7.6u   ; 1.0 kOhm
 xrq_q tank_qp tank_qn vss rppd w=2u l=7.6u
 
 * FIXED TANK CAPACITANCE
-xcf_i tank_ip tank_in cap_cmim w=10u l=10u  ; centres the tuning range at tt
-xcf_q tank_qp tank_qn cap_cmim w=10u l=10u
+xcf_i tank_ip tank_in cap_cmim w=10.8u l=10.8u  ; centres the tuning range between slow and fast
+xcf_q tank_qp tank_qn cap_cmim w=10.8u l=10.8u
 
 * TRIM BANKS
 * Bank I adds capacitance with the code, bank Q with its inverse. The round unit
