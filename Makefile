@@ -28,3 +28,17 @@ test: pytest signoff pending
 # GENERATED BENCH FILES
 lvstress:
 	python3 -m kokvane.lvstress
+
+# CROSSINGS
+# Each block's shortest bench once at every corner of crossings/crossings.toml, outside CI. The
+# results go to build/crossings/, one log a run, and the summary lists every row judged there.
+CROSSING_CORNERS := slow_hot fast_hot_low fast_cold_high slow_devices_fast_passives fast_devices_slow_passives
+CROSSING_BENCHES := tune loopgain startup outputs stability detector comparator decision
+CROSSING_JOBS ?= 6
+
+.PHONY: crossings
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
+	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim crossings/crossings.toml $$1 --corner $$0 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@cat build/crossings/*.log | grep -E '^row |^[a-z_]+ [a-z_]+: ' > build/crossings/summary.txt; cat build/crossings/summary.txt

@@ -1,3 +1,8 @@
+* IP
+* First, so a mismatch seed draws the same deviations for the top in every bench
+xdut tank_ip tank_in tank_qp tank_qn vddo vdd 0 ibias en vtune code5 code4 code3 code2 code1 code0 round
++ strobe out_ip out_in out_qp out_qn comp kokvane
+
 * SUPPLIES
 v_vddo vddo 0 {vddo}
 v_vdd vdd 0 {vdd}
@@ -58,6 +63,3 @@ xload_in out_in 0 cap_cmim w=5.77u l=5.77u
 xload_qp out_qp 0 cap_cmim w=5.77u l=5.77u
 xload_qn out_qn 0 cap_cmim w=5.77u l=5.77u
 
-* IP
-xdut tank_ip tank_in tank_qp tank_qn vddo vdd 0 ibias en vtune code5 code4 code3 code2 code1 code0 round
-+ strobe out_ip out_in out_qp out_qn comp kokvane
