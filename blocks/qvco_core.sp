@@ -79,20 +79,22 @@ xrv_bottom var_bias vss vss rppd w=0.5u l=47u   ; 0.61 vdd
 xcvb var_bias vss cap_cmim w=10u l=10u
 
 * TANK DAMPING
-* A fixed shunt sets the loaded Q near 5. The quadrature error per code step grows with the loaded
+* A fixed shunt sets the loaded Q near 6. The quadrature error per code step grows with the loaded
 * Q, and a fixed loss keeps the loop gain flat over vtune where a varactor's loss would not.
-xrq_i tank_ip tank_in vss rppd w=2u l=7.6u   ; 1.0 kOhm
-xrq_q tank_qp tank_qn vss rppd w=2u l=7.6u
+xrq_i tank_ip tank_in vss rppd w=2u l=11.4u   ; 1.5 kOhm
+xrq_q tank_qp tank_qn vss rppd w=2u l=11.4u
 
 * FIXED TANK CAPACITANCE
-xcf_i tank_ip tank_in cap_cmim w=10.8u l=10.8u  ; centres the tuning range between slow and fast
-xcf_q tank_qp tank_qn cap_cmim w=10.8u l=10.8u
+xcf_i tank_ip tank_in cap_cmim w=11.4u l=11.4u  ; centres the tuning range between slow and fast
+xcf_q tank_qp tank_qn cap_cmim w=11.4u l=11.4u
 
 * TRIM BANKS
 * Bank I adds capacitance with the code, bank Q with its inverse. The round unit
-* sits on bank Q alone, and bank I carries the same unit tied off.
-xbank_i tank_ip tank_in code5 code4 code3 code2 code1 code0 vss vdd vss trim_bank
-xbank_q tank_qp tank_qn code5_b code4_b code3_b code2_b code1_b code0_b round vdd vss trim_bank
+* sits on bank Q alone, and bank I carries the same unit tied off. The banks hang on the varactor
+* side of the series MIMs, which passes about 0.7 of the swing at vtune 0.6 V, so a unit's share of
+* the tank is about half its own capacitance and the step lands near a third of a degree.
+xbank_i var_ip var_in code5 code4 code3 code2 code1 code0 vss vdd vss trim_bank
+xbank_q var_qp var_qn code5_b code4_b code3_b code2_b code1_b code0_b round vdd vss trim_bank
 xinv5 code5_b code5 vdd vss inverter_hv
 xinv4 code4_b code4 vdd vss inverter_hv
 xinv3 code3_b code3 vdd vss inverter_hv
