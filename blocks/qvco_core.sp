@@ -85,8 +85,8 @@ xrq_i tank_ip tank_in vss rppd w=2u l=11.4u   ; 1.5 kOhm
 xrq_q tank_qp tank_qn vss rppd w=2u l=11.4u
 
 * FIXED TANK CAPACITANCE
-xcf_i tank_ip tank_in cap_cmim w=11.4u l=11.4u  ; centres the tuning range between slow and fast
-xcf_q tank_qp tank_qn cap_cmim w=11.4u l=11.4u
+xcf_i tank_ip tank_in cap_cmim w=11u l=11u  ; centres the tuning range between slow and fast
+xcf_q tank_qp tank_qn cap_cmim w=11u l=11u
 
 * TRIM BANKS
 * Bank I adds capacitance with the code, bank Q with its inverse. The round unit
