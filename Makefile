@@ -26,5 +26,6 @@ pending:
 test: pytest signoff pending
 
 # GENERATED BENCH FILES
+# The stress window runs from enable to the end of the outputs bench's transient.
 lvstress:
-	python3 -m kokvane.lvstress
+	python3 -m kokvane.lvstress --start 1n --stop 32n

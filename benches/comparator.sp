@@ -1,11 +1,19 @@
-StrongARM comparator offset by bisection
+StrongARM comparator offset by bisection at the detector's output common mode
+.include ../blocks/iq_detector.sp
 .include ../blocks/strongarm.sp
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
+* DETECTOR COMMON MODE
+* A copy of the detector with its inputs at the buffers' output level, 1.75 mA in 170 Ohm below
+* vdd. Its coupling capacitors block that level, so the copy's own bias string sets its outputs.
+vdet_in det_in 0 {vdd - 0.3}
+xdet_cm det_in det_in det_in det_in cm_p cm_n vdd 0 iq_detector
+
 * DETECTOR OUTPUT
-* The detector's output resistance and last capacitor, so kickback lands as it would.
+* The detector's output resistance and last capacitor, so kickback lands as it would. The
+* sources move to the copy's common mode before the first trial.
 vsrc_p src_p 0 {vdd / 2}
 vsrc_n src_n 0 {vdd / 2}
 xrsrc_p src_p in_p 0 rppd w=1u l=30u               ; 7.8 kOhm
@@ -27,8 +35,9 @@ ccomp comp 0 3f   ; one logic input
 * mismatch.
 .control
 op
-let vcm = v(src_p)
-set common_mode = $&vcm
+let common_mode_v = (v(cm_p) + v(cm_n))/2
+print common_mode_v
+set common_mode = $&common_mode_v
 destroy all
 let vcm = $common_mode
 let lo = -5m

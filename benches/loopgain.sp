@@ -1,4 +1,4 @@
-Kokvane small-signal loop gain of the oscillating stack
+Kokvane small-signal loop gain of the oscillating stack over vtune and the trim bank
 .include ../blocks/coil.sp
 .include ../blocks/kokvane.sp
 .include rig.inc
@@ -10,37 +10,34 @@ Kokvane small-signal loop gain of the oscillating stack
 i_probe tank_in tank_ip dc 0 ac 1
 
 .control
-* With the tails running, the stack's negative conductance g cancels part of the tank's
-* conductance G. gm_r = g/G is the small-signal loop gain at resonance, at the calibration
-* point (vtune 0.6 V) and, for information, at the high-capacitance end (vtune 0.1 V).
-foreach level 0.6 0.1
-  alterparam vtune_v = $level
-  alterparam en_dc = 1
-  reset
-  ac lin 401 3.5g 6.5g
-  let y = 1/(v(tank_ip) - v(tank_in))
-  let y_im = imag(y)
-  let y_re = real(y)
-  meas ac f_on when y_im=0 cross=1
-  meas ac g_on find y_re at=f_on
-  let g_on_kept = g_on
+* With the tails running, the stack's negative conductance cancels part of the tank's
+* conductance G. The loop gain at resonance is that part over G, so 1 - g_on/g_off.
+set gm_values = ( )
+foreach level 0.1 0.6 1.1
+  foreach setting 0 32 63
+    alterparam vtune_v = $level
+    alterparam code = $setting
+    alterparam en_dc = 1
+    reset
+    ac lin 401 3.5g 6.5g
+    .include loopgain_read.inc
+    set g_on = $&g_zero
 
-  alterparam en_dc = 0
-  reset
-  ac lin 401 3.5g 6.5g
-  let y = 1/(v(tank_ip) - v(tank_in))
-  let y_im = imag(y)
-  let y_re = real(y)
-  meas ac f_off when y_im=0 cross=1
-  meas ac g_off find y_re at=f_off
-  if $level > 0.3
-    let gm_r = 1 - ac1.g_on_kept/g_off
-    let r_tank_ohm = 1/g_off
-    print gm_r r_tank_ohm
-  else
-    let gm_r_vlo = 1 - ac3.g_on_kept/g_off
-    print gm_r_vlo
+    alterparam en_dc = 0
+    reset
+    ac lin 401 3.5g 6.5g
+    .include loopgain_read.inc
+    let g_on_kept = $g_on
+    let gm_point = 1 - g_on_kept/g_zero
+    let r_tank_ohm = 1/g_zero
+    let f_ghz = f_zero*1e-9
+    echo "point vtune $level V code $setting: gm_r $&gm_point, tank $&r_tank_ohm Ohm at $&f_ghz GHz"
+    set gm_values = ( $gm_values $&gm_point )
+    destroy all
   end
 end
+
+* EXTREMES
+.include loopgain_pick.inc
 .endc
 .end

@@ -1,4 +1,4 @@
-* Written by python3 -m kokvane.lvstress (make lvstress); do not edit
+* Written by python3 -m kokvane.lvstress --start 1n --stop 32n (make lvstress); do not edit
 * 78 thin-oxide devices, 212 distinct terminal pairs
 * xdut.xbias.xdiode_top
 let lv_1 = abs(0 - v(ibias))
@@ -424,12 +424,15 @@ let lv_210 = abs(v(xdut.xdetector.mb_n) - v(xdut.xdetector.sb_p))
 let lv_211 = abs(v(xdut.xdetector.mb_p) - v(xdut.xdetector.sb_n))
 * xdut.xdetector.xb4n
 let lv_212 = abs(v(xdut.xdetector.mb_p) - v(xdut.xdetector.sb_p))
-let lv_vmax_v = 0
-let index = 1
+meas tran stress_peak max lv_1 from=1n to=32n
+let lv_vmax_v = stress_peak
+let lv_vmax_v_at = 1
+let index = 2
 while index <= 212
-  meas tran lv_peak max lv_{$&index} from=1n to=45n
-  if lv_peak > lv_vmax_v
-    let lv_vmax_v = lv_peak
+  meas tran stress_peak max lv_{$&index} from=1n to=32n
+  if stress_peak > lv_vmax_v
+    let lv_vmax_v = stress_peak
+    let lv_vmax_v_at = index
   end
   let index = index + 1
 end

@@ -19,10 +19,10 @@ r_thermometer thermometer 0 1k tc1=0.01
 * Amplitude and frequency from a short transient, then the noise factor F from .noise at
 * the bias point: every contribution over that of the coils' own loss. ngspice has no
 * periodic noise, so this is an estimate with the coil's Q of 12 and no flicker corner.
-save v(tank_ip) v(tank_in) i(v_thermometer)
+save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn) i(v_thermometer)
 run
-let vi = v(tank_ip) - v(tank_in)
-meas tran t_first when vi=0 rise=1 td=12n
+let sequence_from = 12n
+.include sequence.inc
 meas tran t_last when vi=0 rise=31 td=12n
 meas tran amplitude_pp pp vi from=12n to=20n
 let f0 = 30/(t_last - t_first)

@@ -1,4 +1,4 @@
-Kokvane start-up from enable, both kick polarities
+Kokvane start-up from enable over vtune, both kick polarities
 .include ../blocks/coil.sp
 .include ../blocks/kokvane.sp
 .include rig.inc
@@ -8,23 +8,28 @@ Kokvane start-up from enable, both kick polarities
 .tran 2p 30n 0 3p
 
 .control
-save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn)
-foreach polarity 1 -1
-  alterparam kick = $polarity
-  reset
-  run
-  let sequence_from = 25n
-  .include sequence.inc
-  meas tran a_final max vi from=25n to=30n
-  let a_90 = 0.9*a_final
-  meas tran t_90 when vi=a_90 cross=1
-  let t90_run_ns = (t_90 - 1n)*1e9
-  print t90_run_ns lag_deg
+save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn) v(en)
+set t90_values = ( )
+foreach level 0.1 0.6 1.1
+  foreach polarity 1 -1
+    alterparam vtune_v = $level
+    alterparam kick = $polarity
+    reset
+    run
+    let sequence_from = 25n
+    .include sequence.inc
+    let final_from = 25n
+    let final_to = 30n
+    .include t90.inc
+    echo "point vtune $level V kick $polarity: t90 $&t90_run_ns ns"
+    destroy all
+  end
 end
-let t90_ns = tran1.t90_run_ns
-if t90_run_ns > t90_ns
-  let t90_ns = t90_run_ns
-end
+
+* WORST OVER THE POINTS
+set values = ( $t90_values )
+.include list_extremes.inc
+let t90_ns = list_max
 print t90_ns
 .endc
 .end

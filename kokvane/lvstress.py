@@ -1,11 +1,14 @@
+import argparse
 import itertools
 import re
 import sys
 from pathlib import Path
 
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
+HBT = ("npn13g2", "npn13g2l", "npn13g2v")
 KIT_DEVICES = re.compile(r"sg13_\w+|npn13g2\w*|pnpmpa|cap_\w*cmim|rppd|rsil|rhigh|[np]tap1|dp?antenna|isolbox|dpwdnw|ddnwpsub")
-HEADER = "* Written by python3 -m kokvane.lvstress (make lvstress); do not edit\n"
+TIME = re.compile(r"(\d+(?:\.\d*)?(?:e-?\d+)?)(f|p|n|u|m)?")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, None: 1.0}
 
 
 def logical_lines(text):
@@ -51,6 +54,15 @@ def top_instance(rig_path, top):
 
 def thin_oxide_devices(subcircuits, top, instance, nodes):
     """(device path, [drain, gate, source, bulk]) with ngspice's hierarchical node names."""
+    return devices_of(subcircuits, top, instance, nodes, THIN_OXIDE)
+
+
+def hbt_devices(subcircuits, top, instance, nodes):
+    """(device path, [collector, base, emitter, substrate]) of every npn13G2."""
+    return devices_of(subcircuits, top, instance, nodes, HBT)
+
+
+def devices_of(subcircuits, top, instance, nodes, models):
     found = []
 
     def walk(name, prefix, mapping):
@@ -58,7 +70,7 @@ def thin_oxide_devices(subcircuits, top, instance, nodes):
             raise ValueError(f"no .subckt {name} under blocks/")
         for child, child_nodes, model in subcircuits[name][1]:
             mapped = [mapping.get(node, prefix + node) for node in child_nodes]
-            if model in THIN_OXIDE:
+            if model in models:
                 if len(mapped) != 4:
                     raise ValueError(f"{prefix}{child} has {len(mapped)} terminals, not 4")
                 found.append((prefix + child, mapped))
@@ -90,33 +102,93 @@ def voltage(node):
     return "0" if node in ("0", "gnd") else f"v({node})"
 
 
-def write(devices, save_path, measure_path, start, stop):
+def seconds(text):
+    match = TIME.fullmatch(text.lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a time such as 1n or 32e-9")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def command(start, stop):
+    return f"* Written by python3 -m kokvane.lvstress --start {start} --stop {stop} (make lvstress); do not edit"
+
+
+def peak_loop(kind, count, figure, start, stop):
+    """ngspice lines that leave in figure the largest peak of kind_1 to kind_count, and its index."""
+    return [f"meas tran stress_peak max {kind}_1 from={start} to={stop}",
+            f"let {figure} = stress_peak", f"let {figure}_at = 1", "let index = 2", f"while index <= {count}",
+            f"  meas tran stress_peak max {kind}_{{$&index}} from={start} to={stop}",
+            f"  if stress_peak > {figure}", f"    let {figure} = stress_peak", f"    let {figure}_at = index", "  end",
+            "  let index = index + 1", "end"]
+
+
+def write(devices, hbts, folder, start, stop):
+    """Write lv_save.inc, lv_measure.inc and hbt_measure.inc into folder."""
+    if seconds(start) >= seconds(stop):
+        raise ValueError(f"the window {start} to {stop} is empty")
+    if not devices or not hbts:
+        raise ValueError(f"{len(devices)} thin-oxide devices and {len(hbts)} HBTs found; both are needed")
+    header = command(start, stop)
     pairs = terminal_pairs(devices)
-    nodes = sorted({node for pair, _ in pairs for node in pair if node not in ("0", "gnd")})
-    save = [HEADER.rstrip()]
+    nodes = {node for pair, _ in pairs for node in pair}
+    nodes |= {node for _, terminals in hbts for node in terminals[:3]}
+    nodes = sorted(nodes - {"0", "gnd"})
+    save = [header]
     for index in range(0, len(nodes), 6):
         save.append("save " + " ".join(voltage(node) for node in nodes[index:index + 6]))
-    measure = [HEADER.rstrip(), f"* {len(devices)} thin-oxide devices, {len(pairs)} distinct terminal pairs"]
+
+    measure = [header, f"* {len(devices)} thin-oxide devices, {len(pairs)} distinct terminal pairs"]
     for index, ((first, second), device) in enumerate(pairs, 1):
         measure.append(f"* {device}")
         measure.append(f"let lv_{index} = abs({voltage(first)} - {voltage(second)})")
-    measure += ["let lv_vmax_v = 0", "let index = 1", f"while index <= {len(pairs)}",
-                f"  meas tran lv_peak max lv_{{$&index}} from={start} to={stop}",
-                "  if lv_peak > lv_vmax_v", "    let lv_vmax_v = lv_peak", "  end",
-                "  let index = index + 1", "end"]
-    Path(save_path).write_text("\n".join(save) + "\n")
-    Path(measure_path).write_text("\n".join(measure) + "\n")
-    return len(devices), len(pairs)
+    measure += peak_loop("lv", len(pairs), "lv_vmax_v", start, stop)
+
+    hbt = [header, f"* {len(hbts)} npn13G2 devices, collector to emitter and forward base to collector"]
+    for index, (device, (collector, base, emitter, _)) in enumerate(hbts, 1):
+        hbt.append(f"* {device}")
+        hbt.append(f"let vce_{index} = {voltage(collector)} - {voltage(emitter)}")
+        hbt.append(f"let vbc_{index} = {voltage(base)} - {voltage(collector)}")
+    hbt += peak_loop("vce", len(hbts), "vce_peak_v", start, stop)
+    hbt += peak_loop("vbc", len(hbts), "vbc_fwd_v", start, stop)
+
+    folder = Path(folder)
+    for name, lines in (("lv_save.inc", save), ("lv_measure.inc", measure), ("hbt_measure.inc", hbt)):
+        (folder / name).write_text("\n".join(lines) + "\n")
+    return len(devices), len(pairs), len(hbts)
+
+
+def window_of(path):
+    """The start and stop that a committed include was written with."""
+    first = Path(path).read_text().split("\n", 1)[0]
+    match = re.fullmatch(r"\* Written by python3 -m kokvane\.lvstress --start (\S+) --stop (\S+) \(make lvstress\); do not edit", first)
+    if not match:
+        raise ValueError(f"{path}: first line is not the generator's header")
+    return match[1], match[2]
+
+
+def generate(root, folder, start, stop):
+    subcircuits = read_subcircuits(Path(root) / "blocks")
+    instance, nodes = top_instance(Path(root) / "benches" / "rig.inc", "kokvane")
+    devices = thin_oxide_devices(subcircuits, "kokvane", instance, nodes)
+    hbts = hbt_devices(subcircuits, "kokvane", instance, nodes)
+    return write(devices, hbts, folder, start, stop)
 
 
 def main(argv):
-    root = Path(argv[0]) if argv else Path(".")
-    subcircuits = read_subcircuits(root / "blocks")
-    instance, nodes = top_instance(root / "benches" / "rig.inc", "kokvane")
-    devices = thin_oxide_devices(subcircuits, "kokvane", instance, nodes)
-    count, pairs = write(devices, root / "benches" / "lv_save.inc", root / "benches" / "lv_measure.inc", "1n", "45n")
-    print(f"{count} thin-oxide devices, {pairs} terminal pairs")
+    parser = argparse.ArgumentParser(prog="python3 -m kokvane.lvstress")
+    parser.add_argument("--start", required=True, help="start of the stress window, as ngspice writes a time (1n)")
+    parser.add_argument("--stop", required=True, help="end of the stress window, within the bench's transient")
+    parser.add_argument("--root", default=".", help="project root")
+    arguments = parser.parse_args(argv)
+    try:
+        root = Path(arguments.root)
+        count, pairs, hbts = generate(root, root / "benches", arguments.start, arguments.stop)
+    except ValueError as error:
+        print(f"kokvane.lvstress: {error}", file=sys.stderr)
+        return 1
+    print(f"{count} thin-oxide devices, {pairs} terminal pairs, {hbts} HBTs, window {arguments.start} to {arguments.stop}")
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(main(sys.argv[1:]))

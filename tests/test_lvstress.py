@@ -54,10 +54,16 @@ def test_three_terminal_thin_oxide_device_fails(tmp_path):
         devices(tmp_path, BLOCKS.replace("xm2 mid b vss vss sg13_lv_nmos", "xm2 mid b vss sg13_lv_nmos"))
 
 
+def test_finds_hbts(tmp_path):
+    text = BLOCKS.replace("xh a b vss vss", "xq a b mid vss npn13G2 Nx=4\nxh a b vss vss")
+    (tmp_path / "blocks.sp").write_text(text)
+    found = dict(lvstress.hbt_devices(lvstress.read_subcircuits(tmp_path), "top", "xdut", ["out_p", "out_n", "0"]))
+    assert found == {"xdut.xone.xq": ["out_p", "out_n", "xdut.xone.mid", "0"], "xdut.xtwo.xq": ["out_n", "out_p", "xdut.xtwo.mid", "0"]}
+
+
 def test_committed_includes_are_current(tmp_path):
-    subcircuits = lvstress.read_subcircuits(ROOT / "blocks")
-    instance, nodes = lvstress.top_instance(ROOT / "benches" / "rig.inc", "kokvane")
-    found = lvstress.thin_oxide_devices(subcircuits, "kokvane", instance, nodes)
-    lvstress.write(found, tmp_path / "save.inc", tmp_path / "measure.inc", "1n", "45n")
-    assert (tmp_path / "save.inc").read_text() == (ROOT / "benches" / "lv_save.inc").read_text()
-    assert (tmp_path / "measure.inc").read_text() == (ROOT / "benches" / "lv_measure.inc").read_text()
+    window = lvstress.window_of(ROOT / "benches" / "lv_measure.inc")
+    assert lvstress.window_of(ROOT / "benches" / "hbt_measure.inc") == window
+    lvstress.generate(ROOT, tmp_path, *window)
+    for name in ("lv_save.inc", "lv_measure.inc", "hbt_measure.inc"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name

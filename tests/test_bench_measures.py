@@ -1,0 +1,143 @@
+import pytest
+
+from ngspice_case import SpiceFailure, figure, run
+
+
+# I/Q SEQUENCE
+
+@pytest.mark.parametrize("lag", [50.0, 90.0, 130.0])
+def test_sequence_accepts_quadrature_band(tmp_path, lag):
+    values = run("sequence.sp", tmp_path, {".param lag": f".param lag={lag}"})
+    assert figure(values, "lag_deg") == pytest.approx(lag, abs=0.5)
+
+
+@pytest.mark.parametrize("lag", [0.0, 40.0, 140.0, 180.0, 270.0, -45.0])
+def test_sequence_rejects_outside_band(tmp_path, lag):
+    # 270 is Q leading I by 90 degrees, the swapped sequence
+    with pytest.raises(SpiceFailure, match="I/Q sequence wrong"):
+        run("sequence.sp", tmp_path, {".param lag": f".param lag={lag}"})
+
+
+def test_sequence_flat_q_fails(tmp_path):
+    with pytest.raises(SpiceFailure):
+        run("sequence.sp", tmp_path, {"vqp tank_qp": "vqp tank_qp 0 dc 1.5", "vqn tank_qn": "vqn tank_qn 0 dc 1.5"})
+
+
+def test_sequence_missing_node_fails(tmp_path):
+    with pytest.raises(SpiceFailure):
+        run("sequence.sp", tmp_path, {"vqn tank_qn": "", "rqn tank_qn": ""})
+
+
+# WORST OF A LIST
+
+@pytest.mark.parametrize("entries, largest, smallest", [
+    ("3 -1 7 2", 7.0, -1.0),
+    ("7 2 3 -1", 7.0, -1.0),
+    ("-1 3 2 7", 7.0, -1.0),
+    ("0.25", 0.25, 0.25),
+])
+def test_list_extremes(tmp_path, entries, largest, smallest):
+    values = run("list_extremes.sp", tmp_path, {"set values": f"set values = ( {entries} )"})
+    assert figure(values, "list_max") == largest
+    assert figure(values, "list_min") == smallest
+    assert figure(values, "list_count") == len(entries.split())
+
+
+@pytest.mark.parametrize("entries", ["", "1 two 3"])
+def test_list_empty_or_garbled_fails(tmp_path, entries):
+    with pytest.raises(SpiceFailure):
+        run("list_extremes.sp", tmp_path, {"set values": f"set values = ( {entries} )"})
+
+
+# START-UP TIME
+
+@pytest.mark.parametrize("ramps", ["10n 4n 6n", "4n 6n 10n", "6n 10n 4n"])
+def test_t90_worst_of_runs(tmp_path, ramps):
+    # 90% of a 10 ns ramp is 9 ns; a 5 GHz sinewave reaches it within a period
+    values = run("startup_t90.sp", tmp_path, {"foreach rise": f"foreach rise {ramps}"})
+    assert figure(values, "t90_ns") == pytest.approx(9.1, abs=0.15)
+
+
+def test_t90_without_growth_fails(tmp_path):
+    # an envelope that never rises leaves no crossing of 90%
+    with pytest.raises(SpiceFailure):
+        run("startup_t90.sp", tmp_path, {"venv envelope": "venv envelope 0 dc 0"})
+
+
+def test_t90_without_enable_fails(tmp_path):
+    with pytest.raises(SpiceFailure):
+        run("startup_t90.sp", tmp_path, {"ven en": "ven en 0 dc 0"})
+
+
+# DECISION
+
+def decision(tmp_path, low, high, **extra):
+    replace = {"set case_low": f"set case_low = ( {low} )", "set case_high": f"set case_high = ( {high} )"}
+    return run("decision.sp", tmp_path, replace | extra)
+
+
+@pytest.mark.parametrize("low, high, margin", [
+    ("3m 0 0", "-7m 1.2 0", 3.0),
+    ("7m 0 0", "-3m 1.2 0", 3.0),
+])
+def test_decision_margin_is_smaller_side(tmp_path, low, high, margin):
+    values = decision(tmp_path, low, high)
+    assert figure(values, "right") == 1
+    assert figure(values, "margin_mv") == pytest.approx(margin, abs=0.01)
+    assert figure(values, "comp_idle_ok") == 1
+    assert values["det_cm_v"] == pytest.approx([0.5] * 2, abs=1e-6)
+
+
+def test_decision_wrong_sign(tmp_path):
+    # detector pointing away from quadrature below it, comp high there
+    values = decision(tmp_path, "-3m 1.2 0", "-7m 1.2 0")
+    assert figure(values, "right") == 0
+    assert figure(values, "margin_mv") == pytest.approx(-3.0, abs=0.01)
+
+
+def test_decision_comp_low_above_quadrature(tmp_path):
+    values = decision(tmp_path, "3m 0 0", "-7m 0.2 0")
+    assert figure(values, "right") == 0
+
+
+@pytest.mark.parametrize("low_idle, high_idle, ok", [
+    ("0", "1.15", 1),
+    ("0.6", "0", 0),
+    ("0", "0.6", 0),
+    ("0.13", "0", 0),
+    ("1.07", "1.2", 0),
+])
+def test_comp_idle(tmp_path, low_idle, high_idle, ok):
+    values = decision(tmp_path, f"3m 0 {low_idle}", f"-7m 1.2 {high_idle}")
+    assert figure(values, "comp_idle_ok") == ok
+    # meas and print both write comp_idle_v, once for each run
+    idle = sorted(set(values["comp_idle_v"]))
+    assert idle == pytest.approx(sorted({float(low_idle), float(high_idle)}), abs=1e-3)
+
+
+def test_decision_missing_detector_fails(tmp_path):
+    with pytest.raises(SpiceFailure):
+        decision(tmp_path, "3m 0 0", "-7m 1.2 0", **{"vdetn xdut.det_n": "", "rdetn xdut.det_n": ""})
+
+
+# LOOP GAIN
+
+@pytest.mark.parametrize("gains, picked, lowest, highest", [
+    ("3.3 4.0 4.8", 4.8, 3.3, 4.8),   # 1.1 above the minimum against 1.04 below the maximum
+    ("4.8 4.0 3.3", 4.8, 3.3, 4.8),
+    ("3.1 4.0 4.5", 3.1, 3.1, 4.5),   # 1.03 against 1.11
+    ("4.5 3.1", 3.1, 3.1, 4.5),
+    ("2.0 4.0", 2.0, 2.0, 4.0),
+    ("6.0 3.5", 6.0, 3.5, 6.0),
+])
+def test_loopgain_pick(tmp_path, gains, picked, lowest, highest):
+    values = run("loopgain.sp", tmp_path, {"foreach gain": f"foreach gain {gains}"})
+    assert figure(values, "gm_r") == pytest.approx(picked, rel=2e-3)
+    assert figure(values, "gm_r_lowest") == pytest.approx(lowest, rel=2e-3)
+    assert figure(values, "gm_r_highest") == pytest.approx(highest, rel=2e-3)
+
+
+def test_loopgain_open_tank_fails(tmp_path):
+    # no inductor, so the admittance's imaginary part never crosses zero
+    with pytest.raises(SpiceFailure):
+        run("loopgain.sp", tmp_path, {"l_tank": "l_tank tank_ip tank_in 2"})
