@@ -77,8 +77,8 @@ def decision(tmp_path, low, high, **extra):
 
 
 @pytest.mark.parametrize("low, high, margin", [
-    ("3m 0 0", "-7m 1.2 0", 3.0),
-    ("7m 0 0", "-3m 1.2 0", 3.0),
+    ("3m 0 0 0", "-7m 1.2 0 0", 3.0),
+    ("7m 0 0 0", "-3m 1.2 0 0", 3.0),
 ])
 def test_decision_margin_is_smaller_side(tmp_path, low, high, margin):
     values = decision(tmp_path, low, high)
@@ -90,13 +90,13 @@ def test_decision_margin_is_smaller_side(tmp_path, low, high, margin):
 
 def test_decision_wrong_sign(tmp_path):
     # detector pointing away from quadrature below it, comp high there
-    values = decision(tmp_path, "-3m 1.2 0", "-7m 1.2 0")
+    values = decision(tmp_path, "-3m 1.2 0 0", "-7m 1.2 0 0")
     assert figure(values, "right") == 0
     assert figure(values, "margin_mv") == pytest.approx(-3.0, abs=0.01)
 
 
 def test_decision_comp_low_above_quadrature(tmp_path):
-    values = decision(tmp_path, "3m 0 0", "-7m 0.2 0")
+    values = decision(tmp_path, "3m 0 0 0", "-7m 0.2 0 0")
     assert figure(values, "right") == 0
 
 
@@ -108,16 +108,24 @@ def test_decision_comp_low_above_quadrature(tmp_path):
     ("1.07", "1.2", 0),
 ])
 def test_comp_idle(tmp_path, low_idle, high_idle, ok):
-    values = decision(tmp_path, f"3m 0 {low_idle}", f"-7m 1.2 {high_idle}")
+    values = decision(tmp_path, f"3m 0 {low_idle} {low_idle}", f"-7m 1.2 {high_idle} {high_idle}")
     assert figure(values, "comp_idle_ok") == ok
     # meas and print both write comp_idle_v, once for each run
     idle = sorted(set(values["comp_idle_v"]))
     assert idle == pytest.approx(sorted({float(low_idle), float(high_idle)}), abs=1e-3)
 
 
+@pytest.mark.parametrize("early", ["0.6", "1.2"])
+def test_comp_idle_early_midrail(tmp_path, early):
+    # mid-rail from the operating point, or at the other rail, for 25 ns, then low until the strobe
+    values = decision(tmp_path, f"3m 0 0 {early}", "-7m 1.2 0 0")
+    assert figure(values, "comp_idle_ok") == 0
+    assert values["comp_idle_v"] == pytest.approx([0.0] * 4, abs=1e-6)
+
+
 def test_decision_missing_detector_fails(tmp_path):
     with pytest.raises(SpiceFailure):
-        decision(tmp_path, "3m 0 0", "-7m 1.2 0", **{"vdetn xdut.det_n": "", "rdetn xdut.det_n": ""})
+        decision(tmp_path, "3m 0 0 0", "-7m 1.2 0 0", **{"vdetn xdut.det_n": "", "rdetn xdut.det_n": ""})
 
 
 # LOOP GAIN
