@@ -4,8 +4,9 @@ Kokvane tuning range at mid code
 .include rig.inc
 
 .param vtune_v=0.1 code=32 round_on=0 kick=1 t_en=1n t_strobe=1 en_dc=0
-* The step is capped at 3 ps because a free step can end in a failed HBT solution at tstop.
-.tran 2p 16n 0 3p
+* The step is capped at 1 ps. A 3 ps cap read the frequency 0.22 to 0.29% low against 0.5 ps at
+* tt, 1 ps within 0.03%. A free step can also end in a failed HBT solution at tstop.
+.tran 2p 16n 0 1p
 
 .control
 save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn)

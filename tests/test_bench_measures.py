@@ -58,6 +58,12 @@ def test_t90_worst_of_runs(tmp_path, ramps):
     assert figure(values, "t90_ns") == pytest.approx(9.1, abs=0.15)
 
 
+def test_t90_still_growing_fails(tmp_path):
+    # an 18 ns ramp still grows in the final window from 17 to 20 ns
+    with pytest.raises(SpiceFailure, match="still grows"):
+        run("startup_t90.sp", tmp_path, {"foreach rise": "foreach rise 4n 18n"})
+
+
 def test_t90_without_growth_fails(tmp_path):
     # an envelope that never rises leaves no crossing of 90%
     with pytest.raises(SpiceFailure):
