@@ -2,16 +2,16 @@
 * 4 npn13G2 devices, collector to emitter and forward base to collector
 * xdut.xcore.xq1
 let vce_1 = v(tank_ip) - v(xdut.xcore.emit_ip)
-let vbc_1 = v(tank_in) - v(tank_ip)
+let vbc_1 = v(xdut.xcore.base_ip) - v(tank_ip)
 * xdut.xcore.xq2
 let vce_2 = v(tank_in) - v(xdut.xcore.emit_in)
-let vbc_2 = v(tank_ip) - v(tank_in)
+let vbc_2 = v(xdut.xcore.base_in) - v(tank_in)
 * xdut.xcore.xq3
 let vce_3 = v(tank_qp) - v(xdut.xcore.emit_qp)
-let vbc_3 = v(tank_qn) - v(tank_qp)
+let vbc_3 = v(xdut.xcore.base_qp) - v(tank_qp)
 * xdut.xcore.xq4
 let vce_4 = v(tank_qn) - v(xdut.xcore.emit_qn)
-let vbc_4 = v(tank_qp) - v(tank_qn)
+let vbc_4 = v(xdut.xcore.base_qn) - v(tank_qn)
 meas tran stress_peak max vce_1 from=1n to=32n
 let vce_peak_v = stress_peak
 let vce_peak_v_at = 1
