@@ -155,3 +155,15 @@ def test_loopgain_open_tank_fails(tmp_path):
     # no inductor, so the admittance's imaginary part never crosses zero
     with pytest.raises(SpiceFailure):
         run("loopgain.sp", tmp_path, {"l_tank": "l_tank tank_ip tank_in 2"})
+
+
+# DETECTOR COMMON MODE
+
+def test_common_mode_in_window(tmp_path):
+    values = run("common_mode.sp", tmp_path)
+    assert figure(values, "common_mode_v") == pytest.approx(0.49, abs=1e-4)
+
+
+def test_common_mode_missing_side_fails(tmp_path):
+    with pytest.raises(SpiceFailure):
+        run("common_mode.sp", tmp_path, {"vcm_n cm_n": "", "rcm_n cm_n": ""})
