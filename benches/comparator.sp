@@ -3,7 +3,7 @@ StrongARM comparator offset by bisection at the detector's output common mode
 .include ../blocks/iq_detector.sp
 .include ../blocks/strongarm.sp
 
-.param swing=0.25
+.param swing=0.25 en_at=1n
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -14,7 +14,7 @@ vsupply vdd 0 {vdd}
 * down at enable, and the step reaches the mixers' switch nodes, which recover only slowly
 * through the switches. The output common mode then sits about 0.1 V below the detector's
 * operating point, near its lowest from 25 to 60 ns at tt, and the offset is taken there. The
-* sinewaves stop before the first trial.
+* sinewaves stop and the buffers stay off during the trials, which saves time.
 vt_ip tank_src_ip 0 sin({vddo} {swing} 5g 0 0 0)
 vt_in tank_src_in 0 sin({vddo} {swing} 5g 0 0 180)
 vt_qp tank_src_qp 0 sin({vddo} {swing} 5g 0 0 -90)
@@ -25,7 +25,7 @@ rt_qp tank_src_qp tank_qp 170
 rt_qn tank_src_qn tank_qn 170
 ibuf_i vdd bias_i 250u
 ibuf_q vdd bias_q 250u
-ven en_src 0 pulse(0 {vdd} 1n 50p 50p 1 2)
+ven en_src 0 pulse(0 {vdd} {en_at} 50p 50p 1 2)
 ren en_src en 50
 xbuf_i tank_ip tank_in i_p i_n bias_i en vdd 0 cml_buf
 xbuf_q tank_qp tank_qn q_p q_n bias_q en vdd 0 cml_buf
@@ -63,6 +63,7 @@ tran 10p 30n 0 10p
 set common_mode = $&common_mode_v
 destroy all
 alterparam swing = 0
+alterparam en_at = 1
 reset
 let vcm = $common_mode
 let lo = -5m
