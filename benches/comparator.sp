@@ -1,39 +1,17 @@
 StrongARM comparator offset by bisection at the detector's output common mode
-.include ../blocks/cml_buf.sp
 .include ../blocks/iq_detector.sp
 .include ../blocks/strongarm.sp
-
-.param swing=0.25 en_at=1n
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
 * DETECTOR COMMON MODE
-* A copy of the detector runs as in the whole circuit: tank sinewaves of 0.5 V peak differential
-* around vddo in quadrature, through the real buffers, enabled at 1 ns. The buffers' outputs step
-* down at enable, and the step reaches the mixers' switch nodes, which recover only slowly
-* through the switches. The output common mode then sits about 0.1 V below the detector's
-* operating point, near its lowest from 25 to 60 ns at tt, and the offset is taken there. The
-* sinewaves stop and the buffers stay off during the trials, which saves time.
-vt_ip tank_src_ip 0 sin({vddo} {swing} 5g 0 0 0)
-vt_in tank_src_in 0 sin({vddo} {swing} 5g 0 0 180)
-vt_qp tank_src_qp 0 sin({vddo} {swing} 5g 0 0 -90)
-vt_qn tank_src_qn 0 sin({vddo} {swing} 5g 0 0 90)
-rt_ip tank_src_ip tank_ip 170
-rt_in tank_src_in tank_in 170
-rt_qp tank_src_qp tank_qp 170
-rt_qn tank_src_qn tank_qn 170
-ibuf_i vdd bias_i 250u
-ibuf_q vdd bias_q 250u
-ven en_src 0 pulse(0 {vdd} {en_at} 50p 50p 1 2)
-ren en_src en 50
-xbuf_i tank_ip tank_in i_p i_n bias_i en vdd 0 cml_buf
-xbuf_q tank_qp tank_qn q_p q_n bias_q en vdd 0 cml_buf
-xload_ip i_p 0 cap_cmim w=5.77u l=5.77u                  ; 50 fF
-xload_in i_n 0 cap_cmim w=5.77u l=5.77u
-xload_qp q_p 0 cap_cmim w=5.77u l=5.77u
-xload_qn q_n 0 cap_cmim w=5.77u l=5.77u
-xdet_cm i_p i_n q_p q_n cm_p cm_n vdd 0 iq_detector
+* A copy of the detector at its operating point. Its inputs are AC-coupled, so the level that
+* holds them sets nothing. The whole circuit's detector dips about 0.1 V below this point at
+* enable and is back within about 10 mV of it by the decision bench's strobe at 60 ns (tt), and
+* nearer still by the search's first strobe.
+vdet_in det_in 0 {vdd / 2}
+xdet_cm det_in det_in det_in det_in cm_p cm_n vdd 0 iq_detector
 
 * DETECTOR OUTPUT
 * The detector's output resistance and last capacitor, so kickback lands as it would. The
@@ -58,13 +36,10 @@ ccomp comp 0 3f   ; one logic input
 * once the latch is back in reset. The sources are altered in place, which keeps this sample's
 * mismatch.
 .control
-tran 10p 30n 0 10p
+op
 .include common_mode.inc
 set common_mode = $&common_mode_v
 destroy all
-alterparam swing = 0
-alterparam en_at = 1
-reset
 let vcm = $common_mode
 let lo = -5m
 let hi = 5m

@@ -159,7 +159,7 @@ def test_loopgain_open_tank_fails(tmp_path):
 
 # DETECTOR COMMON MODE
 
-def test_common_mode_in_window(tmp_path):
+def test_common_mode_at_operating_point(tmp_path):
     values = run("common_mode.sp", tmp_path)
     assert figure(values, "common_mode_v") == pytest.approx(0.49, abs=1e-4)
 
