@@ -12,9 +12,9 @@ save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn) v(out_ip) v(out_in) v(out_qp) v
 .include lv_save.inc
 
 * OPERATING POINTS
-* vtune 0.1, 0.6 and 1.1 V, each at codes 0, 32 and 63. The worst stress sits at a bank end at
-* vtune 1.1 V (fast) or 0.6 V (tt), the lowest swing at vtune 0.1 V and a bank end, and the worst
-* imbalance at a bank end at vtune 0.1 V (tt) or 0.6 V (fast), so no point can be left out.
+* vtune 0.1, 0.6 and 1.1 V, each at codes 0, 32 and 63. The stress, swing and imbalance are worst
+* at a bank end and the current at code 32, and the vtune that sets each worst has moved between
+* the ends and the middle as the core changed, so every point runs.
 set lv_values = ( )
 set vce_values = ( )
 set vbc_values = ( )
