@@ -1,11 +1,21 @@
-StrongARM comparator offset by bisection
+StrongARM comparator offset by bisection at the detector's output common mode
+.include ../blocks/iq_detector.sp
 .include ../blocks/strongarm.sp
 
 * SUPPLY
 vsupply vdd 0 {vdd}
 
+* DETECTOR COMMON MODE
+* A copy of the detector at its operating point. Its inputs are AC-coupled, so the level that
+* holds them sets nothing. The whole circuit's detector dips about 0.1 V below this point at
+* enable and is back within about 10 mV of it by the decision bench's strobe at 60 ns (tt), and
+* nearer still by the search's first strobe.
+vdet_in det_in 0 {vdd / 2}
+xdet_cm det_in det_in det_in det_in cm_p cm_n vdd 0 iq_detector
+
 * DETECTOR OUTPUT
-* The detector's output resistance and last capacitor, so kickback lands as it would.
+* The detector's output resistance and last capacitor, so kickback lands as it would. The
+* sources move to the copy's common mode before the first trial.
 vsrc_p src_p 0 {vdd / 2}
 vsrc_n src_n 0 {vdd / 2}
 xrsrc_p src_p in_p 0 rppd w=1u l=30u               ; 7.8 kOhm
@@ -27,8 +37,8 @@ ccomp comp 0 3f   ; one logic input
 * mismatch.
 .control
 op
-let vcm = v(src_p)
-set common_mode = $&vcm
+.include common_mode.inc
+set common_mode = $&common_mode_v
 destroy all
 let vcm = $common_mode
 let lo = -5m
