@@ -1,58 +1,87 @@
-* UNIT CELL
-* One 1.15 um MIM, the smallest that passes the rules, over its own switch and pull-up. Every bit
-* is built from whole cells, so the bits ratio exactly, and the bit node has a DC path in both
-* states: the switch holds it at vss when on, and the pull-up holds it at vdd when off, which
-* keeps the switch's drain junction reverse-biased under the swing.
-.subckt trim_cell top code vdd vss
+* UNIT CAPACITORS
+* One 1.15 um MIM a cell, the smallest that passes the rules. A bit of N cells is N MIMs on one bit
+* node over one switch and one pull-up with m=N, which the kit's model multiplies exactly, so the
+* bits ratio exactly. The cells of a bit share one mismatch draw in simulation.
+.subckt trim_mim top bit
 xc top bit cap_cmim w=1.15u l=1.15u
-xs bit code vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; about 5 kOhm on, a Q near 4 with the MIM
-xp bit code vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; weak, so the off cell keeps most of its contrast
-.ends trim_cell
+.ends trim_mim
 
-.subckt trim_cell2 top code vdd vss
-x1 top code vdd vss trim_cell
-x2 top code vdd vss trim_cell
-.ends trim_cell2
+.subckt trim_mim2 top bit
+x1 top bit trim_mim
+x2 top bit trim_mim
+.ends trim_mim2
 
-.subckt trim_cell4 top code vdd vss
-x1 top code vdd vss trim_cell2
-x2 top code vdd vss trim_cell2
-.ends trim_cell4
+.subckt trim_mim4 top bit
+x1 top bit trim_mim2
+x2 top bit trim_mim2
+.ends trim_mim4
 
-.subckt trim_cell8 top code vdd vss
-x1 top code vdd vss trim_cell4
-x2 top code vdd vss trim_cell4
-.ends trim_cell8
+.subckt trim_mim8 top bit
+x1 top bit trim_mim4
+x2 top bit trim_mim4
+.ends trim_mim8
 
-.subckt trim_cell16 top code vdd vss
-x1 top code vdd vss trim_cell8
-x2 top code vdd vss trim_cell8
-.ends trim_cell16
+.subckt trim_mim16 top bit
+x1 top bit trim_mim8
+x2 top bit trim_mim8
+.ends trim_mim16
 
-.subckt trim_cell32 top code vdd vss
-x1 top code vdd vss trim_cell16
-x2 top code vdd vss trim_cell16
-.ends trim_cell32
+.subckt trim_mim32 top bit
+x1 top bit trim_mim16
+x2 top bit trim_mim16
+.ends trim_mim32
 
 .subckt trim_bank tank_p tank_n code5 code4 code3 code2 code1 code0 round vdd vss
 
 * POSITIVE SIDE
-xu5_p tank_p code5 vdd vss trim_cell32
-xu4_p tank_p code4 vdd vss trim_cell16
-xu3_p tank_p code3 vdd vss trim_cell8
-xu2_p tank_p code2 vdd vss trim_cell4
-xu1_p tank_p code1 vdd vss trim_cell2
-xu0_p tank_p code0 vdd vss trim_cell
-xur_p tank_p round vdd vss trim_cell
+xu5_p tank_p bit5_p trim_mim32
+xu4_p tank_p bit4_p trim_mim16
+xu3_p tank_p bit3_p trim_mim8
+xu2_p tank_p bit2_p trim_mim4
+xu1_p tank_p bit1_p trim_mim2
+xu0_p tank_p bit0_p trim_mim
+xur_p tank_p bitr_p trim_mim
+* Each cell's switch is one 1 um finger, about 5 kOhm on, a Q near 4 with its MIM. Each cell's
+* pull-up holds the bit node at vdd while the switch is off, so the switch's drain junction stays
+* reverse-biased under the swing and every node has a DC path. It is weak, so the off cell keeps
+* most of its contrast.
+xs5_p bit5_p code5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4_p bit4_p code4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3_p bit3_p code3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2_p bit2_p code2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1_p bit1_p code1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs0_p bit0_p code0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr_p bitr_p round vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp5_p bit5_p code5 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp4_p bit4_p code4 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp3_p bit3_p code3 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2_p bit2_p code2 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp1_p bit1_p code1 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp0_p bit0_p code0 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpr_p bitr_p round vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * NEGATIVE SIDE
-xu5_n tank_n code5 vdd vss trim_cell32
-xu4_n tank_n code4 vdd vss trim_cell16
-xu3_n tank_n code3 vdd vss trim_cell8
-xu2_n tank_n code2 vdd vss trim_cell4
-xu1_n tank_n code1 vdd vss trim_cell2
-xu0_n tank_n code0 vdd vss trim_cell
-xur_n tank_n round vdd vss trim_cell
+xu5_n tank_n bit5_n trim_mim32
+xu4_n tank_n bit4_n trim_mim16
+xu3_n tank_n bit3_n trim_mim8
+xu2_n tank_n bit2_n trim_mim4
+xu1_n tank_n bit1_n trim_mim2
+xu0_n tank_n bit0_n trim_mim
+xur_n tank_n bitr_n trim_mim
+xs5_n bit5_n code5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4_n bit4_n code4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3_n bit3_n code3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2_n bit2_n code2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1_n bit1_n code1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs0_n bit0_n code0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr_n bitr_n round vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp5_n bit5_n code5 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=32 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp4_n bit4_n code4 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp3_n bit3_n code3 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=8 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2_n bit2_n code2 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp1_n bit1_n code1 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp0_n bit0_n code0 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpr_n bitr_n round vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOAD
 c_wire_p tank_p vss 4f                        ; bank spine, estimate

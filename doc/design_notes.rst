@@ -104,6 +104,28 @@ Assist gates at 1.185 V when en falls
    The outputs step up by 0.3 V as the tail turns off. The assist bias resistors were halved to
    2.5 kOhm, which gives 1.136 V with no loss of swing.
 
+Buffer offset reached the pins (R18)
+   The pair, the assist pair and the tail all carry length mismatch at 0.13 um, and the buffer's
+   DC gain passed it to the pins, where a DC offset moves the zero crossings that the link uses
+   and the AC-coupled detector cannot see. A split tail with degeneration was rejected, since two
+   tail devices add their own mismatch almost in full. The pins are now AC-coupled through 1 pF
+   and biased from the gate bias through 20 kOhm, which costs about 9% of swing. The buffer bench
+   over 10 seeds at tt gave a worst crossing shift of 0.18 degree, against 2.61 before. The
+   pins' 20 ns time constant is still settling in a short whole-circuit run, which the pre-trim
+   bench's figure includes.
+
+Gate bias followed vdd instead of threshold (R15)
+   The 0.73 vdd divider put the gates highest at fast, where the tank swings most, and the gate
+   reached 1.308 V to bulk at vtune 1.1 V. A diode at the pair's density over a 2 kOhm head now
+   sets vbias, about 0.71 V at fast where the divider gave 0.92 V.
+
+Assist stability (R28)
+   The stability bench reads the real part of the differential output admittance from 10 MHz
+   to 30 GHz, balanced and with a 14.5 mV threshold offset on one assist device (3 sigma). Its
+   lowest value is 0.75 to 1.06 mS over the corners. The low-frequency impedance peak the review
+   found is still there (1165 Ohm at 1.06 GHz at slow). It is a peak of a stable, positive
+   conductance, and the assist's share was not retuned.
+
 Bias block
 ----------
 
@@ -164,11 +186,20 @@ Slow low-pass
    slow time constant was about 80 ns. Since the preamplifier keeps the comparator's kickback
    to 25 to 40 uV, the network is now 6 kOhm, 0.5 pF, 4 kOhm and 0.25 pF.
 
-Detector offset under mismatch
-   Over 10 seeds at tt the detector's offset sigma is about 1.9 mV (0.29 degrees), against the
-   0.12 degrees the error budget allows. A version with 0.26 um switches gave 1.2 mV but only
-   5.3 mV per degree at fast. The comparator (0.42 mV sigma) takes back part of the budget. The
-   cal bench must carry both offsets, and the budget is to be recomputed then.
+Detector offset under mismatch (R30)
+   Over 10 seeds at tt the detector's offset sigma was about 1.5 mV at 3.2 mV per degree (0.46
+   degree). Turning mismatch off group by group showed that it comes from the 16 switches (0.06 mV
+   without them), and mostly from their 2 nm length mismatch, which area does not reduce. Switches
+   at 0.26 um gave 0.62 to 0.80 mV but cut the gain to 2.3 to 2.5 mV per degree, which would take
+   the detector gain row below 5 mV per degree at fast with the real buffers. The switches stay,
+   and the row of 0.75 mV stays pending. The chopped search of the plan is the remaining fix and
+   was not built in this issue. The offset bench now expands the whole top first (review R14)
+   and drives the pins with the core and buffers idle.
+
+Comparator latch at mid-rail (R23)
+   The SR latch had no reset and sat at 0.603 V on both outputs from the operating point. comp is
+   now NOR(reset, comp_b, en_b), so en clears it, and comp stays within 5 mV of vss before the
+   first strobe in a 45 ns whole-circuit run at tt.
 
 Loop gain, attempt 2 (not adopted)
    The varactors take 60% of the tank's loss at fast: with them removed the loopgain deck gives
@@ -196,6 +227,72 @@ Loop gain, attempt 3 (not adopted)
    so the row stays pending at 2.40. Keeping the lower varactor bias needs the buffers' gate
    bias lowered or the start-up overshoot of the tank amplitude removed, and the buffer's tail
    headroom at slow must then be checked.
+
+Core rework over the operating range
+------------------------------------
+
+The first cut was judged at vtune 0.6 V alone. Over the whole range it missed the loop gain
+(about 2 at vtune 0.1 V at every corner, review R16) and the stress rows. The figures below are
+from short schematic runs of our scratch loop-gain, core transient and code-step decks, and from
+``signoff sim`` of the project's benches, as named.
+
+Varactor loss set the loop gain's spread
+   An AC run of one sg13_hv_nmos varactor (150 um, L = 1 um) gave a Q of only 1.3 in inversion
+   and 1.8 depleted at 5 GHz, so at vtune 0.1 V the varactors carried most of the tank's loss and
+   the loop gain moved by 1.6 to 1.8 between the tuning ends. hv devices at L = 0.45 um gave a Q of
+   about 5, and the loop gain still moved by 1.6. The varactors are now sg13_lv_nmos at
+   L = 0.25 um, whose Q in the same run is above 200. Their gates are biased at 0.61 vdd and take
+   the tank through a 1.35 pF MIM of about their own size, which halves the gate swing at the low
+   end, so every terminal pair stays under 1.2 V (largest 0.98 V from gate to bulk at fast,
+   vtune 1.1 V). The loop gain now moves by about 1.1 over vtune.
+
+Base-collector forward bias (R20) and start-up overshoot (R35)
+   The bases now take the other collector through a 0.49 pF MIM and sit at 0.84 vddo, so the
+   base-collector junctions see at most about 0.5 V forward in the settled swing. The start-up
+   overshoot came from the bias block's turn-on pulse, which drove the tail gates 50% past their
+   final level for 2 ns and the tank amplitude 72% past its final value at fast. The pulse is
+   removed. The overshoot went with it, and the start-up row moved from 5.2 to 8.3 ns at slow
+   (startup bench, vtune 0.6 V).
+
+Coupling strength against overdrive (R21)
+   Giving the coupling devices 0.3 V of trough overdrive, by biasing their gates from vddo while
+   the bases sat lower, cut the coupling ratio to about 0.45. The code step grew to 2.3 degrees a
+   code and the core left quadrature lock at the code ends. The coupling strength comes from the
+   modulation of the coupling devices' on-resistance, so their gate trough is kept within about
+   0.1 V of threshold (gates on the base bias). The model takes m per corner, as R21 allows.
+
+Loaded Q and the code step
+   With the lossless varactors the tank's loaded Q rose to about 8 and the step to 1.4 to 1.6
+   degrees a code. A fixed rppd shunt across each tank (1.5 kOhm) now sets the loaded Q near 6,
+   which keeps the loop gain flat over vtune, and the banks hang on the varactor side of the series
+   MIMs, where a unit counts about half. The coupling MIMs went from 384 fF to 1 pF so the gate
+   sees more of the other tank. Code-step bench at tt after these changes, with the first cut's
+   bank: 0.32 degree a code on average but 0.59 at the carry into bit 5.
+
+Bank nonlinearity and floating nodes (R19, R22)
+   The carry into bit 5 was 2.2 times the LSB. An AC run of one bank showed the capacitance per
+   unit rising from 0.58 fF in bit 0 to 0.71 fF in bit 5, because a single-finger switch and a
+   32-finger switch of the same width per unit do not present the same off capacitance in the
+   model. Pull-ups shared by each bit made it far worse (11 times the LSB at the carry), since a
+   bit's pull-up adds a fixed capacitance that weighs most on bit 0. The bank is now built from
+   identical cells, each one 1.15 um MIM over its own 1 um switch and its own weak pull-up to
+   vdd, so the bits ratio exactly and there is no middle node. The code-step bench at tt gives
+   0.342 to 0.346 degree a code over 0 to 63, monotonic, and 21.7 degrees of span. rshunt is no
+   longer needed in any simulation.
+
+Current budget
+   With the cores at 2.8 mA, the buffers' AC-coupled outputs and their new gate bias, the outputs
+   bench read 14.93 mA at tt. The core and buffer bias legs were halved to 0.125 mA with the
+   mirror ratios raised to match, and the buffer tail ratio went from 12 to 9.5 (in units of the
+   old leg). The outputs bench then read 13.55 mA at tt, vtune 0.6 V.
+
+Loop gain, attempts 4 to 6
+   Attempt 4: thin-oxide varactors and AC-coupled bases with 1.4 mA tails gave 3.07 to 4.12 over
+   vtune, codes and corners, but the code step was 1.6 degrees. Attempt 5: the damped tank
+   (1.0 kOhm) with 2.8 mA tails gave 2.69 to 3.34 with a step of 0.42 to 0.66. Attempt 6: the banks
+   on the varactor side and 1.5 kOhm of damping gave 3.09 to 3.73 (scratch loop-gain deck over
+   vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63, at tt, slow and fast). The loopgain bench's
+   figures for the final circuit are in the README.
 
 Search logic and tables
 -----------------------
