@@ -27,35 +27,37 @@ opposite senses.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated by ngspice in
-the `signoff run signoff/kokvane.toml` that `.ci/run` makes, bench by bench. Rows marked pending
-are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (the core's layout is not yet extracted), simulated by
+ngspice in one `signoff run signoff/kokvane.toml` of the tree at commit afa3450, bench by bench.
+Each is the worst over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes
+0, 32 and 63 where the bank matters. Rows that miss are listed, with their reasons, in
+`signoff/pending`.
 
 | row | bench figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.51 | 4.40 | 4.64 | met on schematic |
-| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.20 | 5.03 | 5.39 | met on schematic |
-| output_swing | outputs.swing_min_mv | at least 300 mV | 468 | 509 | 434 | met on schematic |
-| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.001 | 0.004 | 0.003 | met on schematic |
-| vce_peak | outputs.vce_peak_v | at most 1.5 V | 0.97 | 0.98 | 1.07 | met |
-| lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.10 | 1.07 | 1.17 | met |
-| supply_current | outputs.idd_ma | at most 14 mA at tt | 13.82 | (13.79) | (14.44) | met |
-| startup | startup.t90_ns | at most 15 ns at slow | | 5.21 | | met |
-| startup_loop_gain | loopgain.gm_r | 3 to 5 | 3.72 | 3.45 | 2.40 | pending (fast) |
-| detector_gain | detector.gain_mv_deg | at least 5 mV/deg | 6.37 | 7.21 | 5.58 | met |
-| comparator_offset | comparator.offset_mv, sigma of 30 seeds | at most 1.0 mV | 0.42 | 0.42 | 0.42 | met |
-| decision_typical, decision_corners | decision.right (margin_mv) | 1 | 1 (13.7) | 1 (19.8) | 1 (24.7) | met |
+| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.58 | 4.51 | 4.71 | met on schematic |
+| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.26 | 5.14 | 5.41 | met on schematic |
+| output_swing | outputs.swing_min_mv | at least 300 mV | | | 456 (worst) | met on schematic |
+| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | | 0.76 (codes 0, 63) | | missed, pending |
+| vce_peak | outputs.vce_peak_v | at most 1.5 V | | 1.32 (worst) | | met |
+| lv_stress | outputs.lv_vmax_v | at most 1.2 V | | | 1.14 (worst) | met |
+| supply_current | outputs.idd_ma | at most 14 mA at tt | 14.51 | | | missed, pending (settling, see pending) |
+| startup | startup.t90_ns | at most 15 ns at slow | | 9.01 | | met |
+| startup_loop_gain | loopgain.gm_r | 3 to 5 | | 2.965 (lowest) | | missed, pending |
+| detector_gain | detector.gain_mv_deg | at least 5 mV/deg | | | 5.41 (worst) | met |
+| comparator_offset | comparator.offset_mv, sigma of 30 seeds | at most 1.0 mV | | | 0.50 (worst) | met |
+| decision_typical, decision_corners | decision.right | 1 | 1 | 1 | 1 | met |
 | logic_bench | logic.failures | 0 | 0 | | | met |
-| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -105.4 | -106.0 | -103.9 | missed, gates nothing |
-| phase_error_calibrated, phase_error_model_code, model_agreement | cal, codecheck, agree | | | | | pending, model not built |
-| logic_reset, flow rows | reset, flow | | | | | pending, not built |
+| code_step_max, code_step_min | codestep, degrees a code | 0.2 to 0.5 | 0.34 | 0.38 | 0.198 to 0.20 | min missed at fast, pending |
+| buffer_stability | stability.g_min_ms | at least 0.1 mS | | 0.75 (worst) | | met |
+| buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.29 | | | met |
+| crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.97 | | | missed, pending |
+| detector_offset | detector_offset.offset_mv, sigma of 10 seeds | at most 0.75 mV | 2.57 | | | missed, pending |
+| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | | -107.4 (worst) | | missed, gates nothing |
+| model, reset, flow rows | cal, codecheck, agree, reset, flow | | | | | pending, not built |
 
-The outputs bench also prints the oscillation frequency and the phase error before any trim at
-code 32 and vtune 0.6 V: 5.03 GHz and +0.19 degrees at tt, 4.99 GHz and +0.15 at slow,
-4.92 GHz and -0.04 at fast, with no mismatch. Figures in brackets are outside the row's corners.
-The loopgain bench also prints gm_r_vlo, the loop gain at vtune 0.1 V, which no row judges:
-2.06, 1.96 and 1.89 at tt, slow and fast. The core still starts there at every corner (tune
-bench).
+The pre-trim output phase error at code 32 and vtune 0.6 V over 8 seeds at tt is 0.17 to 6.3
+degrees (pretrim bench), inside the bank's span of 21.7 degrees (codestep bench, tt).
 
 ## Layout of the repository
 
