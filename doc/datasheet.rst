@@ -72,6 +72,9 @@ Pins
 Operating figures at typical
 ----------------------------
 
+Worst over vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63 where the bench sweeps them, from one
+``signoff run`` of commit 914a854 on the schematic. The README gives every corner.
+
 .. list-table::
    :header-rows: 1
 
@@ -79,31 +82,31 @@ Operating figures at typical
      - Value
      - Source
    * - Tuning range at code 32
-     - 4.51 to 5.20 GHz
+     - 4.59 to 5.26 GHz
      - tune bench, schematic
-   * - Frequency at vtune 0.6 V
-     - 5.03 GHz
+   * - Output swing, peak differential, lowest point
+     - 500 mV
      - outputs bench, schematic
-   * - Output swing, peak differential
-     - 468 mV
-     - outputs bench, schematic
-   * - Phase error at code 32, no mismatch
-     - +0.19 degrees
-     - outputs bench, schematic
-   * - Total supply current
-     - 13.8 mA
+   * - Output phase error before trim, code 32, 8 seeds
+     - 0.17 to 6.3 degrees
+     - pretrim bench, schematic
+   * - Trim step and span
+     - 0.347 to 0.350 degree a code, 21.7 degrees
+     - codestep bench, schematic
+   * - Total supply current, 20 to 32 ns after enable
+     - 14.5 mA (13.55 mA settled, 30 to 45 ns, vtune 0.6 V)
      - outputs bench, schematic
    * - Start-up, enable to 90% amplitude (slow)
-     - 5.2 ns
+     - 9.0 ns
      - startup bench, schematic
    * - Detector gain
-     - 6.4 mV per degree
+     - 6.0 mV per degree
      - detector bench, schematic
    * - Comparator offset, sigma of 30 seeds
-     - 0.42 mV
+     - 0.47 mV
      - comparator bench, schematic
    * - Phase noise at 1 MHz, Leeson estimate
-     - -105.4 dBc/Hz
+     - -107.8 dBc/Hz
      - noise bench, schematic
 
 Integration notes

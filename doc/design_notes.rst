@@ -21,8 +21,8 @@ QVCO core
 
 Operating point failed on the trim bank
    The middle node between the two series MIMs of a trim unit has no DC path, and ngspice's
-   operating point failed with a singular matrix. The benches now run with ``rshunt=1e12``,
-   which leaves the node at 1 TOhm to ground. The unit itself is unchanged.
+   operating point failed with a singular matrix. The benches ran with ``rshunt=1e12`` until the
+   bank was rebuilt from one-MIM cells with a DC path on every node (see Bank nonlinearity below).
 
 Weak coupling and a drifting quadrature
    The first coupling network had 96 fF of coupling MIM and a 1.3 kOhm series poly against

@@ -28,32 +28,34 @@ opposite senses.
 ## Results
 
 Every figure below is from the schematic (the core's layout is not yet extracted), simulated by
-ngspice in one `signoff run signoff/kokvane.toml` of the tree at commit afa3450, bench by bench.
+ngspice in one `signoff run signoff/kokvane.toml` of the tree at commit 914a854, bench by bench. The
+CI run of the final commit gave the same figures.
 Each is the worst over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes
 0, 32 and 63 where the bank matters. Rows that miss are listed, with their reasons, in
 `signoff/pending`.
 
 | row | bench figure | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.58 | 4.51 | 4.71 | met on schematic |
+| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.59 | 4.51 | 4.71 | met on schematic |
 | tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.26 | 5.14 | 5.41 | met on schematic |
-| output_swing | outputs.swing_min_mv | at least 300 mV | | | 456 (worst) | met on schematic |
-| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | | 0.76 (codes 0, 63) | | missed, pending |
-| vce_peak | outputs.vce_peak_v | at most 1.5 V | | 1.32 (worst) | | met |
-| lv_stress | outputs.lv_vmax_v | at most 1.2 V | | | 1.14 (worst) | met |
-| supply_current | outputs.idd_ma | at most 14 mA at tt | 14.51 | | | missed, pending (settling, see pending) |
-| startup | startup.t90_ns | at most 15 ns at slow | | 9.01 | | met |
-| startup_loop_gain | loopgain.gm_r | 3 to 5 | | 2.965 (lowest) | | missed, pending |
-| detector_gain | detector.gain_mv_deg | at least 5 mV/deg | | | 5.41 (worst) | met |
-| comparator_offset | comparator.offset_mv, sigma of 30 seeds | at most 1.0 mV | | | 0.50 (worst) | met |
-| decision_typical, decision_corners | decision.right | 1 | 1 | 1 | 1 | met |
+| output_swing | outputs.swing_min_mv | at least 300 mV | 500 | 493 | 456 | met on schematic |
+| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.58 | 0.76 | 0.33 | missed at codes 0 and 63, pending |
+| vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.31 | 1.32 | 1.24 | met on schematic |
+| lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.11 | 1.11 | 1.14 | met on schematic |
+| supply_current | outputs.idd_ma | at most 14 mA at tt | 14.51 | | | missed, pending (not settled, see pending) |
+| startup | startup.t90_ns | at most 15 ns at slow | | 9.01 | | met on schematic |
+| startup_loop_gain | loopgain.gm_r | 3 to 5 | 3.20 | 2.965 | 3.04 | missed at slow, pending |
+| detector_gain | detector.gain_mv_deg | at least 5 mV/deg | 6.01 | 7.04 | 5.41 | met on schematic |
+| comparator_offset | comparator.offset_mv, sigma of 30 seeds | at most 1.0 mV | 0.47 | 0.47 | 0.50 | met on schematic |
+| decision_typical, decision_corners | decision.right | 1 | 1 | 1 | 1 | met on schematic |
 | logic_bench | logic.failures | 0 | 0 | | | met |
-| code_step_max, code_step_min | codestep, degrees a code | 0.2 to 0.5 | 0.34 | 0.38 | 0.198 to 0.20 | min missed at fast, pending |
-| buffer_stability | stability.g_min_ms | at least 0.1 mS | | 0.75 (worst) | | met |
-| buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.29 | | | met |
+| code_step_max | codestep.step_max_deg | at most 0.5 deg | 0.350 | 0.382 | 0.200 | met on schematic |
+| code_step_min | codestep.step_min_deg | at least 0.2 deg | 0.347 | 0.378 | 0.198 | missed at fast, pending |
+| buffer_stability | stability.g_min_ms | at least 0.1 mS | | 0.75 (lowest corner) | | met on schematic |
+| buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.29 | | | met on schematic |
 | crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.97 | | | missed, pending |
 | detector_offset | detector_offset.offset_mv, sigma of 10 seeds | at most 0.75 mV | 2.57 | | | missed, pending |
-| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | | -107.4 (worst) | | missed, gates nothing |
+| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.8 | -107.4 | -108.4 | missed, gates nothing |
 | model, reset, flow rows | cal, codecheck, agree, reset, flow | | | | | pending, not built |
 
 The pre-trim output phase error at code 32 and vtune 0.6 V over 8 seeds at tt is 0.17 to 6.3
