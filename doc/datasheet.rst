@@ -94,7 +94,7 @@ Worst over vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63 where the bench sweep
      - 0.347 to 0.350 degree a code, 21.7 degrees
      - codestep bench, schematic
    * - Total supply current, 20 to 32 ns after enable
-     - 14.5 mA (13.55 mA settled, 30 to 45 ns, vtune 0.6 V)
+     - 14.5 mA (13.55 mA from 30 to 45 ns at vtune 0.6 V, measured before the last bank change)
      - outputs bench, schematic
    * - Start-up, enable to 90% amplitude (slow)
      - 9.0 ns
