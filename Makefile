@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all test signoff pytest demo pending lvstress
+.PHONY: all test signoff pytest demo pending lvstress layout
 
 all: test
 
@@ -17,7 +17,16 @@ demo:
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+# LAYOUT
+# The kit's PCells are cached under build/layout/pcells, one GDS each.
+LAYOUT_SOURCES := $(wildcard layout/*.py)
+
+layout: build/layout/qvco_core.gds
+
+build/layout/qvco_core.gds: $(LAYOUT_SOURCES)
+	python3 layout/qvco_core.py
+
+signoff: build/layout/qvco_core.gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -10,9 +10,9 @@ xq2 tank_in base_in emit_in vss npn13G2 Nx=4
 * The coupling devices stay in triode. Their gate trough comes within about 0.1 V of threshold, so
 * the other tank modulates their on-resistance strongly and the coupling ratio stays near one.
 * Their bulk is the tail node inside an isolated p-well, so gate to bulk stays under 1.2 V.
+* The isolbox (l=30u w=40u, ring on vddo) is drawn in the layout only, since lvs has no isolbox device.
 xm1 emit_ip gate_ip tail_i tail_i sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
 xm2 emit_in gate_in tail_i tail_i sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
-xiso_i tail_i vddo vss isolbox l=30u w=40u     ; both coupling devices of core I
 xtail_i tail_i ibias_i vss vss sg13_lv_nmos w=112u l=0.5u ng=22 as=22.6p ad=21.3p ps=131.2u pd=120.3u   ; 2.8 mA, 22.4 times the 0.125 mA leg
 xref_i ibias_i ibias_i vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
@@ -21,7 +21,6 @@ xq3 tank_qp base_qp emit_qp vss npn13G2 Nx=4
 xq4 tank_qn base_qn emit_qn vss npn13G2 Nx=4
 xm3 emit_qp gate_qp tail_q tail_q sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
 xm4 emit_qn gate_qn tail_q tail_q sg13_lv_nmos w=75u l=0.13u ng=25 as=15.1p ad=14.3p ps=90.6u pd=84.5u
-xiso_q tail_q vddo vss isolbox l=30u w=40u
 xtail_q tail_q ibias_q vss vss sg13_lv_nmos w=112u l=0.5u ng=22 as=22.6p ad=21.3p ps=131.2u pd=120.3u
 xref_q ibias_q ibias_q vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
@@ -102,21 +101,6 @@ xinv2 code2_b code2 vdd vss inverter_hv
 xinv1 code1_b code1 vdd vss inverter_hv
 xinv0 code0_b code0 vdd vss inverter_hv
 
-* WIRE LOADS
-c_tank_ip tank_ip vss 25f                    ; tank routes to the coil pins, estimate
-c_tank_in tank_in vss 25f
-c_tank_qp tank_qp vss 25f
-c_tank_qn tank_qn vss 25f
-c_emit_ip emit_ip vss 2f
-c_emit_in emit_in vss 2f
-c_emit_qp emit_qp vss 2f
-c_emit_qn emit_qn vss 2f
-c_gate_ip gate_ip vss 3f
-c_gate_in gate_in vss 3f
-c_gate_qp gate_qp vss 3f
-c_gate_qn gate_qn vss 3f
-c_tail_i tail_i vss 5f
-c_tail_q tail_q vss 5f
 .ends qvco_core
 
 * Code inverter on vdd, hv because it spans the rail

@@ -83,7 +83,4 @@ xp1_n bit1_n code1 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=2 as=0.102p ad=0.102p
 xp0_n bit0_n code0 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpr_n bitr_n round vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* WIRE LOAD
-c_wire_p tank_p vss 4f                        ; bank spine, estimate
-c_wire_n tank_n vss 4f
 .ends trim_bank

@@ -52,7 +52,7 @@ def draw_unit(frame, pcells, dummy, track):
     frame.place(pcells.get("pmosHV", w="0.3u", l="2u", ng="1"), *PULLUP_AT, flip=True)
     frame.rect("m1", VSS_RAIL[1], 1.1, 1.13, 1.5)
     frame.rect("m1", 1.8, 1.15, 3.55, 1.45)
-    frame.via(BIT_U, BIT_V, "m1", "m5")
+    frame.via(BIT_U, BIT_V, "m1", "m5", pad="along")
     for layer in ("m2", "m4"):
         frame.rect(layer, BIT_U - 0.2, BIT_V - 0.2, BIT_U + 0.2, BIT_V + 0.2)
     frame.rect("m3", BIT_U - 0.15, BIT_V - 0.3, BIT_U + 0.15, BIT_V + 0.3)
@@ -86,7 +86,7 @@ def draw_array(frame, pcells, tie_round_to_vss, reach):
 
     # supply rails
     frame.rect("m1", 0, VSS_BUS[0], WIDTH, VSS_BUS[1])
-    frame.rect("m1", PITCH_U, VDD_BUS[0], WIDTH - PITCH_U, VDD_BUS[1])
+    frame.rect("m1", PITCH_U, VDD_BUS[0], WIDTH - 0.3, VDD_BUS[1])
     for column in range(1, 9):
         left = column * PITCH_U
         frame.rect("m1", left + VSS_RAIL[0], VSS_BUS[0], left + VSS_RAIL[1], 9 * PITCH_V)
@@ -102,7 +102,7 @@ def draw_array(frame, pcells, tie_round_to_vss, reach):
         name = "r" if bit == "r" else str(bit)
         target = line_v(name)
         frame.rect("m2", u - 0.1, target, u + 0.1, max(rows) * PITCH_V + STUB_V)
-        frame.via(u, target, "m2", "m4")
+        frame.via(u, target, "m2", "m4", pad="along")
         frame.rect("m3", u - 0.15, target - 0.3, u + 0.15, target + 0.3)
 
     # bit tracks, joined below the code lines where a bit spans columns
@@ -115,7 +115,7 @@ def draw_array(frame, pcells, tie_round_to_vss, reach):
         bottom = min(rows) * PITCH_V + BIT_V
         if bit in BUS_V:
             bottom = BUS_V[bit]
-            frame.via(u, bottom, "m3", "m4")
+            frame.via(u, bottom, "m3", "m4", pad="along")
         if top > bottom:
             frame.rect("m3", u - 0.15, bottom - 0.1, u + 0.15, top + 0.1)
     for bit, v in BUS_V.items():

@@ -38,7 +38,7 @@ class PCells:
         if key not in self.cells:
             path = os.path.join(PCELL_DIR, key + ".gds")
             if not os.path.exists(path):
-                python = os.environ.get("PYTHON_EXE", "python3")
+                python = os.environ.get("PYTHON_EXE", sys.executable)
                 subprocess.run([python, os.path.join(HERE, "pcells.py"), path, device, text], check=True)
             cell = gdstk.read_gds(path).top_level()[0]
             self.library.add(cell)
@@ -99,17 +99,19 @@ class Frame:
         rotation = math.atan2(total[1][0], total[0][0])  # total is R(rotation), times diag(1, -1) if reflected
         self.cell.add(gdstk.Reference(cell, self.point(u, v), rotation=rotation, x_reflection=reflect))
 
-    def via(self, u, v, bottom, top, columns=1, rows=1, **more):
+    def via(self, u, v, bottom, top, columns=1, rows=1, pad="across", **more):
         """A kit via_stack centred at (u, v); columns run along u."""
         params = {"b_layer": KIT_NAMES[bottom], "t_layer": KIT_NAMES[top], "vn_columns": columns, "vn_rows": rows, **more}
         self.place(self.pcells.get("via_stack", **params), u, v)
+        if columns * rows == 1:
+            # a single cut leaves the metals between its ends under their minimum area
+            low = METALS.index(bottom) + 1 if bottom in METALS else 1
+            half_u, half_v = (0.25, 0.15) if pad == "across" else (0.15, 0.25)
+            for layer in METALS[max(low, 1):min(METALS.index(top), 4)]:
+                self.rect(layer, u - half_u, v - half_v, u + half_u, v + half_v)
 
     def label(self, layer, text, u, v):
         x, y = self.point(u, v)
         number = LAYERS[layer][0]
         self.cell.add(gdstk.Label(text, (x, y), layer=number, texttype=25))
 
-
-def stack_size(columns, rows):
-    """Extent of a Metal1..Metal5 via_stack array: 0.41 um pitch, 0.105 um of metal round the cuts."""
-    return 0.41 * columns - 0.22 + 0.21, 0.41 * rows - 0.22 + 0.21
