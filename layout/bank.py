@@ -44,6 +44,7 @@ def draw_unit(frame, pcells, dummy, track):
         # Both plates on the bank node, so lvs drops the unit
         frame.rect("m5", 1.95, 0.9, 2.65, 2.65)
         frame.rect("tv1", 2.09, 1.2, 2.51, 1.62)
+        frame.rect("tm1", MIM_AT[0] - 0.245, -0.2, MIM_AT[0] + 1.395, MIM_AT[1])
         return
     frame.rect("m5", BIT_U - 0.3, 1.0, BIT_U + 0.3, 2.65)
 
@@ -82,7 +83,10 @@ def draw_array(frame, pcells, tie_round_to_vss, reach):
     for column in range(1, 9):
         left = column * PITCH_U
         frame.rect("nwell", left + 2.7, PITCH_V + 0.4, left + 7.07, 8 * PITCH_V + 4.4)
-    frame.rect("tm1", -0.6, -0.2, WIDTH + 0.6, HEIGHT + 0.4)
+    # One TopMetal1 strip a row, joined at the side, keeps the bank node off the bit nodes' plates.
+    for row in range(GRID):
+        middle = row * PITCH_V + MIM_AT[1] + 0.575
+        frame.rect("tm1", MIM_AT[0] - 0.245, middle - 0.82, WIDTH, middle + 0.82)
 
     # supply rails
     frame.rect("m1", 0, VSS_BUS[0], WIDTH, VSS_BUS[1])

@@ -41,7 +41,7 @@ MIM_V = 30.0
 BUS = (141.0, 21.0, EDGE_U - 1.0, 36.0)                   # tank bus on TopMetal2
 VAR_U, VAR_V = 100.0, (36.0, 46.0)
 CORRIDOR_U = 139.5
-LAG_V = {"from_i": 84.0, "from_q": 86.0}
+LAG_V = {"from_i": 84.0, "from_q": 88.0}
 LINE_V = {"vddo": 18.6, "vdd": 19.6, "vss": 20.6}         # supply lines on Metal4, both halves
 BIAS_V = {"var_bias": 16.0, "base_bias": 18.0}            # on Metal3, both halves
 BIAS_END = {"var_bias": 96.0, "base_bias": 182.0}
@@ -289,7 +289,7 @@ def draw_bank_side(layout, half, tie_round):
     bank.draw_array(frame, layout.pcells, tie_round, SPINE_U[0] - ARRAY_U - 0.3)
 
     # bank node tab beside the array, down to rv
-    frame.rect("tm1", bank.WIDTH, 0.0, bank.WIDTH + 4.0, bank.HEIGHT)
+    frame.rect("tm1", bank.WIDTH, -0.2, bank.WIDTH + 4.0, bank.HEIGHT + 0.2)
     frame.rect("m5", bank.WIDTH + 0.6, 0.5, bank.WIDTH + 3.6, bank.HEIGHT - 0.5)
     for index in range(20):
         y = 1.0 + index * 2.2

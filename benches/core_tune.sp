@@ -1,0 +1,52 @@
+Kokvane QVCO core alone, extracted, at code 32 and vtune 0.6 V
+.include ../blocks/coil.sp
+.include ../blocks/qvco_core.sp
+
+xcore tank_ip tank_in tank_qp tank_qn vtune code5 code4 code3 code2 code1 code0 round ibias_i ibias_q
++ vddo vdd 0 qvco_core
+
+* SUPPLIES
+v_vddo vddo 0 {vddo}
+v_vdd vdd 0 {vdd}
+v_tune vtune 0 0.6
+
+* CODE 32, ROUND LOW
+v_code5 code5 0 {vdd}
+v_code4 code4 0 0
+v_code3 code3 0 0
+v_code2 code2 0 0
+v_code1 code1 0 0
+v_code0 code0 0 0
+v_round round 0 0
+
+* BIAS
+* ideal 0.125 mA into each reference leg
+i_bias_i vddo ibias_i 125u
+i_bias_q vddo ibias_q 125u
+
+* COILS
+* The tank routes from the pins to the devices add about 0.1 Ohm a side (layout script's estimate).
+xcoil_i coil_ip coil_in vddo coil
+xcoil_q coil_qp coil_qn vddo coil
+r_route_ip coil_ip tank_ip 0.1
+r_route_in coil_in tank_in 0.1
+r_route_qp coil_qp tank_qp 0.1
+r_route_qn coil_qn tank_qn 0.1
+
+* KICK
+i_kick tank_ip tank_in pulse(0 1.5u 0.5n 5p 5p 15p 1)
+
+* The swing settles within 4 ns at tt. A 2 ps step cap read 0.1% below a 1 ps cap at tt, and
+* costs half the time; the 512 bank switches and pull-ups set the run time.
+.tran 2p 9n 0 2p
+
+.control
+save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn)
+run
+let sequence_from = 5n
+.include sequence.inc
+meas tran t_last when vi=0 rise=16 td=5n
+let f_ghz = 15e-9/(t_last - t_first)
+print f_ghz
+.endc
+.end
