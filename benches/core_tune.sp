@@ -11,13 +11,22 @@ v_vdd vdd 0 {vdd}
 v_tune vtune 0 0.6
 
 * CODE 32, ROUND LOW
-v_code5 code5 0 {vdd}
-v_code4 code4 0 0
-v_code3 code3 0 0
-v_code2 code2 0 0
-v_code1 code1 0 0
-v_code0 code0 0 0
-v_round round 0 0
+* Held through 1 kOhm, as by the logic's drivers. With ideal sources on these gate-only nodes the
+* fast run stopped at 80 ps on 'timestep too small'.
+v_code5 code5_drive 0 {vdd}
+v_code4 code4_drive 0 0
+v_code3 code3_drive 0 0
+v_code2 code2_drive 0 0
+v_code1 code1_drive 0 0
+v_code0 code0_drive 0 0
+v_round round_drive 0 0
+r_code5 code5_drive code5 1k
+r_code4 code4_drive code4 1k
+r_code3 code3_drive code3 1k
+r_code2 code2_drive code2 1k
+r_code1 code1_drive code1 1k
+r_code0 code0_drive code0 1k
+r_round round_drive round 1k
 
 * BIAS
 * ideal 0.125 mA into each reference leg
