@@ -79,10 +79,10 @@ xrv_bottom var_bias vss vss rppd w=0.5u l=47u   ; 0.61 vdd
 xcvb var_bias vss cap_cmim w=10u l=10u
 
 * TANK DAMPING
-* A fixed shunt sets the loaded Q near 6. The quadrature error per code step grows with the loaded
+* A fixed shunt lowers the loaded Q. The quadrature error per code step grows with the loaded
 * Q, and a fixed loss keeps the loop gain flat over vtune where a varactor's loss would not.
-xrq_i tank_ip tank_in vss rppd w=2u l=11.4u   ; 1.5 kOhm
-xrq_q tank_qp tank_qn vss rppd w=2u l=11.4u
+xrq_i tank_ip tank_in vss rppd w=2u l=15.2u   ; 2.0 kOhm
+xrq_q tank_qp tank_qn vss rppd w=2u l=15.2u
 
 * FIXED TANK CAPACITANCE
 xcf_i tank_ip tank_in cap_cmim w=11u l=11u  ; centres the tuning range between slow and fast

@@ -41,10 +41,10 @@ xu2_p tank_p bit2_p trim_mim4
 xu1_p tank_p bit1_p trim_mim2
 xu0_p tank_p bit0_p trim_mim
 xur_p tank_p bitr_p trim_mim
-* Each cell's switch is one 1 um finger, about 5 kOhm on, a Q near 4 with its MIM. Each cell's
-* pull-up holds the bit node at vdd while the switch is off, so the switch's drain junction stays
-* reverse-biased under the swing and every node has a DC path. It is weak, so the off cell keeps
-* most of its contrast.
+* Each cell's grounded switch is one 1 um finger, about 5 kOhm on. Each cell's pull-up holds the
+* bit node at vdd while the switch is off, so the switch's drain junction stays reverse-biased
+* under the swing and every node has a DC path. It is weak, so the off cell keeps most of its
+* contrast.
 xs5_p bit5_p code5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs4_p bit4_p code4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs3_p bit3_p code3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -82,6 +82,18 @@ xp2_n bit2_n code2 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=4 as=0.102p ad=0.102p
 xp1_n bit1_n code1 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp0_n bit0_n code0 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpr_n bitr_n round vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* DIFFERENTIAL SWITCHES
+* One finger between the two bottom plates carries the cell pair's differential current with a
+* third of the loss of the two grounded switches alone. With every cell of one bank on and every
+* cell of the other off, the tanks' losses then part by little, and so do their amplitudes.
+xd5 bit5_p code5 bit5_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd4 bit4_p code4 bit4_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd3 bit3_p code3 bit3_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2 bit2_p code2 bit2_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd1 bit1_p code1 bit1_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd0 bit0_p code0 bit0_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdr bitr_p round bitr_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOAD
 c_wire_p tank_p vss 4f                        ; bank spine, estimate

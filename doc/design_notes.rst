@@ -294,6 +294,53 @@ Loop gain, attempts 4 to 6
    vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63, at tt, slow and fast). The loopgain bench's
    figures for the final circuit are in the README.
 
+Closing the rows on the schematic
+---------------------------------
+
+Figures here are from ``signoff sim`` of the project's benches on the schematic, one bench at one
+corner, and from our scratch decks where named.
+
+Loop gain at slow, attempt 7 (R16)
+   With 1.5 kOhm of damping the loopgain bench read 2.965 at slow (vtune 0.1 V). 1.8 kOhm gave
+   3.07 and 2.0 kOhm 3.12, and the code step moved by under 1%. A 5% rise for a quarter less
+   shunt conductance puts the shunt near a fifth of the tank's loss, with the coil and the other
+   loads carrying the rest. A cell's switch of about 5 kOhm with its 2 fF MIM has a Q near 3, and
+   64 such cells on one side make a loss of the same order as the shunt.
+   Each cell pair now has a third switch between its two bottom plates (differential switch,
+   below). With it and 2.0 kOhm the loopgain bench reads 3.20 at slow and 3.28 at fast.
+
+I/Q imbalance at the bank ends
+   At codes 0 and 63 one bank has every cell on and the other none, so the two tanks carried
+   different losses. Our scratch amplitude deck at slow, code 0, read 1.19 dB between the tanks
+   and 0.67 dB at the pins. With the differential switches the tanks part by 0.60 dB and the pins
+   by 0.39 dB. The outputs bench now reads 0.40 dB at tt and 0.39 dB at slow over its nine points.
+   The switches also raised every cell's contrast, so the code step went from 0.203 to 0.233
+   degree at fast and from 0.39 to 0.49 degree at slow, which leaves the slow corner 3% under
+   the 0.5 degree limit on the schematic.
+
+Supply current read while the pins settled
+   The outputs bench read 14.51 mA at tt between 20 and 32 ns. Our scratch current deck showed the
+   vdd current falling from 10.1 mA to 7.8 mA over 60 ns. The pins were biased from the buffer's
+   gate bias through 20 kOhm, and when en rose the drains stepped down by about 0.35 V, which the
+   1 pF coupling carried to the pins. The pins then drew on vbias for about 20 ns, and the replica
+   mirror raised the tail current while vbias sagged. The pins now return through 4 kOhm to the
+   drains' own common mode, taken by two 20 kOhm legs across the drains, so both plates of the
+   coupling capacitor step together and vbias carries no DC. The outputs bench reads 13.16 mA at
+   tt (13.27 mA at slow).
+
+Pins' DC offset during settling (R18)
+   The drains' DC offset still reaches the pins as a step at enable and decays with the coupling
+   time constant, which was 20 ns. At 8 ns the buffer bench's pins carried about 1 mV of offset
+   and the worst of its 10 seeds read 0.385 degree of crossing shift. The coupling is now 0.5 pF
+   into 4 kOhm (2 ns). The pins' offset fell to 0.05 mV and the worst seed to 0.236 degree. Output
+   swing is 437 mV at its lowest at tt.
+
+Crossing shift in the whole circuit is still missed (R18)
+   The pretrim bench reads 0.83 degree for the worst of 8 seeds at tt, with the buffers alone at
+   0.24. The pins' offset is gone, so the rest is waveform shape. A differential second harmonic
+   of 1% moves a zero crossing by about 0.6 degree, and the whole circuit gives the buffers the
+   tanks' own harmonics, which the buffer bench's sine drive does not. The row stays pending.
+
 Search logic and tables
 -----------------------
 
