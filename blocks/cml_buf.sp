@@ -72,10 +72,10 @@ xbleed_sw_n bleed_n bleed_on vss vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=
 * cannot see it. The pins return to the drains' own common mode, which steps by about 0.35 V when
 * en rises, so the common mode needs no recovery and the pins draw nothing from vbias, which sets
 * the tail current. The drains' DC offset still reaches the pins as a step at enable, and it decays
-* with the 2 ns time constant.
-xout_p out_p drain_p cap_cmim w=18.4u l=18.4u   ; 0.5 pF, about 14% of swing against the pin's load
-xout_n out_n drain_n cap_cmim w=18.4u l=18.4u
-xpin_p out_p drain_cm vss rppd w=0.5u l=7.6u     ; 4 kOhm, 2 ns, under 6% of the load
+* with the 4 ns time constant.
+xout_p out_p drain_p cap_cmim w=26u l=26u   ; 1 pF against the pin's load and the detector's
+xout_n out_n drain_n cap_cmim w=26u l=26u
+xpin_p out_p drain_cm vss rppd w=0.5u l=7.6u     ; 4 kOhm, 4 ns, under 6% of the load
 xpin_n out_n drain_cm vss rppd w=0.5u l=7.6u
 xcm_p drain_p drain_cm vss rppd w=0.5u l=38u    ; 40 kOhm across the drains, under 2% of the load
 xcm_n drain_n drain_cm vss rppd w=0.5u l=38u

@@ -331,9 +331,11 @@ Supply current read while the pins settled
 Pins' DC offset during settling (R18)
    The drains' DC offset still reaches the pins as a step at enable and decays with the coupling
    time constant, which was 20 ns. At 8 ns the buffer bench's pins carried about 1 mV of offset
-   and the worst of its 10 seeds read 0.385 degree of crossing shift. The coupling is now 0.5 pF
-   into 4 kOhm (2 ns). The pins' offset fell to 0.05 mV and the worst seed to 0.236 degree. Output
-   swing is 437 mV at its lowest at tt.
+   and the worst of its 10 seeds read 0.385 degree of crossing shift. 0.5 pF into 4 kOhm (2 ns)
+   brought the worst seed to 0.236 degree but took the detector gain at fast from 5.41 to 5.03
+   mV per degree, since the detector's coupling capacitors load the pins. The coupling is now
+   1 pF into 4 kOhm (4 ns). The buffer bench's pins carry at most 0.24 mV of offset, its worst
+   seed reads 0.228 degree, and the detector bench reads 5.30 mV per degree at fast.
 
 Crossing shift in the whole circuit is still missed (R18)
    The pretrim bench reads 0.83 degree for the worst of 8 seeds at tt, with the buffers alone at
