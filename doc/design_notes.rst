@@ -343,6 +343,46 @@ Crossing shift in the whole circuit is still missed (R18)
    of 1% moves a zero crossing by about 0.6 degree, and the whole circuit gives the buffers the
    tanks' own harmonics, which the buffer bench's sine drive does not. The row stays pending.
 
+Crossings (R29)
+---------------
+
+``make crossings`` ran each block's shortest bench once at the five crossings of
+crossings/crossings.toml (tune, loopgain, startup, outputs, stability, detector, comparator and
+decision, 40 runs, schematic), between commits fef7cdd and 4b313ad. The detector runs at
+fast_hot_low and fast_cold_high used the 0.5 pF pin coupling of fef7cdd, the rest the tree as it
+then stood. Every other row was met at every crossing. The misses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Row
+     - Figure
+     - Limit
+     - Cause, status
+   * - slow_hot (ss, 105 C, low supply)
+     - startup_loop_gain
+     - 2.53
+     - 3 to 5
+     - The npn13G2's gm per mA falls with temperature and the slow passives add tank loss. The
+       3 to 5 window is narrower than the spread of temperature and vtune (R31). Listed.
+   * - fast_cold_high (ff, 0 C, high supply)
+     - lv_stress
+     - 1.210 V
+     - at most 1.2 V
+     - Cold fast devices give the largest swing (loop gain 4.62). Listed.
+   * - fast_cold_high
+     - detector_gain
+     - 4.73 mV/deg (0.5 pF pins); 4.97 with 1 pF into 4 kOhm and 5.01 with 1 pF into 8 kOhm
+       (our copies of the tree, same bench)
+     - at least 5
+     - The pin coupling is not the main lever. Listed.
+   * - fast_hot_low (ff, 105 C, low supply)
+     - detector_gain
+     - 4.97 mV/deg (0.5 pF pins)
+     - at least 5
+     - Not rerun with the 1 pF coupling. Listed.
+
 Search logic and tables
 -----------------------
 
