@@ -9,7 +9,7 @@ all: test
 -include sizing/sizing.mk
 
 # MAIN JOB
-demo:
+demo: build/extracted/qvco_core_merged.spice
 	signoff sim signoff/kokvane.toml outputs --corner tt --out build/demo
 	signoff sim signoff/kokvane.toml decision --corner tt --out build/demo
 
@@ -26,7 +26,21 @@ layout: build/layout/qvco_core.gds
 build/layout/qvco_core.gds: $(LAYOUT_SOURCES)
 	python3 layout/qvco_core.py
 
-signoff: build/layout/qvco_core.gds
+# Magic's extraction of the drawn core, and the same netlist with its parallel devices merged,
+# which every bench simulates (signoff checks it against the schematic and Magic's capacitance).
+.PHONY: extracted
+extracted: build/extracted/qvco_core_merged.spice
+
+build/extracted/qvco_core_merged.spice: build/layout/qvco_core.gds kokvane/merge_parallel.py
+	signoff extract -D core_netlist= --out build/extracted/run --to build/extracted/magic signoff/qvco_core.toml qvco_core
+	python3 -m kokvane.merge_parallel build/extracted/magic/qvco_core.spice $@
+
+# The layout's picture in the documents, from the drawn GDS
+.PHONY: pictures
+pictures: build/layout/qvco_core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/qvco_core.gds doc/layout_qvco_core.png
+
+signoff: build/extracted/qvco_core_merged.spice
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -47,7 +61,7 @@ CROSSING_BENCHES := tune loopgain startup outputs stability detector comparator 
 CROSSING_JOBS ?= 6
 
 .PHONY: crossings
-crossings:
+crossings: build/extracted/qvco_core_merged.spice
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
 	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim crossings/crossings.toml $$1 --corner $$0 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'

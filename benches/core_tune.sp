@@ -34,7 +34,8 @@ i_bias_i vddo ibias_i 125u
 i_bias_q vddo ibias_q 125u
 
 * COILS
-* The tank routes from the pins to the devices add about 0.1 Ohm a side (layout script's estimate).
+* The TopMetal2 routes from the tank pins to the devices, about 0.1 Ohm a side, estimated from the
+* drawn widths and lengths (layout/qvco_core.py prints the estimate); the extraction is C only.
 xcoil_i coil_ip coil_in vddo coil
 xcoil_q coil_qp coil_qn vddo coil
 r_route_ip coil_ip tank_ip 0.1
@@ -45,8 +46,8 @@ r_route_qn coil_qn tank_qn 0.1
 * KICK
 i_kick tank_ip tank_in pulse(0 1.5u 0.5n 5p 5p 15p 1)
 
-* The swing settles within 4 ns at tt. A 2 ps step cap read 0.1% below a 1 ps cap at tt, and
-* costs half the time; the 512 bank switches and pull-ups set the run time.
+* The swing settles within 4 ns at tt. A 2 ps step cap read 0.1% below a 1 ps cap at tt (Magic's
+* netlist before the parallel devices were merged), and costs half the time.
 .tran 2p 9n 0 2p
 
 .control

@@ -3,8 +3,9 @@ Design notes
 
 These notes keep each design failure met while building Kokvane, with its cause and fix, and
 every recorded attempt at a limit that is still missed. Figures name the run that made them.
-All figures here are from schematic simulations in ngspice with the kit's models; nothing has
-been extracted yet.
+Figures up to the section "Drawing the core" are from schematic simulations in ngspice with the
+kit's models. From there on the core (qvco_core with both trim banks) is simulated as extracted
+from its drawn layout, capacitance only, and the rest of the circuit as schematic.
 
 Interfaces changed from the plan
 --------------------------------
@@ -382,6 +383,105 @@ then stood. Every other row was met at every crossing. The misses:
      - 4.97 mV/deg (0.5 pF pins)
      - at least 5
      - Not rerun with the 1 pF coupling. Listed.
+
+Drawing the core
+----------------
+
+``layout/qvco_core.py`` draws qvco_core with both trim banks in gdstk, from the kit's PCells (made
+one a process by ``layout/pcells.py``) and the kit's npn13G2 cell. ``make layout`` writes
+build/layout/qvco_core.gds and ``make pictures`` the picture in doc/layout_qvco_core.png.
+signoff/qvco_core.toml (kind analog) runs drc, lvs and pex on it, and one row on the core alone:
+core_tune, the frequency at code 32 and vtune 0.6 V with the coil model.
+
+The floor plan: core I left of the centre line and core Q its mirror image, so the two cores and
+their routes mirror each other. Each core's four npn13G2 parts a side sit in one row in common
+centroid (p n n p p n n p), with the collectors strapped on TopMetal2 to the tank bus, which runs
+out to the tank pins on the outer edges for the coils outside. The coupling pair sits in its
+isolbox, each device in two cross-placed parts. The p side's varactors, series MIMs and bias
+feeds fill the upper half of a core and the n side's the lower half, as mirror images.
+
+The trim banks
+   A bank's two sides are drawn together. Each array is 8 by 8 units in a ring of dummy units
+   whose plates are both on the bank node. A column holds units of one side, and each pair of
+   columns holds the same bits on both sides, so each unit's partner is one column over. One
+   half's array holds bit 5 (four pairs of whole columns), the other bits 4, 3 and 4 in whole
+   pairs and a mixed pair (bit 2 four rows, bit 1 two, bit 0 and the round unit one each). The
+   units' top plates join on one TopMetal1 plate a column: this half's side (near) up to a bar
+   above the array and to the tab beside it, the other side (far) down to a bar below it and on
+   a TopMetal2 strap past the centre line to the other half's near bar. A pair of whole columns
+   has its eight differential fingers in one device in a strip under the array, between the
+   two bit tracks; the mixed pair has one finger a row in the dummy column beside it, fed on
+   Metal4 in the row.
+
+First drawing without the differential switch
+   The first drawing gave each side its own array in its own half of the core, about 60 um from
+   its partner. A route from a bit node to the other side's would put a few fF on bit 0's node,
+   near the 2 fF of its MIM, and take about half of its contrast. The bank was redrawn with the
+   sides interleaved as above.
+
+Mutual capacitance between the bank nodes
+   With near and far columns alternating, the extraction gave 30.2 fF between var_ip and var_in.
+   The order near, near, far, far, ... keeps a near plate beside a far one only within a pair,
+   and the extraction now gives 16.6 fF.
+
+Extracted run time
+   Magic's netlist of the core has 1,724 devices, since every unit's switch, pull-up and MIM and
+   every varactor finger is its own device; the schematic has about 150. The tune bench at tt took
+   18.7 minutes, and core_tune at fast did not finish in signoff's 30 minutes.
+   ``kokvane/merge_parallel.py`` merges the devices whose terminals are on the same nets, as lvs
+   does: MOS devices to one instance with m = N and the junctions averaged, MIM units to one MIM
+   of N times the width (which keeps the capacitance and the mismatch of the sum), and dummy MIMs
+   dropped; every parasitic capacitor is kept. 164 devices remain. ``make extracted`` writes the
+   merged netlist and signoff simulates it through the cell's ``extracted`` key, after checking
+   it against the schematic and against Magic's capacitance. The tune bench then took 2.5 to 2.8
+   minutes a corner and core_tune at fast about a minute. Its tests are in
+   tests/test_merge_parallel.py.
+
+Tuning re-centred on the extracted core (R17)
+   The schematic's wire loads (25 fF a tank node and a few fF on the emitters, gates and tails)
+   were taken out, since the extraction replaces them. With the fixed MIM cf at 11 um the tune
+   bench on the extracted core read 4.322 to 4.726 GHz at slow and 4.556 to 5.005 GHz at fast:
+   tuning_high missed at slow by 274 MHz. Each bank node (var_ip and the others) carries about
+   160 fF of wiring and coupling, against 62 fF in a copy of the layout drawn without the banks,
+   so the varactors' share of the tank fell and the range narrowed. cf is now 9 um: the tune bench
+   reads 4.557 to 5.032 GHz at slow, 4.650 to 5.157 GHz at tt and 4.776 to 5.296 GHz at fast.
+   tuning_high keeps 32 MHz at slow and tuning_low 24 MHz at fast, about 0.5% each; the MIM's
+   own corner spread moves cf in the helpful direction at both ends.
+
+Code step on the extracted core (R19), attempt 1 on the layout
+   On the schematic the codestep bench read 0.233 to 0.235 degree at fast and 0.482 to 0.486 at
+   slow. On the extracted core (cf 9 um) it read 0.100 to 0.547 degree at fast and 0.196 to
+   1.089 at slow, the worst steps at codes 8, 24, 40 and 56, with the mean step down to 0.166
+   degree at fast. The extraction puts about 2 fF of wiring on each unit's bit node in the whole
+   columns (1.8 fF for bit 3, which has no bus, 2.0 for bit 5 and 2.2 for bit 4) and about 3.2 fF
+   in the mixed pair, whose Metal4 feeds to the row switches are 8 to 14 um long, against a 2 fF
+   MIM. An off unit keeps the series of its MIM and its bit node, so the wiring takes about a
+   third of each unit's contrast, and unevenly: per unit, bit 3 weighed 1.43 least steps, bit 4
+   1.27 and the mixed bits 1.0 to 1.13. The attempt moved the bit tracks off the gate tracks and
+   from under the plates to u = 5 um, and put the mixed pair's two bit feeds on Metal3 and
+   Metal4 1 um apart. The per-unit wiring hardly moved, but the steps evened somewhat: 0.083 to
+   0.403 degree at fast and 0.175 to 0.793 at slow (worst at code 16 at fast, code 39 at slow).
+   The mean step, 0.167 degree at fast, is itself under the 0.2 limit, so evening the units
+   alone cannot meet code_step_min. Both rows are pending. What is left to try: bit nodes with
+   equal wiring a unit (every pair's switches in the strip, the small bits on their own tracks)
+   and a larger unit MIM, which raises the contrast against the wiring; the window of 0.2 to 0.5
+   degree against a slow to fast ratio of about 1.93 leaves about 13% for the steps' spread.
+
+I/Q imbalance on the extracted core
+   The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
+   at fast, at the bank ends. The row is pending with these figures; its cause on the layout is
+   not yet found.
+
+Schematic changes for lvs
+   The isolbox instances of the coupling devices are drawn in the layout only, since the
+   extraction has no isolbox device (its ring appears as a net with capacitance). The schematic's
+   wire loads are gone (above), and the tank shunt rq is 15.2 um long in both.
+
+Tank route resistance
+   The extraction is capacitance only. The TopMetal2 bus from a tank pin to the farthest MIM is
+   about 62 mOhm and the four collector straps about 29 mOhm in parallel (layout/qvco_core.py
+   prints both from the drawn widths and lengths), so the benches put 0.1 Ohm in each tank route
+   beside the coil model (benches/rig.inc, benches/core_tune.sp). It is an estimate.
 
 Search logic and tables
 -----------------------

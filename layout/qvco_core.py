@@ -18,9 +18,9 @@ VARACTOR = dict(w="240u", l="0.25u", ng="60")             # two parts of w=480u 
 ISOLBOX = dict(w="40u", l="30u", cont_ring="O")
 INVERTER_N = dict(w="0.6u", l="0.45u", ng="1")
 INVERTER_P = dict(w="1.2u", l="0.4u", ng="1")
-MIM = {"cb": 18, "cc": 26, "cv": 30, "cf": 11, "cbase": 20, "cvb": 10}
+MIM = {"cb": 18, "cc": 26, "cv": 30, "cf": 9, "cbase": 20, "cvb": 10}
 RESISTOR = {  # (w, l) in um
-    "rbb": (0.5, 20), "rb": (0.5, 20), "rl": (2, 0.5), "rv": (0.5, 40), "rq": (2, 11.4),
+    "rbb": (0.5, 20), "rb": (0.5, 20), "rl": (2, 0.5), "rv": (0.5, 40), "rq": (2, 15.2),
     "rbase_top": (0.5, 6), "rbase_bottom": (0.5, 32), "rv_top": (0.5, 30), "rv_bottom": (0.5, 47),
 }
 
@@ -29,7 +29,8 @@ SHEET = {"tm2": 0.011, "tm1": 0.018, "m4": 0.088, "m1": 0.110}
 
 # FLOOR PLAN (core frame: u from the centre line outward, v up)
 EDGE_U, EDGE_V = 226.0, 90.0
-ARRAY_U, ARRAY_V = 18.0, 31.0
+ARRAY_U, ARRAY_V = 18.0, 34.6
+FAR_STRAP_U = {1: 9.0, -1: 13.0}                          # TopMetal2, each half's far plates to the other half
 SPINE_U = [12.5 + 0.7 * index for index in range(7)]
 NPN_U = [220.4 - 7.2 * index for index in range(8)]
 NPN_ROLE = "pnnppnnp"                                     # common centroid along the row
@@ -253,10 +254,10 @@ def draw_half_tank(layout, half, mirrored_core_q):
 def draw_across(layout, core):
     size = MIM["cf"]
     mim(core, layout, size, CF_U, -size / 2)
-    topvias(core, CF_U + 1.1, -size / 2 + 1.1, CF_U + 9.5, size / 2 - 1.1)
-    core.rect("tm2", CF_U + 0.5, -size / 2 + 0.6, CF_U + 9.5, BUS[1] + 1.0)
-    core.rect("m5", CF_U + 1.0, -BUS[1] - 2.5, CF_U + 9.0, -size / 2)
-    core.via(CF_U + 5.0, -BUS[1] - 2.0, "m5", "tm2")
+    topvias(core, CF_U + 1.1, -size / 2 + 1.1, CF_U + size - 1.5, size / 2 - 1.1)
+    core.rect("tm2", CF_U + 0.5, -size / 2 + 0.6, CF_U + size - 1.5, BUS[1] + 1.0)
+    core.rect("m5", CF_U + 1.0, -BUS[1] - 2.5, CF_U + size - 2.0, -size / 2)
+    core.via(CF_U + size / 2 - 0.5, -BUS[1] - 2.0, "m5", "tm2")
     bottom, top = resistor(core, layout, "rq", RQ_U, -RESISTOR["rq"][1] / 2, False)
     for end, side in ((top, 1), (bottom, -1)):
         core.via(*end, "m1", "tm2", 3, 1)
@@ -284,12 +285,13 @@ def draw_varactors(layout, half):
     half.rect("m4", 101.3, LINE_V["vss"], 101.7, 33.0)
 
 
-def draw_bank_side(layout, half, tie_round):
+def draw_bank_side(layout, half, side, tie_round):
     frame = half.child(ARRAY_U, ARRAY_V)
-    bank.draw_array(frame, layout.pcells, tie_round, SPINE_U[0] - ARRAY_U - 0.3)
+    kind = "upper" if side > 0 else "lower"
+    bank.draw_array(frame, layout.pcells, kind, tie_round, SPINE_U[0] - ARRAY_U - 0.3)
 
-    # bank node tab beside the array, down to rv
-    frame.rect("tm1", bank.WIDTH, -0.2, bank.WIDTH + 4.0, bank.HEIGHT + 0.2)
+    # bank node tab beside the array, down to rv; the near bar joins it at the top
+    frame.rect("tm1", bank.WIDTH, -0.2, bank.WIDTH + 4.0, bank.NEAR_BAR[1])
     frame.rect("m5", bank.WIDTH + 0.6, 0.5, bank.WIDTH + 3.6, bank.HEIGHT - 0.5)
     for index in range(20):
         y = 1.0 + index * 2.2
@@ -297,6 +299,19 @@ def draw_bank_side(layout, half, tie_round):
         frame.rect("tv1", bank.WIDTH + 2.5, y, bank.WIDTH + 2.92, y + 0.42)
     half.rect("m5", 95.6, 13.0, 97.6, ARRAY_V + 1.0)
     half.rect("m5", 90.0, 13.0, 97.6, 13.5)
+
+    # The far plates hang on the other half's bank node: this half's far bar goes out on a TopMetal2
+    # strap past the centre line to the other half's near bar, which reaches over to meet it.
+    own, other = FAR_STRAP_U[side], FAR_STRAP_U[-side]
+    frame.rect("tm1", own - ARRAY_U, bank.FAR_BAR[0], bank.PLATE_U[0] + 0.1, bank.FAR_BAR[1])
+    frame.rect("tm1", other - ARRAY_U, bank.NEAR_BAR[0], bank.PITCH_U + bank.PLATE_U[0] + 0.1, bank.NEAR_BAR[1])
+    near_bar = (ARRAY_V + bank.NEAR_BAR[0], ARRAY_V + bank.NEAR_BAR[1])
+    far_bar = (ARRAY_V + bank.FAR_BAR[0], ARRAY_V + bank.FAR_BAR[1])
+    half.rect("tm2", own, -near_bar[1], own + 2.0, far_bar[1])
+    topvias(half, own + 0.55, far_bar[0] + 0.55, own + 1.45, far_bar[1] - 0.55)
+    topvias(half, own + 0.55, -near_bar[1] + 0.55, own + 1.45, -near_bar[0] - 0.55)
+    length = far_bar[1] + near_bar[1]
+    layout.routes.append(("far strap", "tm2", length, 2.0))
 
     # supplies down to the lines
     frame.rect("m1", 0.3, -ARRAY_V + LINE_V["vss"], 0.7, bank.VSS_BUS[1])
@@ -348,14 +363,16 @@ def draw_dividers(layout, core, is_core_i):
 
 
 # CODE INVERTERS AND SPINES
+INVERTER_Y = {5: -15.0, 4: -10.0, 3: -5.0, 2: 0.0, 1: 5.0, 0: 10.0}
+
+
 def draw_inverters(layout):
     root = layout.root
     n_cell = layout.cell("nmosHV", **INVERTER_N)
     p_cell = layout.cell("pmosHV", **INVERTER_P)
     tap = layout.cell("ntap1", w="1u", l="1u")
     sub = layout.cell("ptap1", w="1u", l="1u")
-    rows = {5: -15.0, 4: -10.0, 3: -5.0, 2: 0.0, 1: 5.0, 0: 10.0}
-    for bit, y in rows.items():
+    for bit, y in INVERTER_Y.items():
         cell = root.child(0, y)
         cell.place(n_cell, 0, 0)
         cell.place(p_cell, 0, 2.2)
@@ -389,15 +406,21 @@ def draw_inverters(layout):
 
 
 def draw_spines(layout, core, is_core_i):
+    """Code spines on Metal2: bit 5's line is in the upper array, the others in the lower one. Core I's
+    spines start at the pins on the bottom edge, core Q's at the inverters (round at its pin)."""
     for index, name in enumerate(bank.LINES):
         if is_core_i and name == "r":
             continue
         u = SPINE_U[index]
-        reach = ARRAY_V + bank.line_v(name)
-        bottom = -EDGE_V if (is_core_i or name == "r") else -reach
-        core.rect("m2", u - 0.2, bottom, u + 0.2, reach)
-        for side in (1, -1):
-            core.via(u, side * reach, "m2", "m4")
+        side = 1 if name == "5" else -1
+        reach = side * (ARRAY_V + bank.line_v(name))
+        ends = [reach]
+        if is_core_i or name == "r":
+            ends.append(-EDGE_V)
+        if name != "r":
+            ends.append(INVERTER_Y[int(name)] + (1.4 if is_core_i else 0.3))
+        core.rect("m2", u - 0.2, min(ends), u + 0.2, max(ends))
+        core.via(u, reach, "m2", "m4")
 
 
 # SUPPLY AND BIAS LINES ACROSS BOTH CORES
@@ -464,7 +487,7 @@ def main():
             draw_feeds(layout, core, half, gate_layer[side], side)
             draw_half_tank(layout, half, not is_core_i)
             draw_varactors(layout, half)
-            draw_bank_side(layout, half, tie_round=is_core_i)
+            draw_bank_side(layout, half, side, tie_round=is_core_i)
             draw_band(layout, core, half, is_core_i)
     draw_inverters(layout)
     draw_lines(layout)
