@@ -94,8 +94,4 @@ xd2 bit2_p code2 bit2_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=4 as=0.34p ad=0.34p
 xd1 bit1_p code1 bit1_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd0 bit0_p code0 bit0_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdr bitr_p round bitr_n vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* WIRE LOAD
-c_wire_p tank_p vss 4f                        ; bank spine, estimate
-c_wire_n tank_n vss 4f
 .ends trim_bank
