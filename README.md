@@ -67,20 +67,24 @@ degrees (pretrim bench), inside the bank's span of 21.7 degrees (codestep bench,
 |---|---|
 | blocks/ | one SPICE subcircuit a block, and the analog top kokvane |
 | benches/ | ngspice testbenches, one for each row family of the sign-off limits |
+| layout/ | the gdstk script that draws qvco_core with both trim banks from the kit's cells |
 | rtl/ | sar_cal, the search logic |
 | tb/ | the logic's self-checking testbench around a model of the loop |
-| kokvane/ | Python: the phase extractor and the sizing-table generator |
+| kokvane/ | Python: the phase extractor, the measures' readers, the sizing-table generator and the parallel-device merge of the extracted core |
 | sizing/ | gm/ID and HBT tables written by `make tables` |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and the datasheet |
+| signoff/ | sign-off configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
+| crossings/ | the configuration of `make crossings`, the specification's corner crossings outside CI |
+| tests/ | pytest known-answer tests, their cases, and the planted faults |
+| doc/ | design review, design notes, the datasheet and the layout's picture |
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45, Verilator, Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `PDK_ROOT`.
-`signoff run` judges every row of the specification at the typical, slow and fast corners.
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in `signoff/pending`.
+ngspice 45, Verilator, Python 3 with NumPy, pytest and gdstk, KLayout's Python (`$PYTHON_EXE`)
+for the kit's PCells, and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff run` judges every row of
+the specification at the typical, slow and fast corners, and runs drc, lvs and extraction on the
+drawn core. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -88,6 +92,18 @@ Run the whole circuit at typical, printing frequency, swings, phase error, curre
 search decision each way:
 
     make demo
+
+Draw the core, extract it and merge its parallel devices for simulation, and redraw the layout's
+picture:
+
+    make layout
+    make extracted
+    make pictures
+
+Run each block's shortest bench at the specification's corner crossings, outside CI (results in
+build/crossings/summary.txt):
+
+    make crossings
 
 Run the tests (pytest, then `signoff run` on each configuration, then the pending list):
 
