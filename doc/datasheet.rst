@@ -6,9 +6,11 @@ own quadrature at start-up. A series-coupled QVCO on vddo drives two CML buffers
 passive I x Q mixer and a StrongARM comparator tell the 6-bit search logic on which side of
 quadrature the trim code lies, and the code detunes the two tanks against each other.
 
-All figures in this sheet are from schematic simulations in ngspice with the PDK's models,
-run through ``signoff run signoff/kokvane.toml``. No layout has been extracted yet. The
-README's results table gives each row's figure at every corner and names its bench.
+All figures in this sheet are from ngspice simulations with the PDK's models, run through
+``signoff run signoff/kokvane.toml`` in the CI run of commit ed08fea. The QVCO core with both
+trim banks is simulated as extracted from its drawn layout (capacitance only); the buffers,
+detector, comparator and bias are schematic. Each figure below names its source. The README's
+results table gives each row's figure at every corner, its source and its margin.
 
 Pins
 ----
@@ -72,8 +74,8 @@ Pins
 Operating figures at typical
 ----------------------------
 
-Worst over vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63 where the bench sweeps them, from one
-``signoff run`` of commit 914a854 on the schematic. The README gives every corner.
+Worst over vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63 where the bench sweeps them, from the
+CI run of commit ed08fea. The README gives every corner.
 
 .. list-table::
    :header-rows: 1
@@ -82,32 +84,52 @@ Worst over vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63 where the bench sweep
      - Value
      - Source
    * - Tuning range at code 32
-     - 4.59 to 5.26 GHz
-     - tune bench, schematic
+     - 4.650 to 5.157 GHz (4.557 to 5.031 at slow, 4.776 to 5.295 at fast)
+     - tune bench, extracted core
    * - Output swing, peak differential, lowest point
-     - 500 mV
-     - outputs bench, schematic
+     - 421 mV
+     - outputs bench, extracted core
+   * - I/Q amplitude imbalance, worst point
+     - 0.42 dB (0.67 dB at slow, missed)
+     - outputs bench, extracted core
    * - Output phase error before trim, code 32, 8 seeds
-     - 0.17 to 6.3 degrees
-     - pretrim bench, schematic
+     - 0.44 to 2.48 degrees
+     - pretrim bench, extracted core
    * - Trim step and span
-     - 0.347 to 0.350 degree a code, 21.7 degrees
-     - codestep bench, schematic
-   * - Total supply current, 20 to 32 ns after enable
-     - 14.5 mA (13.55 mA from 30 to 45 ns at vtune 0.6 V, measured before the last bank change)
-     - outputs bench, schematic
+     - 0.140 to 0.622 degree a code (limits 0.2 to 0.5, missed), span 16.5 degrees
+     - codestep bench, extracted core
+   * - Total supply current while oscillating
+     - 12.93 mA
+     - outputs bench, extracted core
    * - Start-up, enable to 90% amplitude (slow)
-     - 9.0 ns
-     - startup bench, schematic
+     - 7.9 ns
+     - startup bench, extracted core
+   * - Loop gain, lowest and highest over vtune and codes
+     - 3.35 and 3.72
+     - loopgain bench, extracted core
    * - Detector gain
-     - 6.0 mV per degree
+     - 5.9 mV per degree
      - detector bench, schematic
    * - Comparator offset, sigma of 30 seeds
      - 0.47 mV
      - comparator bench, schematic
    * - Phase noise at 1 MHz, Leeson estimate
-     - -107.8 dBc/Hz
-     - noise bench, schematic
+     - -107.9 dBc/Hz
+     - noise bench, extracted core
+
+Layout
+------
+
+.. image:: layout_qvco_core.png
+   :width: 100%
+
+qvco_core with both trim banks, drawn by layout/qvco_core.py from the kit's cells (picture made by
+``make pictures`` from the drawn GDS): 80,235 um2, drc clean and lvs matched under
+``signoff run signoff/qvco_core.toml``. Core I is on the left and core Q its mirror image on the
+right; the tank pins are on TopMetal2 at the left and right edges, where the coils attach. The
+code and round pins are on Metal2 at the bottom edge, the supplies, vtune and the bias inputs on
+Metal4 and Metal1 inside the cell. The buffers, detector, comparator and bias block are not drawn
+yet.
 
 Integration notes
 -----------------

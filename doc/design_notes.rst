@@ -472,6 +472,16 @@ I/Q imbalance on the extracted core
    at fast, at the bank ends. The row is pending with these figures; its cause on the layout is
    not yet found.
 
+Decision at fast on the extracted core
+   In the CI run the decision bench at fast read det_mv -0.96 at code 24 and -14.9 at code 40, so
+   both decisions pointed down and decision_corners read 0; tt and slow held (margins 7.1 and 12.1
+   mV). The tank lag read 89.4 degrees at code 24 and 87.2 at code 40, which puts quadrature near
+   code 20 at the tanks and near code 23 at the detector, about 1.7 degrees off at code 32. Part
+   of it is the mid code itself: bank I at code 32 has bit 5 on, in one array, and bank Q bits 4 to
+   0 and round, in the other, and the two arrays' units weigh differently on the extraction (code
+   step above). Where the rest comes from is not yet found. The row is
+   pending.
+
 Schematic changes for lvs
    The isolbox instances of the coupling devices are drawn in the layout only, since the
    extraction has no isolbox device (its ring appears as a net with capacitance). The schematic's
@@ -509,3 +519,84 @@ the current tree 544 s, both green with SIGNOFF OPEN. The 3 ps step cap made the
 faster, not slower. The run with the varactor bias change took about 15 minutes and failed lv_stress, so that
 change was taken back. The plan's budget is 30 minutes. The spec check (every bench at every
 corner, 90 comparator samples) takes most of it, 538 s in the last run.
+
+Run table on the extracted core (R33)
+   ``bash .ci/run`` of commit ed08fea on a clean clone with an empty HOME, on this machine's 8
+   cores, took 974 s (16.2 minutes) wall and 110.6 CPU-minutes, and failed only on
+   decision_corners at fast, which was then listed in signoff/pending. The spec check of
+   signoff/kokvane.toml took 903 s. The seconds a run below are from the run folders' file times
+   in that run (the start of each deck to its last log), one ngspice thread a run; the
+   core-minutes are their sum. signoff/qvco_core.toml took 54 s more by its own report (drc, lvs, pex,
+   core_tune at three corners, the layout fault).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Seconds a run, mean (longest)
+        - Core-minutes
+      * - outputs
+        - 3
+        - 565 (632)
+        - 28.3
+      * - detector_offset
+        - 10
+        - 125 (134)
+        - 20.8
+      * - decision
+        - 3
+        - 257 (286)
+        - 12.8
+      * - codestep
+        - 3
+        - 232 (237)
+        - 11.6
+      * - comparator
+        - 90
+        - 5.8 (8.5)
+        - 8.8
+      * - tune
+        - 3
+        - 170 (191)
+        - 8.5
+      * - pretrim
+        - 8
+        - 41 (43)
+        - 5.4
+      * - startup
+        - 1
+        - 252
+        - 4.2
+      * - detector
+        - 3
+        - 61 (63)
+        - 3.0
+      * - buffer
+        - 10
+        - 17 (22)
+        - 2.9
+      * - noise
+        - 3
+        - 39 (48)
+        - 2.0
+      * - loopgain
+        - 3
+        - 19 (21)
+        - 0.9
+      * - logic
+        - 1
+        - 24
+        - 0.4
+      * - stability
+        - 3
+        - 1.4 (1.8)
+        - 0.1
+      * - total
+        - 144
+        -
+        - 109.7
+
+   That is 110 core-minutes against the 150 of the whole specification's budget, before the cal,
+   codecheck, agree, reset and flow benches, which are not built. Without the parallel-device
+   merge the tune bench alone took 18.7 minutes at tt.

@@ -114,87 +114,104 @@ whose cover is not built yet stands in ``signoff/pending``.
      - At vtune 1.1 V and fast the buffer's input gate reached 1.308 V to bulk during start-up.
      - lv_stress
      - Buffer gate bias from a threshold replica (about 0.71 V at fast), the bias turn-on pulse that overdrove the tails removed, and every stress figure taken over vtune and codes.
-     - outputs bench over vtune 0.1, 0.6, 1.1 V and codes 0, 32, 63 at every corner; figures in the README.
+     - outputs bench over vtune 0.1, 0.6, 1.1 V and codes 0, 32, 63 at every corner. Now: lv_vmax_v 1.145 V
+       tt, 1.126 slow, 1.158 fast on the extracted core, met; 1.210 V at the fast_cold_high crossing
+       (schematic), listed.
    * - R16
      - The loop gain at vtune 0.1 V was about 2 at every corner.
      - startup_loop_gain
      - Thin-oxide varactors at L = 0.25 um (Q above 200 against 1.3), a fixed tank damping resistor, and the loop gain taken over vtune and codes.
-     - loopgain bench over vtune and codes at every corner; figures in the README and pending where missed.
+     - loopgain bench over vtune and codes at every corner. Now: 3.35 tt, 3.12 slow, 3.19 fast on the
+       extracted core, met; 2.53 at the slow_hot crossing (schematic), listed.
    * - R17
      - tuning_high at slow kept 25 MHz, less than the layout wiring would take, and the 3 ps step read 0.25% low.
      - tuning rows
      - Tank wire estimate raised from 10 to 25 fF a node, tuning recentred between slow and fast, step converged at 1 ps.
-     - tune bench at every corner (schematic); extracted core not yet simulated in the whole circuit.
+     - tune bench at every corner on the extracted core, with the wire estimates taken out and cf re-
+       centred to 9 um: 4.557 to 5.031 GHz at slow and 4.776 to 5.295 at fast, met with 31 and 24
+       MHz; step converged at 1 ps on the schematic.
    * - R18
      - A 1% load mismatch moved the output crossings by 0.58 degree, mostly as DC offset the detector cannot see.
      - calibrated error
      - Buffer outputs AC-coupled to the pins.
-     - buffer bench (10 seeds) and pretrim bench (8 seeds, whole circuit) with the unseen crossing shift as a row.
+     - buffer bench (10 seeds) 0.228 degree, met; pretrim bench (8 seeds, whole circuit, extracted core)
+       0.658 degree against 0.3, pending.
    * - R19
      - The code step was 0.28 to 0.56 degree at the outputs with an unexplained code-dependent skew.
      - quantisation, model agreement
      - Identical one-MIM cells, banks on the varactor side of the series MIMs. The skew follows the tank amplitude imbalance away from quadrature (AM to PM in the buffers), and vanishes near the calibrated code.
-     - codestep bench at every corner, rows code_step_max and code_step_min.
+     - codestep bench at every corner. Now on the extracted core: 0.140 to 0.622 degree at tt, 0.175 to
+       0.793 at slow, 0.083 to 0.403 at fast, both rows pending: the bit nodes' wiring takes a third
+       of each unit's contrast and unevenly between the arrays (design notes, Code step on the
+       extracted core).
    * - R20
      - The HBT base-collector junction was 0.56 V forward in every cycle and 0.81 V in the start-up overshoot.
      - loss, phase noise
      - Bases AC-coupled and biased at 0.84 vddo, start-up overshoot removed.
-     - outputs bench prints vbc_fwd_v over all points.
+     - outputs bench prints vbc_fwd_v over all points: 0.455 V tt, 0.382 slow, 0.528 fast on the extracted
+       core.
    * - R21
      - At slow the coupling devices' trough overdrive was 12 mV, so m and the loop gain moved with corner.
      - loop gain, model's m
      - Kept on purpose: more overdrive cut m to 0.45 and the step to 2.3 degrees. The model takes m per corner.
-     - codestep bench shows the step at each corner; the model's m per corner comes with the model.
+     - codestep bench shows the step at each corner; the model's m per corner comes with the model (not
+       built).
    * - R22
      - The bank's off bit nodes and middle nodes had no DC path and rectified the swing.
      - code step drift
      - One MIM a cell, each cell with its own switch and a weak pull-up to vdd, so every node has a DC path and rshunt is gone.
-     - every simulation runs without rshunt; codestep bench.
+     - every simulation runs without rshunt; each unit's bit node has its switch and pull-up in the drawn
+       bank too (lvs matched).
    * - R23
      - The comparator's SR latch sat at mid-rail for 25 ns.
      - logic input
      - comp cleared by en.
-     - decision bench prints comp_idle_v before the first strobe.
+     - decision bench prints comp_idle_v before the first strobe: 0.6 uV at fast on the extracted core.
    * - R24
      - The detector's switches sat on cm with no isolbox.
      - layout, accuracy
      - isolbox with its ring on vdd in the schematic.
-     - the netlist; lv_stress covers its junctions.
+     - the netlist; lv_stress covers its junctions. The detector is not drawn yet; the core's coupling
+       devices sit in their isolboxes in the layout.
    * - R25
      - The comparator offset was taken at vdd/2, not at the detector's common mode.
      - comparator_offset
      - The comparator bench takes the common mode from the detector's own operating point at each corner.
-     - comparator bench, 30 seeds at every corner.
+     - comparator bench, 30 seeds at every corner: 0.474, 0.472 and 0.500 mV sigma, met.
    * - R26
      - The sequence check passed in-phase and anti-phase locking, and the noise bench had none.
      - function
      - Lag of Q behind I between 45 and 135 degrees in every bench that runs the core.
-     - sequence include with known-answer tests; used by tune, outputs, startup, decision, noise, codestep and pretrim.
+     - sequence include with known-answer tests; used by tune, outputs, startup, decision, noise,
+       codestep, pretrim and core_tune, each of which prints an error line outside that lag.
    * - R27
      - No known-answer tests for the measurements written in ngspice.
      - unseen wrong figures
      - Each measurement moved to an include that a short PWL deck also runs.
-     - pytest: stress, HBT, t90, decision margin, loop-gain pick, sequence, list extremes.
+     - pytest: stress, HBT, t90, decision margin, loop-gain pick, sequence, list extremes, and the
+       parallel-device merge of the extracted core.
    * - R28
      - The buffer's assist loop had no stability evidence and a 1245 Ohm impedance peak near 1.1 GHz at slow.
      - stability
      - Stability bench on the real part of the output admittance, balanced and with a 3-sigma assist offset.
-     - stability bench at every corner, row buffer_stability. The peak itself is unchanged (a stable, positive conductance).
+     - stability bench at every corner, row buffer_stability: 1.117, 0.844 and 1.261 mS, met.
    * - R29
      - The crossings of the specification's ranges were never run.
      - corners not closed
      - make crossings over five crossing corners.
-     - results in the design notes.
+     - make crossings over five crossing corners, run once on the schematic before the layout; three misses
+       listed in signoff/pending and the design notes.
    * - R30
      - Detector offset sigma about 1.9 mV against 0.75 mV.
      - calibrated error
      - Sizing cannot reach it without losing the gain row; a chopped search is the remaining fix, not built.
-     - detector_offset bench, 10 seeds, row detector_offset: pending.
+     - detector_offset bench, 10 seeds, row detector_offset: 2.17 mV sigma, pending.
    * - R31
      - Printing only the lowest loop gain let a 6 at one end pass, and the window is a product of spreads.
      - startup_loop_gain
      - The bench prints the extreme nearer its limit, with both extremes; the vtune spread is cut to about 1.1 by the thin-oxide varactors.
-     - loopgain bench.
+     - loopgain bench prints gm_r as the extreme nearer its limit with both extremes: lowest 3.35 and
+       highest 3.72 at tt on the extracted core.
    * - R32
      - A chopped search needs matched Q-path switches and its own corner cases.
      - calibrated error
@@ -204,7 +221,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - The CI table was not redone for the sweeps and seeds.
      - CI time
      - Benches re-timed; seeded block benches run with the rest of the top idle.
-     - run table in the design notes.
+     - run table in the design notes, re-timed on the extracted core: about 110 core-minutes for the spec
+       check against 150.
    * - R34
      - A model-agreement fault that both sides see cannot fail it.
      - planted fault
@@ -214,4 +232,5 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Lowering the bases raises Vce by the same amount.
      - vce_peak
      - Swing and start-up overshoot cut together with the base shift.
-     - outputs bench vce_peak_v over all points.
+     - outputs bench vce_peak_v over all points: 1.259 V tt, 1.279 slow, 1.222 fast on the extracted core,
+       met.

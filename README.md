@@ -27,39 +27,46 @@ opposite senses.
 
 ## Results
 
-Every figure below is from the schematic (the core's layout is not yet extracted), simulated by
-ngspice in one `signoff run signoff/kokvane.toml` of the tree at commit 914a854, bench by bench. The
-CI run of the final commit gave the same figures.
-Each is the worst over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes
-0, 32 and 63 where the bank matters. Rows that miss are listed, with their reasons, in
-`signoff/pending`.
+The figures below come from the CI run (`bash .ci/run`, `signoff run signoff/kokvane.toml`) of
+commit ed08fea on a clean clone, bench by bench. The QVCO core with both trim banks is simulated
+as extracted from its drawn layout (capacitance only, with its parallel devices merged, plus an
+estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and coils are schematic.
+signoff labels every row "on the schematic" for that reason. Each figure is the worst over the
+operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes 0, 32 and 63 where the bank
+matters. The margin is the worst corner's distance to the limit, negative where it is missed.
+Rows that miss are listed, with their reasons, in `signoff/pending`.
 
-| row | bench figure | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|---|
-| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.59 | 4.51 | 4.71 | met on schematic |
-| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.26 | 5.14 | 5.41 | met on schematic |
-| output_swing | outputs.swing_min_mv | at least 300 mV | 500 | 493 | 456 | met on schematic |
-| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.58 | 0.76 | 0.33 | missed at codes 0 and 63, pending |
-| vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.31 | 1.32 | 1.24 | met on schematic |
-| lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.11 | 1.11 | 1.14 | met on schematic |
-| supply_current | outputs.idd_ma | at most 14 mA at tt | 14.51 | | | missed, pending (not settled, see pending) |
-| startup | startup.t90_ns | at most 15 ns at slow | | 9.01 | | met on schematic |
-| startup_loop_gain | loopgain.gm_r | 3 to 5 | 3.20 | 2.965 | 3.04 | missed at slow, pending |
-| detector_gain | detector.gain_mv_deg | at least 5 mV/deg | 6.01 | 7.04 | 5.41 | met on schematic |
-| comparator_offset | comparator.offset_mv, sigma of 30 seeds | at most 1.0 mV | 0.47 | 0.47 | 0.50 | met on schematic |
-| decision_typical, decision_corners | decision.right | 1 | 1 | 1 | 1 | met on schematic |
-| logic_bench | logic.failures | 0 | 0 | | | met |
-| code_step_max | codestep.step_max_deg | at most 0.5 deg | 0.350 | 0.382 | 0.200 | met on schematic |
-| code_step_min | codestep.step_min_deg | at least 0.2 deg | 0.347 | 0.378 | 0.198 | missed at fast, pending |
-| buffer_stability | stability.g_min_ms | at least 0.1 mS | | 0.75 (lowest corner) | | met on schematic |
-| buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.29 | | | met on schematic |
-| crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.97 | | | missed, pending |
-| detector_offset | detector_offset.offset_mv, sigma of 10 seeds | at most 0.75 mV | 2.57 | | | missed, pending |
-| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.8 | -107.4 | -108.4 | missed, gates nothing |
-| model, reset, flow rows | cal, codecheck, agree, reset, flow | | | | | pending, not built |
+| row | bench figure | limit | tt | slow | fast | source | margin | status |
+|---|---|---|---|---|---|---|---|---|
+| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.650 | 4.557 | 4.776 | extracted core | 0.024 GHz | met |
+| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.157 | 5.031 | 5.295 | extracted core | 0.031 GHz | met |
+| output_swing | outputs.swing_min_mv | at least 300 mV | 420.9 | 445.2 | 419.1 | extracted core | 119 mV | met |
+| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.423 | 0.671 | 0.356 | extracted core | -0.171 dB | missed at slow, pending |
+| vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.259 | 1.279 | 1.222 | extracted core | 0.221 V | met |
+| lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.145 | 1.126 | 1.158 | extracted core | 0.042 V | met |
+| supply_current | outputs.idd_ma | at most 14 mA at tt | 12.93 | (12.86) | (13.53) | extracted core | 1.07 mA | met |
+| startup | startup.t90_ns | at most 15 ns at slow | | 7.90 | | extracted core | 7.1 ns | met |
+| startup_loop_gain | loopgain.gm_r (lowest/3 or 5/highest) | 3 to 5 | 3.35 | 3.12 | 3.19 | extracted core | 0.12 | met |
+| detector_gain | detector.gain_mv_deg | at least 5 mV/deg | 5.90 | 6.96 | 5.30 | schematic | 0.30 mV/deg | met |
+| comparator_offset | comparator.offset_mv, sigma of 30 seeds | at most 1.0 mV | 0.474 | 0.472 | 0.500 | schematic | 0.50 mV | met |
+| decision_typical | decision.right | 1 | 1 | | | extracted core | margin 7.1 mV | met |
+| decision_corners | decision.right | 1 | 1 | 1 | 0 | extracted core | -0.96 mV at fast | missed at fast, pending |
+| logic_bench | logic.failures | 0 | 0 | | | model of the loop | 0 | met |
+| code_step_max | codestep.step_max_deg | at most 0.5 deg | 0.622 | 0.793 | 0.403 | extracted core | -0.293 deg | missed at tt and slow, pending |
+| code_step_min | codestep.step_min_deg | at least 0.2 deg | 0.140 | 0.175 | 0.083 | extracted core | -0.117 deg | missed, pending |
+| buffer_stability | stability.g_min_ms | at least 0.1 mS | 1.117 | 0.844 | 1.261 | schematic | 0.74 mS | met |
+| buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.228 | | | schematic | 0.072 deg | met |
+| crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.658 | | | extracted core | -0.358 deg | missed, pending |
+| detector_offset | detector_offset.offset_mv, sigma of 10 seeds | at most 0.75 mV | 2.17 | | | schematic (core idle) | -1.42 mV | missed, pending |
+| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.89 | -107.56 | -108.06 | extracted core | -0.44 dB | missed, gates nothing |
+| model, reset, flow rows | cal, codecheck, agree, reset, flow | | | | | | | pending, not built |
 
-The pre-trim output phase error at code 32 and vtune 0.6 V over 8 seeds at tt is 0.17 to 6.3
-degrees (pretrim bench), inside the bank's span of 21.7 degrees (codestep bench, tt).
+The drawn core alone (signoff/qvco_core.toml, same run): drc clean, lvs matched, area 80,235 um2,
+and core_tune at code 32 and vtune 0.6 V, with the coil model, read 5.208 GHz at tt, 5.095 at
+slow and 5.267 at fast (limit 4.6 to 5.4 GHz). The pre-trim output
+phase error at code 32 and vtune 0.6 V over 8 seeds at tt is 0.44 to 2.48 degrees (pretrim
+bench), inside the bank's span of 16.5 degrees at tt (codestep bench). The logic's current from
+the flow's power report is not yet available (the flow is not built).
 
 ## Layout of the repository
 
