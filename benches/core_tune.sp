@@ -33,15 +33,7 @@ r_round round_drive round 1k
 i_bias_i vddo ibias_i 125u
 i_bias_q vddo ibias_q 125u
 
-* COILS
-* The TopMetal2 routes from the tank pins to the devices, about 0.1 Ohm a side, estimated from the
-* drawn widths and lengths (layout/qvco_core.py prints the estimate); the extraction is C only.
-xcoil_i coil_ip coil_in vddo coil
-xcoil_q coil_qp coil_qn vddo coil
-r_route_ip coil_ip tank_ip 0.1
-r_route_in coil_in tank_in 0.1
-r_route_qp coil_qp tank_qp 0.1
-r_route_qn coil_qn tank_qn 0.1
+.include coils.inc
 
 * KICK
 i_kick tank_ip tank_in pulse(0 1.5u 0.5n 5p 5p 15p 1)

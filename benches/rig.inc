@@ -47,15 +47,7 @@ v_strobe strobe_drive 0 pulse(0 {vdd} {t_strobe} 50p 50p 10n 1)
 r_strobe strobe_drive strobe 50
 c_comp comp 0 5f                                 ; logic input on comp
 
-* COILS
-* The TopMetal2 routes from the tank pins to the devices, about 0.1 Ohm a side, estimated from the
-* drawn widths and lengths (layout/qvco_core.py prints the estimate); the extraction is C only.
-xcoil_i coil_ip coil_in vddo coil
-xcoil_q coil_qp coil_qn vddo coil
-r_route_ip coil_ip tank_ip 0.1
-r_route_in coil_in tank_in 0.1
-r_route_qp coil_qp tank_qp 0.1
-r_route_qn coil_qn tank_qn 0.1
+.include coils.inc
 
 * KICK
 * 1.5 uA for 20 ps into coil I leaves about 60 uV across the tank's 0.5 pF, below its

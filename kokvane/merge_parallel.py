@@ -63,6 +63,8 @@ def merge(lines):
     """The netlist's lines with parallel MOS and MIM devices merged."""
     out, groups, order = [], {}, []
     for line in lines:
+        if line[:1] == "+":
+            raise NetlistError(f"a continuation line is not expected: {line!r}")
         if not line[:1] in ("X", "x"):
             out.append(("line", line))
             continue

@@ -1,5 +1,3 @@
-from geometry import Frame  # noqa: F401  (frames are passed in)
-
 # UNIT CELL
 PITCH_U, PITCH_V = 7.6, 4.6
 GRID = 10                                  # eight units and a ring of dummies each way
@@ -66,6 +64,14 @@ def units(kind):
                 bit_here, track = MIXED[row] if bit == "mixed" else (bit, 0)
                 found.append((column, row + 1, bit_here, track, side_of(column)))
     return found
+
+
+def array_of(line):
+    """The array ("upper" or "lower") whose code line this is."""
+    for kind in PAIRS:
+        if any(str(bit) == str(line) for _, _, bit, _, _ in units(kind)):
+            return kind
+    raise ValueError(f"no array holds code line {line}")
 
 
 def mixed_pair(kind):
@@ -255,4 +261,3 @@ def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
                 frame.rect(layer, start - 0.2, line_v("r") - 0.2, start + 0.2, line_v("r") + 0.2)
             frame.rect("m1", start - 0.2, line_v("r"), start + 0.2, VSS_BUS[1])
         frame.rect("m4", start - 0.2, line_v(name) - 0.2, end + 0.2, line_v(name) + 0.2)
-    return sorted(ends)

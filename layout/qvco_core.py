@@ -54,7 +54,6 @@ class Layout:
         self.top = self.library.new_cell("qvco_core")
         self.pcells = PCells(self.library)
         self.root = Frame(self.top, self.pcells)
-        self.routes = []                                  # (node, layer, length, width) of tank routes
 
     def cell(self, device, **params):
         return self.pcells.get(device, **params)
@@ -131,7 +130,6 @@ def draw_npn_row(layout, core):
         core.rect("m2", NPN_U[-1] - 3.3, side * 6.0, NPN_U[0] + 3.3, side * 6.6)
         core.rect("m3", 125.5 if side > 0 else 145.0, side * 0.25, NPN_U[0] + 0.3, side * 0.55)
     collector_run = BUS[1] + 1.0 - 1.13
-    layout.routes.append(("collector", "tm2", collector_run, 2.0))
 
 
 # COUPLING DEVICES IN THEIR ISOLBOX
@@ -228,7 +226,6 @@ def draw_feeds(layout, core, half, rl_layer, side):
 # TANK BUS AND ITS MIMS
 def draw_half_tank(layout, half, mirrored_core_q):
     half.rect("tm2", *BUS)
-    layout.routes.append(("bus", "tm2", BUS[2] - BUS[0], BUS[3] - BUS[1]))
     for name, u in MIM_U.items():
         size = MIM[name]
         mim(half, layout, size, u, MIM_V)
@@ -310,8 +307,6 @@ def draw_bank_side(layout, half, side, tie_round):
     half.rect("tm2", own, -near_bar[1], own + 2.0, far_bar[1])
     topvias(half, own + 0.55, far_bar[0] + 0.55, own + 1.45, far_bar[1] - 0.55)
     topvias(half, own + 0.55, -near_bar[1] + 0.55, own + 1.45, -near_bar[0] - 0.55)
-    length = far_bar[1] + near_bar[1]
-    layout.routes.append(("far strap", "tm2", length, 2.0))
 
     # supplies down to the lines
     frame.rect("m1", 0.3, -ARRAY_V + LINE_V["vss"], 0.7, bank.VSS_BUS[1])
@@ -406,13 +401,13 @@ def draw_inverters(layout):
 
 
 def draw_spines(layout, core, is_core_i):
-    """Code spines on Metal2: bit 5's line is in the upper array, the others in the lower one. Core I's
-    spines start at the pins on the bottom edge, core Q's at the inverters (round at its pin)."""
+    """Code spines on Metal2, each to the array that holds its bit. Core I's spines start at the pins
+    on the bottom edge, core Q's at the inverters (round at its pin)."""
     for index, name in enumerate(bank.LINES):
         if is_core_i and name == "r":
             continue
         u = SPINE_U[index]
-        side = 1 if name == "5" else -1
+        side = 1 if bank.array_of(name) == "upper" else -1
         reach = side * (ARRAY_V + bank.line_v(name))
         ends = [reach]
         if is_core_i or name == "r":

@@ -80,6 +80,7 @@ def test_other_lines_are_copied_in_place():
     "X0 w=1u",                                  # no nets, no model
     "X0 a g b vss sg13_lv_nmos w=1u l=x",       # garbled size
     "X0 a g b vss sg13_lv_nmos w=1u l",         # a parameter with no value
+    "+ w=2u",                                   # a continuation line, which Magic does not write
 ])
 def test_garbled_devices_fail(line):
     with pytest.raises(NetlistError):
