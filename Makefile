@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 all: test
 
 -include tb/logic.mk
+-include flow/flow.mk
 -include sizing/sizing.mk
 
 # MAIN JOB

@@ -18,3 +18,20 @@ $(LOGIC_BINARY): $(LOGIC_SOURCES) tb/logic.mk
 	@mkdir -p $(LOGIC_DIR)
 	@verilator $(LOGIC_VERILATOR_FLAGS) $(LOGIC_SOURCES) > $(LOGIC_DIR)/build.log 2>&1 || \
 	{ cat $(LOGIC_DIR)/build.log >&2; exit 1; }
+
+# RESET TEST
+# The bench comes first on Icarus's command line, so sar_cal takes its timescale.
+RESET_SOURCES := tb/sar_cal_reset_tb.sv rtl/sar_cal.sv
+RESET_BINARY  := $(LOGIC_DIR)/sar_cal_reset_tb.vvp
+
+.PHONY: reset
+
+reset: $(RESET_BINARY)
+	@vvp -n $(RESET_BINARY) > $(LOGIC_DIR)/reset.log 2>&1; status=$$?; \
+	cat $(LOGIC_DIR)/reset.log; \
+	test $$status -eq 0 && grep -q '^unknowns = [0-9][0-9]*$$' $(LOGIC_DIR)/reset.log
+
+$(RESET_BINARY): $(RESET_SOURCES) tb/logic.mk
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -Wall -o $@ $(RESET_SOURCES) > $(LOGIC_DIR)/reset_build.log 2>&1 || \
+	{ cat $(LOGIC_DIR)/reset_build.log >&2; exit 1; }
