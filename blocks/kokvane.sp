@@ -1,10 +1,5 @@
-.include qvco_core.sp
-.include cml_buf.sp
-.include iq_detector.sp
-.include strongarm.sp
-.include bias.sp
-
-* The coils stay outside the IP. The integrator's lumped model (coil) goes on the tank pins.
+* The blocks' own subcircuits come from the netlist that signoff gives each bench. The coils stay
+* outside the IP. The integrator's lumped model (coil) goes on the tank pins.
 .subckt kokvane tank_ip tank_in tank_qp tank_qn vddo vdd vss ibias en vtune
 + code5 code4 code3 code2 code1 code0 round strobe out_ip out_in out_qp out_qn comp
 

@@ -25,11 +25,11 @@ class Channel:
 
 # ONE DIFFERENTIAL SIGNAL
 
-def channel(time, signal, freq, source):
+def channel(time, signal, freq, source, min_cycles=DEFAULT_MIN_CYCLES):
     edges = phase.rising_crossings(time, signal)
     cycles = len(edges) - 1
-    if cycles < DEFAULT_MIN_CYCLES:
-        raise CrossingError(f"{source}: {max(cycles, 0)} full cycles, need at least {DEFAULT_MIN_CYCLES}")
+    if cycles < min_cycles:
+        raise CrossingError(f"{source}: {max(cycles, 0)} full cycles, need at least {min_cycles}")
     period = (edges[-1] - edges[0]) / cycles
     if abs(period * freq - 1.0) > 0.01:
         raise CrossingError(f"{source}: period {period:g} s does not match {freq:g} Hz")

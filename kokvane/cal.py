@@ -1,0 +1,195 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kokvane import blocks, crossing, model, phase, settle, wrdata
+
+BLOCKS_DECK = "benches/cal.inc"
+ROUND_STATE, DETUNED_I, DETUNED_Q = 100, 200, 300
+TANK_STATES = (0, 1, 2, 4, 8, 16, 32, ROUND_STATE, DETUNED_I, DETUNED_Q)
+
+# settled windows of the block runs, in seconds
+CORE_WINDOW = (3e-9, 4.5e-9)
+DETECTOR_SEGMENTS = ((1e-9, 5.5e-9), (6.5e-9, 11e-9))  # Q lags by 90 degrees, then by 92 from 5.5 ns
+LAG_WINDOW = 2e-9  # the pins' lag is read over each segment's last 2 ns
+MIN_CYCLES = 5
+TRIP_RANGE_MV = 2.5  # the comparator's bisection, five trials of 1 mV to 0.16 mV
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ReadingError(ValueError):
+    pass
+
+
+# LOG LINES
+
+def tank_resonances(log):
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("cal_tank"):
+            continue
+        match = re.fullmatch(rf"cal_tank (\d+) ({NUMBER}) ({NUMBER})", line.strip())
+        if not match:
+            raise ReadingError(f"garbled tank line: {line.strip()!r}")
+        state = int(match[1])
+        if state in found:
+            raise ReadingError(f"tank state {state} read twice")
+        try:
+            found[state] = model.Resonance(float(match[2]) * 1e-9, float(match[3]) * 1e-9)
+        except model.ModelError as error:
+            raise ReadingError(f"tank state {state}: {error}") from None
+    if missing := [state for state in TANK_STATES if state not in found]:
+        raise ReadingError(f"no tank resonance for states {missing}")
+    return found
+
+
+def logged_value(log, name):
+    values = re.findall(rf"(?m)^{name} (\S+)\s*$", log)
+    if len(values) != 1:
+        raise ReadingError(f"{name} printed {len(values)} times, expected once")
+    if not re.fullmatch(NUMBER, values[0]):
+        raise ReadingError(f"{name} is not a number: {values[0]!r}")
+    return float(values[0])
+
+
+def tanks(resonances):
+    return model.Tanks(base=resonances[0], bits=tuple(resonances[1 << bit] for bit in range(model.BITS)),
+                       round_unit=resonances[ROUND_STATE])
+
+
+# WAVEFORMS
+
+def _window(path, start, stop):
+    try:
+        names, data = phase.read_samples(path)
+    except phase.PhaseError as error:
+        raise ReadingError(str(error)) from None
+    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
+    if data[-1, 0] < stop or np.count_nonzero(inside) < 2:
+        raise ReadingError(f"{path}: ends at {data[-1, 0]:g} s, the window is {start:g} to {stop:g} s")
+    return names, data[inside]
+
+
+def _differential(names, data, positive, negative, path):
+    try:
+        return phase.node_voltage(names, data, positive, path) - phase.node_voltage(names, data, negative, path)
+    except phase.PhaseError as error:
+        raise ReadingError(str(error)) from None
+
+
+def core_run(path, detune, window=CORE_WINDOW):
+    names, data = _window(path, *window)
+    time = data[:, 0]
+    tank_i = _differential(names, data, "tank_ip", "tank_in", path)
+    tank_q = _differential(names, data, "tank_qp", "tank_qn", path)
+    pins_i = _differential(names, data, "out_ip", "out_in", path)
+    pins_q = _differential(names, data, "out_qp", "out_qn", path)
+    try:
+        tank = phase.measure(time, tank_i, tank_q, min_cycles=MIN_CYCLES, source=f"{path} tanks")
+        pins = phase.measure(time, pins_i, pins_q, min_cycles=MIN_CYCLES, source=f"{path} pins")
+        shift_i = crossing.channel(time, pins_i, pins.freq_ghz * 1e9, f"{path} I", MIN_CYCLES)
+        shift_q = crossing.channel(time, pins_q, pins.freq_ghz * 1e9, f"{path} Q", MIN_CYCLES)
+    except (phase.PhaseError, crossing.CrossingError) as error:
+        raise ReadingError(str(error)) from None
+    return model.CoreRun(detune=detune, tank_err_deg=tank.phase_err_deg, out_err_deg=pins.phase_err_deg,
+                         unseen_deg=shift_q.shift_deg - shift_i.shift_deg)
+
+
+def detector(path, segments=DETECTOR_SEGMENTS):
+    names, data = _window(path, segments[0][0], segments[-1][1])
+    time = data[:, 0]
+    try:
+        difference_mv = 1e3 * (wrdata.column(names, data, "xdut.det_p", path) - wrdata.column(names, data, "xdut.det_n", path))
+    except wrdata.WrdataError as error:
+        raise ReadingError(str(error)) from None
+
+    lags, period = [], None
+    for start, stop in segments:
+        inside = time >= stop - LAG_WINDOW
+        inside &= time <= stop
+        try:
+            pins = phase.measure(time[inside], _differential(names, data[inside], "out_ip", "out_in", path),
+                                 _differential(names, data[inside], "out_qp", "out_qn", path),
+                                 min_cycles=MIN_CYCLES, source=f"{path} pins before {stop:g} s")
+        except phase.PhaseError as error:
+            raise ReadingError(str(error)) from None
+        lags.append(90.0 + pins.phase_err_deg)
+        period = 1e-9 / pins.freq_ghz
+
+    try:
+        smooth_time, smooth = settle.period_mean(time, difference_mv, period)
+        levels, _, _ = settle.settled_levels(smooth_time, smooth, segments)
+    except settle.SettleError as error:
+        raise ReadingError(f"{path}: {error}") from None
+    if abs(lags[1] - lags[0]) < 0.5:
+        raise ReadingError(f"{path}: the pins' lag moved by {lags[1] - lags[0]:.3f} degree between the segments")
+    gain = (levels[1] - levels[0]) / (lags[1] - lags[0])
+    try:
+        return model.Detector(gain_mv_deg=gain, offset_mv=levels[0] - gain * (lags[0] - 90.0))
+    except model.ModelError as error:
+        raise ReadingError(f"{path}: {error}") from None
+
+
+def comparator(log):
+    trip = logged_value(log, "cal_trip_mv")
+    if abs(trip) > TRIP_RANGE_MV - 0.2:
+        raise ReadingError(f"the comparator's trip level {trip:g} mV sits at the end of the bisection's range")
+    return model.Comparator(trip)
+
+
+# THE MODEL AT THIS CORNER AND SEED
+
+def read_model(folder, log):
+    resonances = tank_resonances(log)
+    core = model.Core.from_runs(core_run(folder / "cal_core_i.txt", resonances[DETUNED_I].detune),
+                                core_run(folder / "cal_core_q.txt", resonances[DETUNED_Q].detune))
+    return model.Model(tanks=tanks(resonances), core=core, detector=detector(folder / "cal_detector.txt"),
+                       comparator=comparator(log))
+
+
+def simulate_blocks(run):
+    return run.simulate("cal_blocks", "Kokvane calibration model's block benches", blocks.include(run.root, BLOCKS_DECK))
+
+
+def print_parameters(calibrated):
+    parameters = {
+        "k_deg": calibrated.core.slope_deg,
+        "phi0_deg": calibrated.core.offset_deg,
+        "skew_deg": calibrated.core.skew_deg,
+        "unseen_deg": calibrated.core.unseen_deg,
+        "d_mid_pct": 100 * calibrated.tanks.detune(model.MID_CODE),
+        "step_deg": calibrated.slope_deg(),
+        "det_gain_mv_deg": calibrated.detector.gain_mv_deg,
+        "det_offset_mv": calibrated.detector.offset_mv,
+        "comp_trip_mv": calibrated.comparator.trip_mv,
+    }
+    for name, value in parameters.items():
+        print(f"{name} = {value:.4f}")
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m kokvane.cal").parse_args(argv)
+    try:
+        run = blocks.Run()
+        log = simulate_blocks(run)
+        calibrated = read_model(run.folder, log)
+        outcome = model.calibrate(calibrated)
+    except (blocks.SimulationError, ReadingError, model.ModelError) as error:
+        print(f"kokvane.cal: {error}", file=sys.stderr)
+        return 1
+
+    print_parameters(calibrated)
+    print(f"code = {outcome.calibration.code}")
+    print(f"done = {int(outcome.calibration.done)}")
+    print(f"err_before_deg = {outcome.err_before_abs_deg:.4f}")
+    print(f"err_after_deg = {outcome.err_after_abs_deg:.4f}")
+    print(f"t_cal_us = {outcome.calibration.time_us:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

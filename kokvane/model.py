@@ -1,0 +1,234 @@
+import math
+from dataclasses import dataclass
+
+BITS = 6
+MID_CODE = 32
+TOP_CODE = 2**BITS - 1
+
+# sar_cal's parameters (rtl/sar_cal.sv) and the calibration clock
+N_START = 16
+N_SETTLE = 8
+CLOCK_NS = 10.0
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} must be a positive number, got {value!r}")
+
+
+def _finite(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        raise ModelError(f"{name} must be a finite number, got {value!r}")
+
+
+def bit_set(code, bit):
+    return (code >> bit) & 1
+
+
+# TANKS
+
+@dataclass(frozen=True)
+class Resonance:
+    f_i_ghz: float
+    f_q_ghz: float
+
+    def __post_init__(self):
+        _positive("f_i_ghz", self.f_i_ghz)
+        _positive("f_q_ghz", self.f_q_ghz)
+
+    @property
+    def detune(self):
+        """Relative resonance difference d = (f_I - f_Q) / f, which is negative when tank I carries more C."""
+        return 2.0 * (self.f_i_ghz - self.f_q_ghz) / (self.f_i_ghz + self.f_q_ghz)
+
+
+@dataclass(frozen=True)
+class Tanks:
+    """Small-signal resonances with the tails off: code 0, each bit alone and the round unit alone.
+
+    Each tank's capacitance goes as 1/f^2 with its coil, and the bank's units add as capacitors, so a
+    code's resonance follows from the single-bit readings without a straight-line fit."""
+
+    base: Resonance
+    bits: tuple  # bit 0 first
+    round_unit: Resonance
+
+    def __post_init__(self):
+        if len(self.bits) != BITS or not all(isinstance(bit, Resonance) for bit in self.bits):
+            raise ModelError(f"the tanks need {BITS} single-bit resonances, got {len(self.bits)}")
+
+    def resonance(self, code, round_on=False):
+        if not 0 <= code <= TOP_CODE:
+            raise ModelError(f"code {code} is outside 0 to {TOP_CODE}")
+
+        def tank(frequency):
+            load = 1.0 / frequency(self.base) ** 2
+            for bit in range(BITS):
+                load += bit_set(code, bit) * (1.0 / frequency(self.bits[bit]) ** 2 - 1.0 / frequency(self.base) ** 2)
+            load += round_on * (1.0 / frequency(self.round_unit) ** 2 - 1.0 / frequency(self.base) ** 2)
+            if load <= 0:
+                raise ModelError("the bank's units take more capacitance than the tank has")
+            return load**-0.5
+
+        return Resonance(tank(lambda r: r.f_i_ghz), tank(lambda r: r.f_q_ghz))
+
+    def detune(self, code, round_on=False):
+        return self.resonance(code, round_on).detune
+
+
+# CORE
+
+@dataclass(frozen=True)
+class CoreRun:
+    """One core transient at code 32 with a bench capacitor on one tank."""
+
+    detune: float  # d of the same state from the small-signal run
+    tank_err_deg: float
+    out_err_deg: float  # the pins' zero crossings
+    unseen_deg: float  # the pins' crossings against their own fundamentals, Q less I
+
+    def __post_init__(self):
+        for name in ("detune", "tank_err_deg", "out_err_deg", "unseen_deg"):
+            _finite(name, getattr(self, name))
+
+
+@dataclass(frozen=True)
+class Core:
+    """Phase error at the tanks, phi = K d + phi0, and what the buffers add on the way to the pins.
+
+    K holds the coupled tanks' balance, Q_L d = m^2 eps (eps in radians), with the large-signal
+    coupling ratio m at this corner. It comes from two core transients whose detune differs by a
+    bench capacitor, never from a code step."""
+
+    slope_deg: float  # K
+    offset_deg: float  # phi0, the error of the cores' own mismatch at zero detune
+    skew_deg: float  # pins less tanks, zero crossings
+    unseen_deg: float
+
+    @classmethod
+    def from_runs(cls, detuned_i, detuned_q):
+        if detuned_i.detune >= detuned_q.detune:
+            raise ModelError(f"the bench capacitor on tank I must lower d: {detuned_i.detune:g} against {detuned_q.detune:g} on Q")
+        slope = (detuned_i.tank_err_deg - detuned_q.tank_err_deg) / (detuned_i.detune - detuned_q.detune)
+        if slope <= 0:
+            raise ModelError(f"K is {slope:g} degrees: more capacitance on tank I must lower the phase error")
+        runs = (detuned_i, detuned_q)
+        mean_detune = sum(run.detune for run in runs) / 2
+        mean_error = sum(run.tank_err_deg for run in runs) / 2
+        return cls(
+            slope_deg=slope,
+            offset_deg=mean_error - slope * mean_detune,
+            skew_deg=sum(run.out_err_deg - run.tank_err_deg for run in runs) / 2,
+            unseen_deg=sum(run.unseen_deg for run in runs) / 2,
+        )
+
+    def coupling_ratio(self, loaded_q):
+        _positive("loaded_q", loaded_q)
+        return math.sqrt(loaded_q / math.radians(self.slope_deg))
+
+
+# DETECTOR AND COMPARATOR
+
+@dataclass(frozen=True)
+class Detector:
+    gain_mv_deg: float
+    offset_mv: float  # det_p - det_n with the pins in quadrature
+
+    def __post_init__(self):
+        _positive("gain_mv_deg", self.gain_mv_deg)
+        _finite("offset_mv", self.offset_mv)
+
+    def output_mv(self, seen_error_deg):
+        return self.gain_mv_deg * seen_error_deg + self.offset_mv
+
+
+@dataclass(frozen=True)
+class Comparator:
+    trip_mv: float  # comp is high while det_p - det_n is below this
+
+    def __post_init__(self):
+        _finite("trip_mv", self.trip_mv)
+
+
+# THE WHOLE PATH
+
+@dataclass(frozen=True)
+class Model:
+    tanks: Tanks
+    core: Core
+    detector: Detector
+    comparator: Comparator
+
+    def tank_error_deg(self, code, round_on=False):
+        return self.core.slope_deg * self.tanks.detune(code, round_on) + self.core.offset_deg
+
+    def pin_error_deg(self, code, round_on=False):
+        return self.tank_error_deg(code, round_on) + self.core.skew_deg
+
+    def seen_error_deg(self, code, round_on=False):
+        """The detector mixes the pins' fundamentals, so the crossings' own shift is not seen."""
+        return self.pin_error_deg(code, round_on) - self.core.unseen_deg
+
+    def comp_high(self, code):
+        # round is high through the whole search
+        return self.detector.output_mv(self.seen_error_deg(code, round_on=True)) < self.comparator.trip_mv
+
+    def slope_deg(self, low=24, high=40):
+        return (self.pin_error_deg(high) - self.pin_error_deg(low)) / (high - low)
+
+
+# SEARCH
+
+@dataclass(frozen=True)
+class Calibration:
+    code: int
+    done: bool
+    attempts: int
+    clocks: int  # from en to done, or to the halt
+
+    @property
+    def time_us(self):
+        return self.clocks * CLOCK_NS * 1e-3
+
+
+def search(comp_high):
+    """sar_cal's search: each bit from the top is set, kept while comp is low, and a result of 0 or
+    63 is searched once more, then left with done low."""
+    clocks = 2  # enable synchroniser
+    for attempt in (1, 2):
+        clocks += N_START - 2 if attempt == 1 else N_START
+        code, trial = MID_CODE, MID_CODE
+        while True:
+            clocks += N_SETTLE + 2  # settle, strobe, read
+            result = code & ~trial if comp_high(code) else code
+            if trial == 1:
+                break
+            trial >>= 1
+            code = result | trial
+        if result not in (0, TOP_CODE):
+            return Calibration(result, True, attempt, clocks)
+    return Calibration(result, False, 2, clocks)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    calibration: Calibration
+    err_before_deg: float  # signed, at mid code
+    err_after_deg: float  # signed, at the search's code with round low
+
+    @property
+    def err_before_abs_deg(self):
+        return abs(self.err_before_deg)
+
+    @property
+    def err_after_abs_deg(self):
+        return abs(self.err_after_deg)
+
+
+def calibrate(model):
+    calibration = search(model.comp_high)
+    return Outcome(calibration, model.pin_error_deg(MID_CODE), model.pin_error_deg(calibration.code))
