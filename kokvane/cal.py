@@ -156,12 +156,14 @@ def simulate_blocks(run):
 
 
 def print_parameters(calibrated):
+    mid = calibrated.tanks.detune(model.MID_CODE)
     parameters = {
-        "k_deg": calibrated.core.slope_deg,
-        "phi0_deg": calibrated.core.offset_deg,
-        "skew_deg": calibrated.core.skew_deg,
-        "unseen_deg": calibrated.core.unseen_deg,
-        "d_mid_pct": 100 * calibrated.tanks.detune(model.MID_CODE),
+        "k_deg": calibrated.core.tanks.slope_deg,
+        "k_pins_deg": calibrated.core.pins.slope_deg,
+        "phi0_deg": calibrated.core.tanks.offset_deg,
+        "skew_mid_deg": calibrated.core.pins.at(mid) - calibrated.core.tanks.at(mid),
+        "unseen_mid_deg": calibrated.core.unseen.at(mid),
+        "d_mid_pct": 100 * mid,
         "step_deg": calibrated.slope_deg(),
         "det_gain_mv_deg": calibrated.detector.gain_mv_deg,
         "det_offset_mv": calibrated.detector.offset_mv,

@@ -97,38 +97,52 @@ class CoreRun:
 
 
 @dataclass(frozen=True)
+class Line:
+    """A figure that moves in proportion to the tanks' detune, value = slope d + offset."""
+
+    slope_deg: float
+    offset_deg: float
+
+    @classmethod
+    def through(cls, first_detune, first_deg, second_detune, second_deg):
+        slope = (first_deg - second_deg) / (first_detune - second_detune)
+        return cls(slope, first_deg - slope * first_detune)
+
+    def at(self, detune):
+        return self.slope_deg * detune + self.offset_deg
+
+
+@dataclass(frozen=True)
 class Core:
-    """Phase error at the tanks, phi = K d + phi0, and what the buffers add on the way to the pins.
+    """Phase error at the tanks, phi = K d + phi0, and at the output pins.
 
     K holds the coupled tanks' balance, Q_L d = m^2 eps (eps in radians), with the large-signal
     coupling ratio m at this corner. It comes from two core transients whose detune differs by a
-    bench capacitor, never from a code step."""
+    bench capacitor, never from a code step. The buffers' skew moves with the detune too, since
+    their delay follows the I and Q amplitudes, so the pins get a line of their own, and so does
+    the shift of the pins' crossings against their fundamentals, which the detector cannot see."""
 
-    slope_deg: float  # K
-    offset_deg: float  # phi0, the error of the cores' own mismatch at zero detune
-    skew_deg: float  # pins less tanks, zero crossings
-    unseen_deg: float
+    tanks: Line
+    pins: Line
+    unseen: Line
 
     @classmethod
     def from_runs(cls, detuned_i, detuned_q):
         if detuned_i.detune >= detuned_q.detune:
             raise ModelError(f"the bench capacitor on tank I must lower d: {detuned_i.detune:g} against {detuned_q.detune:g} on Q")
-        slope = (detuned_i.tank_err_deg - detuned_q.tank_err_deg) / (detuned_i.detune - detuned_q.detune)
-        if slope <= 0:
-            raise ModelError(f"K is {slope:g} degrees: more capacitance on tank I must lower the phase error")
-        runs = (detuned_i, detuned_q)
-        mean_detune = sum(run.detune for run in runs) / 2
-        mean_error = sum(run.tank_err_deg for run in runs) / 2
-        return cls(
-            slope_deg=slope,
-            offset_deg=mean_error - slope * mean_detune,
-            skew_deg=sum(run.out_err_deg - run.tank_err_deg for run in runs) / 2,
-            unseen_deg=sum(run.unseen_deg for run in runs) / 2,
-        )
+
+        def line(figure):
+            return Line.through(detuned_i.detune, getattr(detuned_i, figure), detuned_q.detune, getattr(detuned_q, figure))
+
+        core = cls(tanks=line("tank_err_deg"), pins=line("out_err_deg"), unseen=line("unseen_deg"))
+        if core.tanks.slope_deg <= 0 or core.pins.slope_deg <= 0:
+            raise ModelError(f"K is {core.tanks.slope_deg:g} degrees at the tanks and {core.pins.slope_deg:g} at the pins: "
+                             "more capacitance on tank I must lower the phase error")
+        return core
 
     def coupling_ratio(self, loaded_q):
         _positive("loaded_q", loaded_q)
-        return math.sqrt(loaded_q / math.radians(self.slope_deg))
+        return math.sqrt(loaded_q / math.radians(self.tanks.slope_deg))
 
 
 # DETECTOR AND COMPARATOR
@@ -164,14 +178,15 @@ class Model:
     comparator: Comparator
 
     def tank_error_deg(self, code, round_on=False):
-        return self.core.slope_deg * self.tanks.detune(code, round_on) + self.core.offset_deg
+        return self.core.tanks.at(self.tanks.detune(code, round_on))
 
     def pin_error_deg(self, code, round_on=False):
-        return self.tank_error_deg(code, round_on) + self.core.skew_deg
+        return self.core.pins.at(self.tanks.detune(code, round_on))
 
     def seen_error_deg(self, code, round_on=False):
         """The detector mixes the pins' fundamentals, so the crossings' own shift is not seen."""
-        return self.pin_error_deg(code, round_on) - self.core.unseen_deg
+        detune = self.tanks.detune(code, round_on)
+        return self.core.pins.at(detune) - self.core.unseen.at(detune)
 
     def comp_high(self, code):
         # round is high through the whole search

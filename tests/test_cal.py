@@ -187,8 +187,10 @@ def test_read_model(tmp_path):
     # tank log: state 200 and 300 sit at d = 2 (f_i - f_q) / (f_i + f_q)
     d_i = 2 * (5.2 - 4.79) / 9.99
     d_q = 2 * (5.3 - 4.69) / 9.99
-    assert calibrated.core.slope_deg == pytest.approx(-4.0 / (d_i - d_q), rel=0.01)
-    assert calibrated.core.skew_deg == pytest.approx(0.4, abs=0.03)
+    assert calibrated.core.tanks.slope_deg == pytest.approx(-4.0 / (d_i - d_q), rel=0.01)
+    assert calibrated.core.pins.slope_deg == pytest.approx(-4.2 / (d_i - d_q), rel=0.01)
+    skew = calibrated.core.pins.at(d_i) - calibrated.core.tanks.at(d_i)
+    assert skew == pytest.approx(0.3, abs=0.03)
     assert calibrated.comparator.trip_mv == pytest.approx(0.25)
 
     assert calibrated.detector.offset_mv == pytest.approx(1.0, abs=0.05)

@@ -63,15 +63,26 @@ def test_missing_bit_fails():
 
 # CORE
 
-def test_core_slope_offset_and_buffers():
+def test_core_lines():
     # phi = 800 d - 1.2 at the tanks; the pins add 0.3 and 0.5 degree of skew in the two runs
     detuned_i = model.CoreRun(detune=-0.004, tank_err_deg=800 * -0.004 - 1.2, out_err_deg=800 * -0.004 - 1.2 + 0.3, unseen_deg=-0.1)
     detuned_q = model.CoreRun(detune=0.002, tank_err_deg=800 * 0.002 - 1.2, out_err_deg=800 * 0.002 - 1.2 + 0.5, unseen_deg=0.3)
     core = model.Core.from_runs(detuned_i, detuned_q)
-    assert core.slope_deg == pytest.approx(800)
-    assert core.offset_deg == pytest.approx(-1.2)
-    assert core.skew_deg == pytest.approx(0.4)
-    assert core.unseen_deg == pytest.approx(0.1)
+    assert core.tanks.slope_deg == pytest.approx(800)
+    assert core.tanks.offset_deg == pytest.approx(-1.2)
+    # skew 0.3 at d = -0.004 and 0.5 at 0.002: slope 33.3 degrees per unit d
+    assert core.pins.slope_deg == pytest.approx(800 + 0.2 / 0.006)
+    assert core.pins.at(0.0) - core.tanks.at(0.0) == pytest.approx(0.3 + 0.2 * 4 / 6)
+    assert core.unseen.at(-0.004) == pytest.approx(-0.1)
+    assert core.unseen.at(0.002) == pytest.approx(0.3)
+
+
+def test_line_through_two_points_either_order():
+    forward = model.Line.through(-1.0, 3.0, 2.0, -3.0)
+    backward = model.Line.through(2.0, -3.0, -1.0, 3.0)
+    assert (forward.slope_deg, forward.offset_deg) == pytest.approx((-2.0, 1.0))
+    assert (backward.slope_deg, backward.offset_deg) == pytest.approx((-2.0, 1.0))
+    assert forward.at(0.5) == pytest.approx(0.0)
 
 
 def test_core_runs_swapped_fail():
@@ -93,7 +104,8 @@ def test_core_run_garbled_fails():
 
 def test_coupling_ratio():
     # K of 1 radian per unit of d with a loaded Q of 4 is m = 2
-    core = model.Core(slope_deg=math.degrees(1.0), offset_deg=0.0, skew_deg=0.0, unseen_deg=0.0)
+    flat = model.Line(0.0, 0.0)
+    core = model.Core(tanks=model.Line(math.degrees(1.0), 0.0), pins=flat, unseen=flat)
     assert core.coupling_ratio(4.0) == pytest.approx(2.0)
 
 
@@ -155,7 +167,7 @@ def loop(offset_mv=0.0, trip_mv=0.0, skew_deg=0.0, unseen_deg=0.0, phi0_deg=0.0)
     # equal tanks at code 31.5 without round; 800 degrees per unit of d
     unit = 1e-5
     tanks = tanks_from_capacitance(0.040 - 31.5 * unit, 0.040 + 31.5 * unit, unit, unit, round_q=1.0)
-    core = model.Core(slope_deg=800.0, offset_deg=phi0_deg, skew_deg=skew_deg, unseen_deg=unseen_deg)
+    core = model.Core(tanks=model.Line(800.0, phi0_deg), pins=model.Line(800.0, phi0_deg + skew_deg), unseen=model.Line(0.0, unseen_deg))
     return model.Model(tanks, core, model.Detector(6.0, offset_mv), model.Comparator(trip_mv))
 
 
