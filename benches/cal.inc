@@ -154,7 +154,7 @@ destroy all
 * COMPARATOR
 * Bisection on det_p - det_n around the detector's resting level, as in the comparator bench. The
 * preamplifiers take about 10 ns to follow a step, so each trial starts from its own operating
-* point, strobes at 0.4 ns for 4.95 ns and reads comp at 6.5 ns, once the latch is back in reset
+* point, strobes at 0.1 ns for 4.95 ns and reads comp at 5.3 ns, once the latch is back in reset
 * and the SR latch holds the decision. comp is high while the difference is below the trip level.
 alter rs_ip = 1e12
 alter rs_in = 1e12
@@ -165,19 +165,19 @@ let rest = (v(xdut.det_p) + v(xdut.det_n)) / 2
 set rest = "$&rest"
 destroy all
 let rest = $rest
-alter @v_strobe[pulse] = [ 0 $vhi 0.4n 50p 50p 4.95n 100n ]
+alter @v_strobe[pulse] = [ 0 $vhi 0.1n 50p 50p 4.95n 100n ]
 alter r_force_p = 10
 alter r_force_n = 10
 let lo = -2.5m
 let hi = 2.5m
 let trial = 0
-while trial < 5
+while trial < 4
   let mid = (lo + hi) / 2
   let level_p = rest + mid / 2
   let level_n = rest - mid / 2
   alter v_force_p dc = $&level_p
   alter v_force_n dc = $&level_n
-  tran 20p 6.5n
+  tran 20p 5.3n
   let last = length(time) - 1
   let high = v(comp)[$&last] gt v(vdd)[$&last] / 2
   set comp_high = $&high

@@ -16,7 +16,7 @@ CORE_WINDOW = (3e-9, 4.5e-9)
 DETECTOR_SEGMENTS = ((1e-9, 5.5e-9), (6.5e-9, 11e-9))  # Q lags by 90 degrees, then by 92 from 5.5 ns
 LAG_WINDOW = 2e-9  # the pins' lag is read over each segment's last 2 ns
 MIN_CYCLES = 5
-TRIP_RANGE_MV = 2.5  # the comparator's bisection, five trials of 1 mV to 0.16 mV
+TRIP_RANGE_MV = 2.5  # the comparator's bisection, four trials to 0.31 mV
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
