@@ -508,6 +508,60 @@ HBT operating points when hot
    dynamic gmin stepping recovers. The sizing runs accept the warnings but check each point's
    collector current against a continuous DC sweep to 0.5%.
 
+Error model and calibration
+---------------------------
+
+The model (kokvane/model.py) takes every parameter from block runs at the same corner and seed,
+all in one ngspice run (benches/cal.inc) that expands the whole top first:
+
+- The tanks' small-signal resonances with the tails off (en low), at code 0, each bit alone, the
+  round unit alone, and code 32 with a 2 fF bench capacitor across tank I and then across tank
+  Q. Each tank's capacitance goes as 1/f^2, so any code's resonances follow from the bit readings
+  by adding capacitance, not by a straight line.
+- Two whole-circuit transients at code 32 with the same bench capacitors, started with a 3 mA
+  kick so the tanks begin near their final swing. Their phase errors at the tanks and at the pins
+  give K (degrees per unit of relative detune d), the cores' own offset at zero detune, the pins'
+  line and the shift of the pins' crossings that the detector cannot see.
+- The detector with the core and buffers off, its pins driven by sines at the core's own swing
+  and frequency, with Q lagging by 90 and then 92 degrees, which gives its gain and offset.
+- The comparator's trip level, by bisection with det_p and det_n held through 10 Ohm.
+
+The search is sar_cal's own, with round high until done, and the 0/63 restart. The cal bench
+prints err_before_deg at code 32 and err_after_deg at the search's code, both magnitudes of the
+signed errors, and t_cal_us from the logic's clock counts (76 clocks, 0.76 us, with no restart).
+
+Buffer skew moves with the detune
+   The first model added a constant skew from the tanks to the pins. In the nominal run at tt
+   the pins' phase moved 894 degrees per unit of d against the tanks' 771, because the buffers'
+   delays follow the I and Q amplitudes, which part with the detune. The model's slope read
+   -0.254 degree a code against the transistors' -0.279 (9.0%). The pins now have their own
+   line through the two bench-capacitor runs, and agree read 5.4% at tt on the next run.
+
+Detector's coupling capacitors started charged
+   The first detector run applied the sines at full amplitude from the operating point, so every
+   coupling capacitor on a Q input started with half a swing on it, which the 10 ns input networks
+   took tens of ns to lose. The fitted levels moved by several mV with the window. The sines now
+   rise from zero over 0.5 ns. Against an 80 ns run of the same seed (offset 1.42 mV and gain 5.80
+   mV per degree from the settled means), the 11 ns run with its levels fitted to two poles read
+   1.32 mV and 5.40 mV per degree. The 0.1 mV is 0.02 degree. The gain's 7% does not matter to the
+   search, which uses only the sign.
+
+Comparator read too early
+   The first bisection read comp 1.1 ns after a 1 ns strobe and found the trip at the end of its
+   range (-3.95 mV) at every seed, because the latch's clock comes through a resistive divider
+   and the preamplifiers need about 10 ns to follow a step. A single transient with the levels
+   moved between strobes failed the same way. Each trial now starts from its own operating point,
+   strobes for 4.95 ns as the comparator bench does, and reads comp after the strobe has fallen.
+   A trip within 0.2 mV of the range's end fails the run.
+
+Centring quadrature at mid code (decision_corners)
+   The model's nominal runs put the cores' own offset at -1.0 to -1.5 degrees at the tanks, with
+   quadrature at code 28 at tt, 29 to 30 at slow and 24 at fast at the pins, so the decision at
+   code 24 read above quadrature at fast. cf_q is now 9.05 um against cf_i's 9 um, about 1.3 fF
+   or four codes on tank Q. The nominal model then puts quadrature at code 32 at tt, 33 at slow
+   and 30 at fast, and the decision bench read margins of 11.1, 14.5 and 4.1 mV at tt, slow and
+   fast. The shift moves code 0 further from quadrature, which the imbalance item below takes up.
+
 CI time
 -------
 

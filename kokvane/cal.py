@@ -16,6 +16,7 @@ CORE_WINDOW = (3e-9, 4.5e-9)
 DETECTOR_SEGMENTS = ((1e-9, 5.5e-9), (6.5e-9, 11e-9))  # Q lags by 90 degrees, then by 92 from 5.5 ns
 LAG_WINDOW = 2e-9  # the pins' lag is read over each segment's last 2 ns
 MIN_CYCLES = 5
+SEQUENCE_LIMIT_DEG = 45.0  # Q must lag I by 45 to 135 degrees, as in the decks' sequence check
 TRIP_RANGE_MV = 2.5  # the comparator's bisection, four trials to 0.31 mV
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -95,8 +96,14 @@ def core_run(path, detune, window=CORE_WINDOW):
         shift_q = crossing.channel(time, pins_q, pins.freq_ghz * 1e9, f"{path} Q", MIN_CYCLES)
     except (phase.PhaseError, crossing.CrossingError) as error:
         raise ReadingError(str(error)) from None
+    check_sequence(tank.phase_err_deg, path)
     return model.CoreRun(detune=detune, tank_err_deg=tank.phase_err_deg, out_err_deg=pins.phase_err_deg,
                          unseen_deg=shift_q.shift_deg - shift_i.shift_deg)
+
+
+def check_sequence(error_deg, source):
+    if abs(error_deg) >= SEQUENCE_LIMIT_DEG:
+        raise ReadingError(f"{source}: I/Q sequence wrong, Q lags I by {90 + error_deg:.1f} degrees, outside 45 to 135")
 
 
 def detector(path, segments=DETECTOR_SEGMENTS):

@@ -14,11 +14,23 @@ def pin_error_deg(run, code):
     run.simulate(name, f"Kokvane whole circuit at code {code}", body)
     names, data = cal._window(run.folder / f"{name}.txt", *cal.CORE_WINDOW)
     try:
-        return phase.measure(data[:, 0], cal._differential(names, data, "out_ip", "out_in", name),
+        tanks = phase.measure(data[:, 0], cal._differential(names, data, "tank_ip", "tank_in", name),
+                              cal._differential(names, data, "tank_qp", "tank_qn", name),
+                              min_cycles=cal.MIN_CYCLES, source=name)
+        pins = phase.measure(data[:, 0], cal._differential(names, data, "out_ip", "out_in", name),
                              cal._differential(names, data, "out_qp", "out_qn", name),
-                             min_cycles=cal.MIN_CYCLES, source=name).phase_err_deg
+                             min_cycles=cal.MIN_CYCLES, source=name)
     except phase.PhaseError as error:
         raise cal.ReadingError(str(error)) from None
+    cal.check_sequence(tanks.phase_err_deg, name)
+    return pins.phase_err_deg
+
+
+def slope_error_pct(model_slope, transistor_slope):
+    """Magnitude of the model's slope error against the transistors', in percent."""
+    if transistor_slope == 0:
+        raise cal.ReadingError("the transistors' phase error did not move between the codes")
+    return abs(100 * (model_slope / transistor_slope - 1))
 
 
 def calibrated_model(run):
@@ -38,10 +50,8 @@ def slope_check(run, codes=SLOPE_CODES):
     low, high = codes
     model_slope = calibrated.slope_deg(low, high)
     transistor_slope = (pin_error_deg(run, high) - pin_error_deg(run, low)) / (high - low)
-    if transistor_slope == 0:
-        raise cal.ReadingError("the transistors' phase error did not move between the codes")
     return {"model_slope_deg": model_slope, "transistor_slope_deg": transistor_slope,
-            "slope_err_pct": abs(100 * (model_slope / transistor_slope - 1))}
+            "slope_err_pct": slope_error_pct(model_slope, transistor_slope)}
 
 
 def main(argv=None):

@@ -85,6 +85,12 @@ def test_core_run_offset_is_unseen(tmp_path):
     assert run.unseen_deg == pytest.approx(-0.5, abs=0.03)
 
 
+@pytest.mark.parametrize("tank_lag", [30.0, 150.0])
+def test_core_run_wrong_locking_fails(tmp_path, tank_lag):
+    with pytest.raises(cal.ReadingError, match="sequence"):
+        cal.core_run(core_file(tmp_path / "core.txt", tank_lag, 90.0), detune=0.0)
+
+
 def test_core_run_truncated_fails(tmp_path):
     with pytest.raises(cal.ReadingError, match="ends at"):
         cal.core_run(core_file(tmp_path / "core.txt", 90.0, 90.0, stop=4e-9), detune=0.0)

@@ -212,3 +212,24 @@ def test_error_beyond_the_range_halts():
     assert not outcome.calibration.done
     assert outcome.calibration.code == 63
     assert outcome.err_after_deg == pytest.approx(9.0 - 0.2 * 31.5, abs=0.05)
+
+
+# MAGNITUDES
+
+def test_negative_errors_print_as_magnitudes():
+    outcome = model.calibrate(loop(offset_mv=6.0))
+    assert outcome.err_after_deg < 0
+    assert outcome.err_after_abs_deg == pytest.approx(-outcome.err_after_deg)
+    assert model.calibrate(loop(phi0_deg=-2.0)).err_before_abs_deg == pytest.approx(2.1, abs=0.02)
+
+
+@pytest.mark.parametrize("model_slope, transistor_slope, expected", [(-0.15, -0.30, 50.0), (-0.60, -0.30, 100.0), (-0.33, -0.30, 10.0), (-0.27, -0.30, 10.0)])
+def test_slope_error_is_a_magnitude(model_slope, transistor_slope, expected):
+    from kokvane import modelcheck
+    assert modelcheck.slope_error_pct(model_slope, transistor_slope) == pytest.approx(expected)
+
+
+def test_slope_error_without_transistor_slope_fails():
+    from kokvane import cal, modelcheck
+    with pytest.raises(cal.ReadingError):
+        modelcheck.slope_error_pct(-0.3, 0.0)

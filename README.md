@@ -76,8 +76,9 @@ the flow's power report is not yet available (the flow is not built).
 | benches/ | ngspice testbenches, one for each row family of the sign-off limits |
 | layout/ | the gdstk script that draws qvco_core with both trim banks from the kit's cells |
 | rtl/ | sar_cal, the search logic |
-| tb/ | the logic's self-checking testbench around a model of the loop |
-| kokvane/ | Python: the phase extractor, the measures' readers, the sizing-table generator and the parallel-device merge of the extracted core |
+| tb/ | the logic's self-checking testbench around a model of the loop, and its reset test |
+| flow/ | the stock OpenROAD flow script and settings for sar_cal on ihp-sg13g2 |
+| kokvane/ | Python: the error model and its calibration benches' driver, the phase extractor, the measures' readers, the flow's report reader, the sizing-table generator and the parallel-device merge of the extracted core |
 | sizing/ | gm/ID and HBT tables written by `make tables` |
 | signoff/ | sign-off configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
 | crossings/ | the configuration of `make crossings`, the specification's corner crossings outside CI |
@@ -87,7 +88,8 @@ the flow's power report is not yet available (the flow is not built).
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45, Verilator, Python 3 with NumPy, pytest and gdstk, KLayout's Python (`$PYTHON_EXE`)
+ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, Python 3 with NumPy, pytest, gdstk and matplotlib, KLayout's Python (`$PYTHON_EXE`)
 for the kit's PCells, and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff run` judges every row of
 the specification at the typical, slow and fast corners, and runs drc, lvs and extraction on the
 drawn core. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -106,6 +108,12 @@ picture:
     make layout
     make extracted
     make pictures
+
+Run the logic's reset test in Icarus, and sar_cal through the stock flow (work folders in
+build/flow):
+
+    make reset
+    make flow
 
 Run each block's shortest bench at the specification's corner crossings, outside CI (results in
 build/crossings/summary.txt):
