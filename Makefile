@@ -8,6 +8,7 @@ all: test
 -include tb/logic.mk
 -include flow/flow.mk
 -include sizing/sizing.mk
+-include datasheet/datasheet.mk
 
 # MAIN JOB
 demo: build/extracted/qvco_core_merged.spice

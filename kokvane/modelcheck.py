@@ -12,11 +12,16 @@ def pin_error_deg(run, code):
     name = f"hold_{code}"
     body = f".param held_code={code}\n" + blocks.include(run.root, HOLD_DECK).replace("hold.txt", f"{name}.txt")
     run.simulate(name, f"Kokvane whole circuit at code {code}", body)
-    names, data = cal._window(run.folder / f"{name}.txt", *cal.CORE_WINDOW)
+    return held_error_deg(run.folder / f"{name}.txt")
+
+
+def held_error_deg(path):
+    """Phase error at the output pins over the core window of a hold run's waveform."""
+    names, data = cal._window(path, *cal.CORE_WINDOW)
     try:
-        return phase.measure(data[:, 0], cal._differential(names, data, "out_ip", "out_in", name),
-                             cal._differential(names, data, "out_qp", "out_qn", name),
-                             min_cycles=cal.MIN_CYCLES, source=name).phase_err_deg
+        return phase.measure(data[:, 0], cal._differential(names, data, "out_ip", "out_in", path),
+                             cal._differential(names, data, "out_qp", "out_qn", path),
+                             min_cycles=cal.MIN_CYCLES, source=str(path)).phase_err_deg
     except phase.PhaseError as error:
         raise cal.ReadingError(str(error)) from None
 

@@ -28,19 +28,24 @@ def deck(name, tmp_path, replace=None):
     return path
 
 
-def run(name, tmp_path, replace=None, files=()):
-    """Run a case deck in plain ngspice and return {name: [values]} of what it printed."""
+def output(name, tmp_path, replace=None, files=()):
+    """Run a case deck in plain ngspice and return what it printed, failing on any trouble."""
     path = deck(name, tmp_path, replace)
     for file in files:
         (tmp_path / Path(file).name).write_text(Path(file).read_text())
     done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
+    text = done.stdout + done.stderr
     if done.returncode:
-        raise SpiceFailure(f"ngspice exited with {done.returncode}:\n{output[-2000:]}")
-    if trouble := TROUBLE.findall(output):
+        raise SpiceFailure(f"ngspice exited with {done.returncode}:\n{text[-2000:]}")
+    if trouble := TROUBLE.findall(text):
         raise SpiceFailure("; ".join(line.strip() for line in trouble[:3]))
+    return text
+
+
+def run(name, tmp_path, replace=None, files=()):
+    """Run a case deck in plain ngspice and return {name: [values]} of what it printed."""
     values = {}
-    for line in output.split("\n"):
+    for line in output(name, tmp_path, replace, files).split("\n"):
         if match := VALUE.match(line):
             try:
                 number = float(match[2])

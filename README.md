@@ -77,21 +77,22 @@ the flow's power report is not yet available (the flow is not built).
 | layout/ | the gdstk script that draws qvco_core with both trim banks from the kit's cells |
 | rtl/ | sar_cal, the search logic |
 | tb/ | the logic's self-checking testbench around a model of the loop |
-| kokvane/ | Python: the phase extractor, the measures' readers, the sizing-table generator and the parallel-device merge of the extracted core |
+| kokvane/ | Python: the phase extractor, the measures' readers, the sizing-table generator, the parallel-device merge of the extracted core and the datasheet's plots |
 | sizing/ | gm/ID and HBT tables written by `make tables` |
 | signoff/ | sign-off configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
 | crossings/ | the configuration of `make crossings`, the specification's corner crossings outside CI |
+| datasheet/ | the configuration and make file of `make datasheet`, the benches that only the plots need |
 | tests/ | pytest known-answer tests, their cases, and the planted faults |
-| doc/ | design review, design notes, the datasheet and the layout's picture |
+| doc/ | design review, design notes, the datasheet, the layout's picture and the plots |
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45, Verilator, Python 3 with NumPy, pytest and gdstk, KLayout's Python (`$PYTHON_EXE`)
-for the kit's PCells, and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff run` judges every row of
-the specification at the typical, slow and fast corners, and runs drc, lvs and extraction on the
-drawn core. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`.
+ngspice 45, Verilator, Python 3 with NumPy, pytest, gdstk and matplotlib, KLayout's Python
+(`$PYTHON_EXE`) for the kit's PCells, and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff run`
+judges every row of the specification at the typical, slow and fast corners, and runs drc, lvs
+and extraction on the drawn core. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Use
 
@@ -111,6 +112,13 @@ Run each block's shortest bench at the specification's corner crossings, outside
 build/crossings/summary.txt):
 
     make crossings
+
+Redraw the datasheet's plots in doc/ (tuning curve, phase error against code, start-up envelope,
+histogram of the calibrated phase error). This runs the tune_curve bench at the three corners and
+the startup_wave bench at slow (datasheet/datasheet.toml), and reads the agree and cal runs that
+`make test` leaves in build/signoff/kokvane:
+
+    make datasheet
 
 Run the tests (pytest, then `signoff run` on each configuration, then the pending list):
 
