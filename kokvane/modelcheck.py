@@ -12,17 +12,22 @@ def pin_error_deg(run, code):
     name = f"hold_{code}"
     body = f".param held_code={code}\n" + blocks.include(run.root, HOLD_DECK).replace("hold.txt", f"{name}.txt")
     run.simulate(name, f"Kokvane whole circuit at code {code}", body)
-    names, data = cal._window(run.folder / f"{name}.txt", *cal.CORE_WINDOW)
+    return held_error_deg(run.folder / f"{name}.txt")
+
+
+def held_error_deg(path):
+    """Phase error at the output pins over the core window of a hold run's waveform."""
+    names, data = cal._window(path, *cal.CORE_WINDOW)
     try:
-        tanks = phase.measure(data[:, 0], cal._differential(names, data, "tank_ip", "tank_in", name),
-                              cal._differential(names, data, "tank_qp", "tank_qn", name),
-                              min_cycles=cal.MIN_CYCLES, source=name)
-        pins = phase.measure(data[:, 0], cal._differential(names, data, "out_ip", "out_in", name),
-                             cal._differential(names, data, "out_qp", "out_qn", name),
-                             min_cycles=cal.MIN_CYCLES, source=name)
+        tanks = phase.measure(data[:, 0], cal._differential(names, data, "tank_ip", "tank_in", path),
+                              cal._differential(names, data, "tank_qp", "tank_qn", path),
+                              min_cycles=cal.MIN_CYCLES, source=str(path))
+        pins = phase.measure(data[:, 0], cal._differential(names, data, "out_ip", "out_in", path),
+                             cal._differential(names, data, "out_qp", "out_qn", path),
+                             min_cycles=cal.MIN_CYCLES, source=str(path))
     except phase.PhaseError as error:
         raise cal.ReadingError(str(error)) from None
-    cal.check_sequence(tanks.phase_err_deg, name)
+    cal.check_sequence(tanks.phase_err_deg, path)
     return pins.phase_err_deg
 
 
