@@ -46,16 +46,16 @@ let c_bench = 2e-15
 
 * TANK RESONANCES
 * Tails off, so the tanks do not couple, and each tank read from its own probe. States 0 to 63
-* are codes, 100 is the round unit alone, 200 and 300 are code 32 with the bench detune on tank I
-* and on tank Q.
+* are codes, 107 is code 7 with round high (the bank's mixed row), 200 and 300 are code 32 with
+* the bench detune on tank I and on tank Q.
 alter v_en dc = 0
-foreach state 0 1 2 4 8 16 32 100 200 300
+foreach state 0 8 16 32 107 200 300
   let code = $state
   let round_level = 0
   let c_i = 1e-20
   let c_q = 1e-20
-  if code = 100
-    let code = 0
+  if code = 107
+    let code = 7
     let round_level = vhi
   end
   if code = 200
@@ -177,7 +177,7 @@ while trial < 4
   let level_n = rest - mid / 2
   alter v_force_p dc = $&level_p
   alter v_force_n dc = $&level_n
-  tran 20p 5.3n
+  tran 100p 5.3n
   let last = length(time) - 1
   let high = v(comp)[$&last] gt v(vdd)[$&last] / 2
   set comp_high = $&high

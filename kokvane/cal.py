@@ -8,8 +8,8 @@ import numpy as np
 from kokvane import blocks, crossing, model, phase, settle, wrdata
 
 BLOCKS_DECK = "benches/cal.inc"
-ROUND_STATE, DETUNED_I, DETUNED_Q = 100, 200, 300
-TANK_STATES = (0, 1, 2, 4, 8, 16, 32, ROUND_STATE, DETUNED_I, DETUNED_Q)
+MIXED_STATE, DETUNED_I, DETUNED_Q = 107, 200, 300
+TANK_STATES = (0, 8, 16, 32, MIXED_STATE, DETUNED_I, DETUNED_Q)
 
 # settled windows of the block runs, in seconds
 CORE_WINDOW = (3e-9, 4.5e-9)
@@ -58,8 +58,8 @@ def logged_value(log, name):
 
 
 def tanks(resonances):
-    return model.Tanks(base=resonances[0], bits=tuple(resonances[1 << bit] for bit in range(model.BITS)),
-                       round_unit=resonances[ROUND_STATE])
+    return model.Tanks(base=resonances[0], bits=tuple(resonances[1 << bit] for bit in range(model.MIXED_BITS, model.BITS)),
+                       mixed=resonances[MIXED_STATE])
 
 
 # WAVEFORMS

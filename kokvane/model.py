@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 BITS = 6
+MIXED_BITS = 3  # bits 0 to 2 and the round unit share one row of the bank
 MID_CODE = 32
 TOP_CODE = 2**BITS - 1
 
@@ -48,33 +49,40 @@ class Resonance:
 
 @dataclass(frozen=True)
 class Tanks:
-    """Small-signal resonances with the tails off: code 0, each bit alone and the round unit alone.
+    """Small-signal resonances with the tails off: code 0, bits 3 to 5 alone, and the bank's mixed
+    row (code 7 with round high).
 
     Each tank's capacitance goes as 1/f^2 with its coil, and the bank's units add as capacitors, so a
-    code's resonance follows from the single-bit readings without a straight-line fit."""
+    code's resonance follows from these readings without a straight-line fit. Bits 0 to 2 and the
+    round unit share one row of the bank and are read together, and the row's change is split by
+    unit count: 7 units more on tank I, and on tank Q 7 units less (its bank takes the inverse code)
+    and the round unit more, since bank I ties the round unit off."""
 
     base: Resonance
-    bits: tuple  # bit 0 first
-    round_unit: Resonance
+    bits: tuple  # bits 3, 4 and 5
+    mixed: Resonance
 
     def __post_init__(self):
-        if len(self.bits) != BITS or not all(isinstance(bit, Resonance) for bit in self.bits):
-            raise ModelError(f"the tanks need {BITS} single-bit resonances, got {len(self.bits)}")
+        if len(self.bits) != BITS - MIXED_BITS or not all(isinstance(bit, Resonance) for bit in self.bits):
+            raise ModelError(f"the tanks need {BITS - MIXED_BITS} single-bit resonances, got {len(self.bits)}")
 
     def resonance(self, code, round_on=False):
         if not 0 <= code <= TOP_CODE:
             raise ModelError(f"code {code} is outside 0 to {TOP_CODE}")
 
-        def tank(frequency):
-            load = 1.0 / frequency(self.base) ** 2
-            for bit in range(BITS):
-                load += bit_set(code, bit) * (1.0 / frequency(self.bits[bit]) ** 2 - 1.0 / frequency(self.base) ** 2)
-            load += round_on * (1.0 / frequency(self.round_unit) ** 2 - 1.0 / frequency(self.base) ** 2)
+        def tank(frequency, code_sense, round_units):
+            base = 1.0 / frequency(self.base) ** 2
+            row_units = code_sense * (2**MIXED_BITS - 1) + round_units
+            unit = (1.0 / frequency(self.mixed) ** 2 - base) / row_units
+            load = base + unit * (code_sense * (code & (2**MIXED_BITS - 1)) + round_on * round_units)
+            for bit in range(MIXED_BITS, BITS):
+                load += bit_set(code, bit) * (1.0 / frequency(self.bits[bit - MIXED_BITS]) ** 2 - base)
             if load <= 0:
                 raise ModelError("the bank's units take more capacitance than the tank has")
             return load**-0.5
 
-        return Resonance(tank(lambda r: r.f_i_ghz), tank(lambda r: r.f_q_ghz))
+        # bank I takes the code; bank Q takes its inverse and the round unit
+        return Resonance(tank(lambda r: r.f_i_ghz, 1, 0), tank(lambda r: r.f_q_ghz, -1, 1))
 
     def detune(self, code, round_on=False):
         return self.resonance(code, round_on).detune

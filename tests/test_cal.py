@@ -25,8 +25,8 @@ def test_tank_lines_read():
     assert resonances[16].f_i_ghz == pytest.approx(5.016)
     assert resonances[16].f_q_ghz == pytest.approx(4.974)
     tanks = cal.tanks(resonances)
-    assert tanks.bits[4] == resonances[16]
-    assert tanks.round_unit == resonances[cal.ROUND_STATE]
+    assert tanks.bits == (resonances[8], resonances[16], resonances[32])
+    assert tanks.mixed == resonances[cal.MIXED_STATE]
 
 
 def test_missing_tank_state_fails():

@@ -10,14 +10,16 @@ from kokvane.model import ModelError, Resonance
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def tanks_from_capacitance(base_i, base_q, unit_i, unit_q, round_q=0.5):
+def tanks_from_capacitance(base_i, base_q, unit_i, unit_q, round_q=1.0):
     """Tanks whose bank units add UNIT_I to tank I and take UNIT_Q from tank Q per code step, in
-    arbitrary capacitance units with a coil of 1, so f = 1 / sqrt(C) in GHz."""
+    arbitrary capacitance units with a coil of 1, so f = 1 / sqrt(C) in GHz. The round unit adds
+    ROUND_Q code steps to tank Q and nothing to tank I."""
     def resonance(c_i, c_q):
         return Resonance(c_i**-0.5, c_q**-0.5)
 
-    bits = tuple(resonance(base_i + unit_i * 2**bit, base_q - unit_q * 2**bit) for bit in range(model.BITS))
-    return model.Tanks(resonance(base_i, base_q), bits, resonance(base_i, base_q + unit_q * round_q))
+    bits = tuple(resonance(base_i + unit_i * 2**bit, base_q - unit_q * 2**bit) for bit in range(model.MIXED_BITS, model.BITS))
+    mixed = resonance(base_i + 7 * unit_i, base_q - 7 * unit_q + unit_q * round_q)
+    return model.Tanks(resonance(base_i, base_q), bits, mixed)
 
 
 # TANKS
@@ -29,16 +31,17 @@ def test_detune_sign():
 
 @pytest.mark.parametrize("code", [0, 1, 23, 32, 41, 63])
 def test_units_add_as_capacitance(code):
-    tanks = tanks_from_capacitance(0.040, 0.041, 1e-5, 2e-5)
+    tanks = tanks_from_capacitance(0.040, 0.041, 1e-5, 2e-5, round_q=1.0)
     resonance = tanks.resonance(code)
     assert resonance.f_i_ghz == pytest.approx((0.040 + 1e-5 * code) ** -0.5, rel=1e-12)
     assert resonance.f_q_ghz == pytest.approx((0.041 - 2e-5 * code) ** -0.5, rel=1e-12)
 
 
 def test_round_unit_goes_on_tank_q():
-    tanks = tanks_from_capacitance(0.040, 0.040, 1e-5, 1e-5)
+    # a round unit of one code step, as drawn
+    tanks = tanks_from_capacitance(0.040, 0.040, 1e-5, 1e-5, round_q=1.0)
     assert tanks.resonance(10, True).f_i_ghz == pytest.approx(tanks.resonance(10).f_i_ghz, rel=1e-12)
-    assert tanks.resonance(10, True).f_q_ghz == pytest.approx((0.040 - 1e-4 + 0.5e-5) ** -0.5, rel=1e-12)
+    assert tanks.resonance(10, True).f_q_ghz == pytest.approx((0.040 - 1e-4 + 1e-5) ** -0.5, rel=1e-12)
 
 
 def test_code_outside_range_fails():
@@ -58,7 +61,15 @@ def test_garbled_resonance_fails(bad):
 def test_missing_bit_fails():
     tanks = tanks_from_capacitance(0.04, 0.04, 1e-5, 1e-5)
     with pytest.raises(ModelError):
-        model.Tanks(tanks.base, tanks.bits[:5], tanks.round_unit)
+        model.Tanks(tanks.base, tanks.bits[:2], tanks.mixed)
+
+
+def test_mixed_row_split_by_unit_count():
+    # the mixed row reads 7 units on tank I and 8 on tank Q; bit 1 is two of them
+    tanks = tanks_from_capacitance(0.040, 0.040, 1e-5, 1e-5, round_q=1.0)
+    assert tanks.resonance(2).f_i_ghz == pytest.approx((0.040 + 2e-5) ** -0.5, rel=1e-12)
+    assert tanks.resonance(2).f_q_ghz == pytest.approx((0.040 - 2e-5) ** -0.5, rel=1e-12)
+    assert tanks.resonance(0, True).f_q_ghz == pytest.approx((0.040 + 1e-5) ** -0.5, rel=1e-12)
 
 
 # CORE
