@@ -137,10 +137,12 @@ alter c_detune_q = 1e-20
 
 * DETECTOR
 * Core and buffers off, the pins driven at the core's own swing and frequency (1.15 V behind
-* 240 Ohm gave 0.45 V), with Q lagging by 90 degrees, then by 92 from 5.5 ns
+* 240 Ohm gave 0.45 V), with Q lagging by 90 degrees, then by 92 from 5.5 ns. The kick is taken
+* away from here on, since a ringing tank held the comparator's trials to short steps.
 alter i_bias dc = 0
 alter r_bias = 1e12
 alter r_bias_off = 1meg
+alter @i_kick[pulse] = [ 0 0 50p 5p 5p 15p 1 ]
 alter v_amp dc = $amp_drive
 alter v_freq dc = $freq_drive
 alter rs_ip = 240
