@@ -28,7 +28,7 @@ RESISTOR = {  # (w, l) in um
 SHEET = {"tm2": 0.011, "tm1": 0.018, "m4": 0.088, "m1": 0.110}
 
 # FLOOR PLAN (core frame: u from the centre line outward, v up)
-EDGE_U, EDGE_V = 226.0, 90.0
+EDGE_U, EDGE_V = 230.0, 100.0
 ARRAY_U, ARRAY_V = 18.0, 34.6
 FAR_STRAP_U = {1: 9.0, -1: 13.0}                          # TopMetal2, each half's far plates to the other half
 SPINE_U = [12.5 + 0.7 * index for index in range(7)]
@@ -37,12 +37,17 @@ NPN_ROLE = "pnnppnnp"                                     # common centroid alon
 BOX_U, BOX_V = 119.05, -18.95
 TAIL_U, REF_U = 97.5, 95.8
 CF_U, RQ_U = 151.0, 163.5
-MIM_U = {"cv": 141.0, "cc": 174.0, "cb": 203.0}
+MIM_U = {"cv": 145.0, "cc": 178.0, "cb": 207.0}
 MIM_V = 30.0
-BUS = (141.0, 21.0, EDGE_U - 1.0, 36.0)                   # tank bus on TopMetal2
+BUS = (MIM_U["cv"], 21.0, EDGE_U - 1.0, 36.0)                  # tank bus on TopMetal2
 VAR_U, VAR_V = 100.0, (36.0, 46.0)
-CORRIDOR_U = 139.5
-LAG_V = {"from_i": 84.0, "from_q": 88.0}
+CORRIDOR_U = 141.0
+LAG_V = {"riser": 97.0, "corridor": 93.0}                # lag channels, over 8 um clear of the bank's near bars
+LAG_SHIELD_V = 95.0                                       # vss on Metal3 between the two lag channels
+LAG_SWAP_U = 1.5                                          # the Metal4 jog where the channels swap tracks
+LAG_SHIELD_TIE = 4.0                                      # the shields' drops to the vss lines
+CORRIDOR_SHIELD = (138.5, 22.9, 143.5, 64.5)              # vss on Metal4 over the corridor's Metal2 run
+CORRIDOR_WALLS = (139.0, 143.0)                           # vss on Metal2 either side of it
 LINE_V = {"vddo": 18.6, "vdd": 19.6, "vss": 20.6}         # supply lines on Metal4, both halves
 BIAS_V = {"var_bias": 16.0, "base_bias": 18.0}            # on Metal3, both halves
 BIAS_END = {"var_bias": 96.0, "base_bias": 182.0}
@@ -166,12 +171,14 @@ def draw_coupling(layout, core, swapped):
     core.via(125.5, -gate, "m1", "m4")
     core.wire("m4", [(137.5, gate), (137.5, 10.0), (120.5, 10.0), (120.5, -gate), (125.5, -gate)], 0.4)
     core.wire("m4", [(120.5, -gate), (120.5, -12.25), (116.28, -12.25)], 0.4)
+    # The exits to the corridors take off where each net's run to its corridor has the same length
+    # in both cores (16.8 um on Metal5, 29.75 um on Metal4), so the gates load alike.
     if not swapped:
-        core.wire("m5", [(125.5, 12.25), (125.5, 21.5), (CORRIDOR_U, 21.5), (CORRIDOR_U, 22.22)], 0.4)
+        core.wire("m5", [(133.45, 12.25), (133.45, 21.5), (CORRIDOR_U, 21.5), (CORRIDOR_U, 22.22)], 0.4)
         core.wire("m4", [(120.5, -12.25), (120.5, -21.5), (CORRIDOR_U, -21.5), (CORRIDOR_U, -22.22)], 0.4)
     else:
         core.wire("m5", [(143.5, -gate), (143.5, -21.5), (CORRIDOR_U, -21.5), (CORRIDOR_U, -22.22)], 0.4)
-        core.wire("m4", [(137.5, 10.0), (137.5, 21.5), (CORRIDOR_U, 21.5), (CORRIDOR_U, 22.22)], 0.4)
+        core.wire("m4", [(122.75, 10.0), (122.75, 21.5), (CORRIDOR_U, 21.5), (CORRIDOR_U, 22.22)], 0.4)
     gate_layer = {1: "m5" if not swapped else "m4", -1: "m4" if not swapped else "m5"}
 
     # tail node out through the ring, ring to vddo
@@ -220,11 +227,11 @@ def draw_feeds(layout, core, half, rl_layer, side):
     # rl between the corridor and the gate exit
     near, far = resistor(half, layout, "rl", CORRIDOR_U - 1.0, 22.5, False)
     half.via(*near, "m1", rl_layer)
-    half.via(*far, "m1", "m4")
+    half.via(*far, "m1", "m2")
 
 
 # TANK BUS AND ITS MIMS
-def draw_half_tank(layout, half, mirrored_core_q):
+def draw_half_tank(layout, half):
     half.rect("tm2", *BUS)
     for name, u in MIM_U.items():
         size = MIM[name]
@@ -232,19 +239,33 @@ def draw_half_tank(layout, half, mirrored_core_q):
         plate_to_tm2(half, size, u, MIM_V, MIM_V + 1.1, BUS[3] - 0.5)
 
     # cb bottom plate down to the base bus on this side
-    half.rect("m5", 209.0, 6.0, 211.0, MIM_V)
-    half.via(210.0, 6.3, "m2", "m5")
+    drop = MIM_U["cb"] + 7.0
+    half.rect("m5", drop - 1.0, 6.0, drop + 1.0, MIM_V)
+    half.via(drop, 6.3, "m2", "m5")
 
     # cc bottom plate up to the lag channel
     cc_mid = MIM_U["cc"] + MIM["cc"] / 2
-    top = LAG_V["from_q" if mirrored_core_q else "from_i"]
+    top = LAG_V["riser"]
     half.rect("m5", cc_mid - 1.0, MIM_V + MIM["cc"], cc_mid + 1.0, top + 0.3)
     half.via(cc_mid, top, "m3", "m5")
 
     # corridor from rl up to the lag channel
-    arrive = LAG_V["from_i" if mirrored_core_q else "from_q"]
-    half.rect("m4", CORRIDOR_U - 0.2, 23.28, CORRIDOR_U + 0.2, arrive + 0.2)
+    # It passes the cv plate and crosses the varactor bus, both on the varactor node of this half,
+    # which is of the same sense as the corridor's lag in core I and opposite in core Q. So it runs
+    # on Metal2 between vss walls, under a vss strip on Metal4, all tied to the varactors' body ties.
+    arrive = LAG_V["corridor"]
+    u0, v0, u1, v1 = CORRIDOR_SHIELD
+    half.rect("m2", CORRIDOR_U - 0.2, 23.28, CORRIDOR_U + 0.2, v1 + 1.0)
+    half.via(CORRIDOR_U, v1 + 1.0, "m2", "m4")
+    half.rect("m4", CORRIDOR_U - 0.2, v1 + 1.0, CORRIDOR_U + 0.2, arrive + 0.2)
     half.via(CORRIDOR_U, arrive, "m3", "m4")
+    half.rect("m4", u0, v0, u1, v1)
+    half.rect("m1", 137.0, 32.7, u1, 33.3)
+    for wall in CORRIDOR_WALLS:
+        half.rect("m2", wall - 0.2, v0 + 1.1, wall + 0.2, v1 - 0.5)
+        half.via(wall, 33.0, "m1", "m2")
+        for v in (v0 + 1.5, v1 - 0.9):
+            half.via(wall, v, "m2", "m4")
 
 
 # CF AND RQ ACROSS THE TANK
@@ -438,9 +459,27 @@ def draw_lines(layout):
         root.rect("m5", sx * 48.7, -0.3, sx * 99.5, 0.3)
 
     # lag channels
+    # Each channel leaves its riser on the upper track and swaps to the lower one at the centre line,
+    # so both lags of a side have the same run and the corridors cross no channel. vss shields run
+    # between the tracks on either side of the swap.
     for side in (1, -1):
-        root.rect("m3", -187.2, side * LAG_V["from_i"] - 0.2, CORRIDOR_U + 0.2, side * LAG_V["from_i"] + 0.2)
-        root.rect("m3", -CORRIDOR_U - 0.2, side * LAG_V["from_q"] - 0.2, 187.2, side * LAG_V["from_q"] + 0.2)
+        half = root.child(0, 0, 1, side)
+        riser, corridor = LAG_V["riser"], LAG_V["corridor"]
+        far = MIM_U["cc"] + MIM["cc"] / 2 + 0.2
+        half.rect("m3", -far, riser - 0.2, -LAG_SWAP_U + 0.2, riser + 0.2)
+        half.via(-LAG_SWAP_U, riser, "m3", "m4")
+        half.wire("m4", [(-LAG_SWAP_U, riser), (-LAG_SWAP_U, LAG_SHIELD_V), (LAG_SWAP_U, LAG_SHIELD_V),
+                         (LAG_SWAP_U, corridor)], 0.4)
+        half.via(LAG_SWAP_U, corridor, "m3", "m4")
+        half.rect("m3", LAG_SWAP_U - 0.2, corridor - 0.2, CORRIDOR_U + 0.2, corridor + 0.2)
+        half.rect("m3", -0.2, riser - 0.2, far, riser + 0.2)
+        half.rect("m3", -0.2, corridor - 0.2, 0.2, riser + 0.2)
+        half.rect("m3", -CORRIDOR_U - 0.2, corridor - 0.2, 0.2, corridor + 0.2)
+        for sx in (1, -1):
+            shield = half.child(0, 0, sx, 1)
+            shield.rect("m3", LAG_SHIELD_TIE - 1.0, LAG_SHIELD_V - 0.2, CORRIDOR_U + 0.2, LAG_SHIELD_V + 0.2)
+            shield.via(LAG_SHIELD_TIE, LAG_SHIELD_V, "m3", "m4")
+            shield.rect("m4", LAG_SHIELD_TIE - 0.2, LINE_V["vss"], LAG_SHIELD_TIE + 0.2, LAG_SHIELD_V)
 
 
 # PINS
@@ -480,7 +519,7 @@ def main():
         for side in (1, -1):
             half = core.child(0, 0, 1, side)
             draw_feeds(layout, core, half, gate_layer[side], side)
-            draw_half_tank(layout, half, not is_core_i)
+            draw_half_tank(layout, half)
             draw_varactors(layout, half)
             draw_bank_side(layout, half, side, tie_round=is_core_i)
             draw_band(layout, core, half, is_core_i)
