@@ -28,7 +28,7 @@ RESISTOR = {  # (w, l) in um
 SHEET = {"tm2": 0.011, "tm1": 0.018, "m4": 0.088, "m1": 0.110}
 
 # FLOOR PLAN (core frame: u from the centre line outward, v up)
-EDGE_U, EDGE_V = 230.0, 100.0
+EDGE_U, EDGE_V = 230.0, 104.0
 ARRAY_U, ARRAY_V = 18.0, 34.6
 FAR_STRAP_U = {1: 9.0, -1: 13.0}                          # TopMetal2, each half's far plates to the other half
 SPINE_U = [12.5 + 0.7 * index for index in range(7)]
@@ -42,8 +42,8 @@ MIM_V = 30.0
 BUS = (MIM_U["cv"], 21.0, EDGE_U - 1.0, 36.0)                  # tank bus on TopMetal2
 VAR_U, VAR_V = 100.0, (36.0, 46.0)
 CORRIDOR_U = 141.0
-LAG_V = {"riser": 97.0, "corridor": 93.0}                # lag channels, over 8 um clear of the bank's near bars
-LAG_SHIELD_V = 95.0                                       # vss on Metal3 between the two lag channels
+LAG_V = {"riser": 101.0, "corridor": 93.0}                # lag channels, over 8 um clear of the bank's near bars
+LAG_SHIELD_V = 97.0                                       # vss on Metal5 between the two lag channels
 LAG_SWAP_U = 1.5                                          # the Metal4 jog where the channels swap tracks
 LAG_SHIELD_TIE = 4.0                                      # the shields' drops to the vss lines
 CORRIDOR_SHIELD = (138.5, 22.9, 143.5, 64.5)              # vss on Metal4 over the corridor's Metal2 run
@@ -247,7 +247,6 @@ def draw_half_tank(layout, half):
     cc_mid = MIM_U["cc"] + MIM["cc"] / 2
     top = LAG_V["riser"]
     half.rect("m5", cc_mid - 1.0, MIM_V + MIM["cc"], cc_mid + 1.0, top + 0.3)
-    half.via(cc_mid, top, "m3", "m5")
 
     # corridor from rl up to the lag channel
     # It passes the cv plate and crosses the varactor bus, both on the varactor node of this half,
@@ -258,7 +257,7 @@ def draw_half_tank(layout, half):
     half.rect("m2", CORRIDOR_U - 0.2, 23.28, CORRIDOR_U + 0.2, v1 + 1.0)
     half.via(CORRIDOR_U, v1 + 1.0, "m2", "m4")
     half.rect("m4", CORRIDOR_U - 0.2, v1 + 1.0, CORRIDOR_U + 0.2, arrive + 0.2)
-    half.via(CORRIDOR_U, arrive, "m3", "m4")
+    half.via(CORRIDOR_U, arrive, "m4", "m5")
     half.rect("m4", u0, v0, u1, v1)
     half.rect("m1", 137.0, 32.7, u1, 33.3)
     for wall in CORRIDOR_WALLS:
@@ -466,19 +465,19 @@ def draw_lines(layout):
         half = root.child(0, 0, 1, side)
         riser, corridor = LAG_V["riser"], LAG_V["corridor"]
         far = MIM_U["cc"] + MIM["cc"] / 2 + 0.2
-        half.rect("m3", -far, riser - 0.2, -LAG_SWAP_U + 0.2, riser + 0.2)
-        half.via(-LAG_SWAP_U, riser, "m3", "m4")
+        half.rect("m5", -far, riser - 0.2, -LAG_SWAP_U + 0.2, riser + 0.2)
+        half.via(-LAG_SWAP_U, riser, "m4", "m5")
         half.wire("m4", [(-LAG_SWAP_U, riser), (-LAG_SWAP_U, LAG_SHIELD_V), (LAG_SWAP_U, LAG_SHIELD_V),
                          (LAG_SWAP_U, corridor)], 0.4)
-        half.via(LAG_SWAP_U, corridor, "m3", "m4")
-        half.rect("m3", LAG_SWAP_U - 0.2, corridor - 0.2, CORRIDOR_U + 0.2, corridor + 0.2)
-        half.rect("m3", -0.2, riser - 0.2, far, riser + 0.2)
-        half.rect("m3", -0.2, corridor - 0.2, 0.2, riser + 0.2)
-        half.rect("m3", -CORRIDOR_U - 0.2, corridor - 0.2, 0.2, corridor + 0.2)
+        half.via(LAG_SWAP_U, corridor, "m4", "m5")
+        half.rect("m5", LAG_SWAP_U - 0.2, corridor - 0.2, CORRIDOR_U + 0.2, corridor + 0.2)
+        half.rect("m5", -0.2, riser - 0.2, far, riser + 0.2)
+        half.rect("m5", -0.2, corridor - 0.2, 0.2, riser + 0.2)
+        half.rect("m5", -CORRIDOR_U - 0.2, corridor - 0.2, 0.2, corridor + 0.2)
         for sx in (1, -1):
             shield = half.child(0, 0, sx, 1)
-            shield.rect("m3", LAG_SHIELD_TIE - 1.0, LAG_SHIELD_V - 0.2, CORRIDOR_U + 0.2, LAG_SHIELD_V + 0.2)
-            shield.via(LAG_SHIELD_TIE, LAG_SHIELD_V, "m3", "m4")
+            shield.rect("m5", LAG_SHIELD_TIE - 1.0, LAG_SHIELD_V - 0.2, CORRIDOR_U + 0.2, LAG_SHIELD_V + 0.2)
+            shield.via(LAG_SHIELD_TIE, LAG_SHIELD_V, "m4", "m5")
             shield.rect("m4", LAG_SHIELD_TIE - 0.2, LINE_V["vss"], LAG_SHIELD_TIE + 0.2, LAG_SHIELD_V)
 
 
