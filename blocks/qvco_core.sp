@@ -85,7 +85,7 @@ xrq_q tank_qp tank_qn vss rppd w=2u l=15.2u
 
 * FIXED TANK CAPACITANCE
 xcf_i tank_ip tank_in cap_cmim w=9u l=9u  ; centres the extracted tuning range between slow and fast
-xcf_q tank_qp tank_qn cap_cmim w=9.05u l=9.05u  ; about 1.3 fF above cf_i, four codes, so the cores' own 1 to 1.5 degree offset leaves quadrature near mid code
+xcf_q tank_qp tank_qn cap_cmim w=9u l=9u
 
 * TRIM BANKS
 * Bank I adds capacitance with the code, bank Q with its inverse. The round unit

@@ -18,7 +18,7 @@ VARACTOR = dict(w="240u", l="0.25u", ng="60")             # two parts of w=480u 
 ISOLBOX = dict(w="40u", l="30u", cont_ring="O")
 INVERTER_N = dict(w="0.6u", l="0.45u", ng="1")
 INVERTER_P = dict(w="1.2u", l="0.4u", ng="1")
-MIM = {"cb": 18, "cc": 26, "cv": 30, "cf_i": 9, "cf_q": 9.05, "cbase": 20, "cvb": 10}
+MIM = {"cb": 18, "cc": 26, "cv": 30, "cf": 9, "cbase": 20, "cvb": 10}
 RESISTOR = {  # (w, l) in um
     "rbb": (0.5, 20), "rb": (0.5, 20), "rl": (2, 0.5), "rv": (0.5, 40), "rq": (2, 15.2),
     "rbase_top": (0.5, 6), "rbase_bottom": (0.5, 32), "rv_top": (0.5, 30), "rv_bottom": (0.5, 47),
@@ -268,8 +268,8 @@ def draw_half_tank(layout, half):
 
 
 # CF AND RQ ACROSS THE TANK
-def draw_across(layout, core, is_core_i):
-    size = MIM["cf_i" if is_core_i else "cf_q"]
+def draw_across(layout, core):
+    size = MIM["cf"]
     mim(core, layout, size, CF_U, -size / 2)
     topvias(core, CF_U + 1.1, -size / 2 + 1.1, CF_U + size - 1.5, size / 2 - 1.1)
     core.rect("tm2", CF_U + 0.5, -size / 2 + 0.6, CF_U + size - 1.5, BUS[1] + 1.0)
@@ -512,7 +512,7 @@ def main():
         draw_npn_row(layout, core)
         gate_layer = draw_coupling(layout, core, swapped=not is_core_i)
         draw_tail(layout, core)
-        draw_across(layout, core, is_core_i)
+        draw_across(layout, core)
         draw_dividers(layout, core, is_core_i)
         draw_spines(layout, core, is_core_i)
         for side in (1, -1):
