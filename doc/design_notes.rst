@@ -469,8 +469,39 @@ Code step on the extracted core (R19), attempt 1 on the layout
 
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
-   at fast, at the bank ends. The row is pending with these figures; its cause on the layout is
-   not yet found.
+   at fast, at the bank ends. At slow and vtune 0.6 V the points read 0.66, 0.26 and 0.12 dB at
+   codes 0, 32 and 63, so the whole line sat 0.26 dB off at mid code. The tanks themselves ran
+   0.5 to 0.7 dB apart at mid code in the model's transients at every corner, with the pins'
+   limiting buffers taking it down to 0.2 to 0.4 dB. Summing the merged netlist's capacitors by net
+   pair under the QVCO's I-to-Q rotation showed the cause: the coupling nets' routes picked up each
+   core's own tank signal in opposite senses (lag_ip and lag_in 1.43 fF to var_ip and var_in, lag_qp
+   and lag_qn 2.3 fF to var_qn and var_qp, with no image on the other core) and coupled the two
+   cores' coupling paths (lag_ip to lag_qn and lag_in to lag_qp, 3.0 fF each). Ideal bench
+   capacitors that cancelled these, in a whole-circuit run at code 24 at tt, took the tanks from
+   0.66 to 0.16 dB apart and the pins from 0.24 to 0.04 dB.
+
+   - Attempt 1 on the layout: the lag channels moved clear of the bank's near bars with a vss
+     shield between them and a track swap at the centre line, so the four lag routes have equal
+     length and the corridors cross no channel; the corridors from the coupling resistors to the
+     channels run on Metal2 between vss walls under a vss strip, and the gate exits of the two
+     cores have equal lengths. Every coupling pair came within 0.2 fF of its image, but each lag
+     net gained 9 fF to vss and the tuning range lost 11 to 15 MHz. iq_imbalance at slow read 0.425
+     dB.
+   - Attempt 2: the same with the channels and their shield on Metal5, which takes most of the
+     added lag capacitance back out (lag nets 35.5 fF against 30.9 before). iq_imbalance at slow read
+     0.4252 dB (0.26, 0.03 and 0.19 dB at codes 0, 32 and 63 at vtune 0.1 V, 0.41, 0.02 and 0.36 at
+     1.1 V), and the tune bench read 4.553 to 5.025 GHz at slow and 4.773 to 5.289 at fast. The
+     drawn core grew from 80,235 to 94,027 um2. This is the layout now.
+
+   The figures are from outputs and tune runs at slow and fast on the extracted core, in a work
+   tree of commit ce9dabf, before cf_q was set back (next item).
+
+Symmetric cf again
+   With the coupling routes symmetric, the model's nominal runs put the cores' own offset within
+   0.02 degree of zero at every corner, so the 1.3 fF that cf_q had carried (the centring item
+   under "Error model and calibration") put quadrature at codes 35 and 36. cf_q is 9 um again, and the
+   nominal model puts quadrature at code 31 at tt, slow and fast (agree runs at the three corners
+   on commit a885440's core).
 
 Decision at fast on the extracted core
    In the CI run the decision bench at fast read det_mv -0.96 at code 24 and -14.9 at code 40, so
