@@ -45,10 +45,12 @@ let vhi = $vhi
 let c_bench = 2e-15
 
 * TANK RESONANCES
-* Tails off, so the tanks do not couple, and each tank read from its own probe. States 0 to 63
-* are codes, 107 is code 7 with round high (the bank's mixed row), 200 and 300 are code 32 with
-* the bench detune on tank I and on tank Q.
-alter v_en dc = 0
+* The bias current at 1 uA, so the cores have no gain and the tanks do not couple, and each tank
+* read from its own probe. With en low instead, the emitter and tail nodes float and sit wherever a
+* seed's leakage leaves them, which moved tank I by up to 19 MHz when one code bit changed. States
+* 0 to 63 are codes, 107 is code 7 with round high (the bank's mixed row), 200 and 300 are code 32
+* with the bench detune on tank I and on tank Q.
+alter i_bias dc = 1u
 foreach state 0 8 16 32 107 200 300
   let code = $state
   let round_level = 0
@@ -103,9 +105,9 @@ end
 alter i_probe_q acmag = 0
 
 * CORE AT CODE 32
-* The whole circuit from its operating point with en high, kicked hard, once with the bench detune
+* The whole circuit from its operating point at full bias, kicked hard, once with the bench detune
 * on tank I and once on tank Q
-alter v_en dc = $&vhi
+alter i_bias dc = 100u
 alter v_code5 dc = $&vhi
 alter v_code4 dc = 0
 alter v_code3 dc = 0

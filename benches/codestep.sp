@@ -33,11 +33,15 @@ foreach setting 24 40
 end
 
 * TANK RESONANCES
-* Tails off, so the tanks do not couple, and each tank is read from its own probe. The probe
-* levels are set after each reset, which restores the netlist's values.
+* en high with the bias current at 1 uA, so the cores have no gain and the tanks do not couple,
+* and each tank is read from its own probe. With en low the emitter and tail nodes float, and their
+* operating point can jump between codes. The probe levels and the bias are set after each reset,
+* which restores the netlist's values.
+alterparam en_dc = 1
 foreach setting 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   alterparam code = $setting
   reset
+  alter i_bias dc = 1u
   alter i_probe_i acmag = 1
   alter i_probe_q acmag = 0
   ac lin 121 4g 7g
@@ -47,6 +51,7 @@ foreach setting 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
   set f_i_text = "$&f_i"
 
   reset
+  alter i_bias dc = 1u
   alter i_probe_i acmag = 0
   alter i_probe_q acmag = 1
   ac lin 121 4g 7g

@@ -593,6 +593,35 @@ Centring quadrature at mid code (decision_corners)
    and 30 at fast, and the decision bench read margins of 11.1, 14.5 and 4.1 mV at tt, slow and
    fast. The shift moves code 0 further from quadrature, which the imbalance item below takes up.
 
+Tank readings with the tails off
+   In the first whole run (CI run of commit 4a4affd) one sample (slow, seed 26) read tank I 13.6
+   MHz higher at code 7 with round high than at code 0, where every other sample read about 5 MHz
+   lower, and the model's steps turned non-monotonic, so that sample's calibrated error read 4.36
+   degrees. Rerun bit by bit, code 0, code 1 or round alone each moved tank I by about +18 MHz,
+   and code 4 by -3 MHz. With en low the cores' emitter and tail nodes have no DC path but
+   leakage, so their operating point, and the junction capacitance on the tanks, jumped with the
+   seed and the inputs. The tank readings now run with en high and the bias current at 1 uA: the
+   same seed then read -0.90, -1.63, -3.09 and -5.55 MHz for codes 1, 2, 4 and 7, which add up,
+   and round left tank I alone. The codestep bench's readings moved the same way and its figures
+   stayed within 0.002 degree, since the nominal runs had not jumped.
+
+Calibrated error (phase_error_calibrated), attempts 1 to 3
+   Attempt 1 is the first whole run with the model (commit 4a4affd): the worst of 40 seeds read
+   1.645 degrees at tt (seed 31), 1.627 at slow (seed 15, not counting seed 26 above) and 1.337
+   at fast, against 1.5. The detector's offset had a sigma of 1.73 mV over the first 10 seeds at
+   tt (2.2 to 2.4 mV over 40 seeds at each corner), which at 5 to 6 mV a degree puts about 1.1
+   degree into the worst seeds at 3 sigma; the comparator's trip had 0.44 mV, and the crossing
+   shift the detector cannot see reached 1.07 degree (tt seed 31). The budget allows 0.40 degree
+   for the detector.
+
+   - Attempt 2: the mixer switches at l = 0.26 um and four times their area (cal bench, 10 seeds at
+     tt): offset sigma 0.73 mV, but the detector bench read 4.36, 5.46 and 3.74 mV per degree at tt,
+     slow and fast, so detector_gain failed. Coupling capacitors of twice the area brought fast to
+     4.06 only.
+   - Attempt 3: l = 0.18 um at twice the area, with 600 fF coupling capacitors and 17 kOhm gate
+     bias resistors (10 ns as before): offset sigma 1.17 mV over 10 seeds at tt, gain 5.77, 6.88 and
+     5.20 mV per degree. This is the detector now; the next whole run gives the row's figure.
+
 CI time
 -------
 
