@@ -7,10 +7,12 @@ passive I x Q mixer and a StrongARM comparator tell the 6-bit search logic on wh
 quadrature the trim code lies, and the code detunes the two tanks against each other.
 
 All figures in this sheet are from ngspice simulations with the PDK's models, run through
-``signoff run signoff/kokvane.toml`` in the CI run of commit ed08fea. The QVCO core with both
-trim banks is simulated as extracted from its drawn layout (capacitance only); the buffers,
-detector, comparator and bias are schematic. Each figure below names its source. The README's
-results table gives each row's figure at every corner, its source and its margin.
+``signoff run signoff/kokvane.toml`` in the CI run of commit 192dd7a, unless a figure names
+another run. The QVCO core with both trim banks is simulated as extracted from its drawn layout
+(capacitance only); the buffers, detector, comparator and bias are schematic. The calibrated
+phase error comes from the error model, whose parameters are block simulations at the same corner
+and mismatch seed. Each figure names its source. The README's results table gives each row's
+limit and margin.
 
 Pins
 ----
@@ -71,51 +73,164 @@ Pins
      - vdd
      - differential I and Q clocks, 50 fF load a pin
 
-Operating figures at typical
-----------------------------
+Operating figures
+-----------------
 
-Worst over vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63 where the bench sweeps them, from the
-CI run of commit ed08fea. The README gives every corner.
+Worst over vtune 0.1, 0.6 and 1.1 V and codes 0, 32 and 63 where the bench sweeps them. tt is
+the typical process at 1.2 V, 1.5 V and 27 C; slow is ss at 1.14 V, 1.425 V and 0 C; fast is ff
+at 1.26 V, 1.575 V and 105 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
+     - tt
+     - slow
+     - fast
      - Source
-   * - Tuning range at code 32
-     - 4.650 to 5.157 GHz (4.557 to 5.031 at slow, 4.776 to 5.295 at fast)
+   * - Frequency at vtune 0.1 and 1.1 V, code 32 (GHz)
+     - 4.649, 5.155
+     - 4.556, 5.029
+     - 4.776, 5.294
      - tune bench, extracted core
-   * - Output swing, peak differential, lowest point
-     - 421 mV
+   * - Output swing, peak differential, lowest point (mV)
+     - 397
+     - 422
+     - 393
      - outputs bench, extracted core
-   * - I/Q amplitude imbalance, worst point
-     - 0.42 dB (0.67 dB at slow, missed)
+   * - I/Q amplitude imbalance, worst point (dB)
+     - 0.25
+     - 0.43
+     - 0.20
      - outputs bench, extracted core
-   * - Output phase error before trim, code 32, 8 seeds
-     - 0.44 to 2.48 degrees
-     - pretrim bench, extracted core
-   * - Trim step and span
-     - 0.140 to 0.622 degree a code (limits 0.2 to 0.5, missed), span 16.5 degrees
-     - codestep bench, extracted core
-   * - Total supply current while oscillating
-     - 12.93 mA
+   * - Peak npn13G2 Vce, peak thin-oxide stress (V)
+     - 1.255, 1.136
+     - 1.277, 1.118
+     - 1.215, 1.148
+     - outputs bench from enable on, extracted core
+   * - Supply current while oscillating (mA)
+     - 12.92
+     - 12.84
+     - 13.53
      - outputs bench, extracted core
-   * - Start-up, enable to 90% amplitude (slow)
-     - 7.9 ns
-     - startup bench, extracted core
-   * - Loop gain, lowest and highest over vtune and codes
-     - 3.35 and 3.72
+   * - Start-up, enable to 90 % amplitude (ns)
+     -
+     - 7.9
+     -
+     - startup bench, both kick polarities, extracted core
+   * - Loop gain gm R, lowest over vtune and codes
+     - 3.35
+     - 3.12
+     - 3.19
      - loopgain bench, extracted core
-   * - Detector gain
-     - 5.9 mV per degree
+   * - Trim step, smallest and largest (degree a code)
+     - 0.137, 0.611
+     - 0.171, 0.771
+     - 0.081, 0.396
+     - codestep bench, extracted core (both missed)
+   * - Trim span over codes 0 to 63 (degrees)
+     - 16.2
+     - 19.8
+     - 10.3
+     - codestep bench, extracted core
+   * - Detector gain (mV a degree)
+     - 5.77
+     - 6.88
+     - 5.20
      - detector bench, schematic
-   * - Comparator offset, sigma of 30 seeds
-     - 0.47 mV
+   * - Comparator offset, sigma of 30 seeds (mV)
+     - 0.47
+     - 0.47
+     - 0.50
      - comparator bench, schematic
-   * - Phase noise at 1 MHz, Leeson estimate
-     - -107.9 dBc/Hz
-     - noise bench, extracted core
+   * - Phase noise at 1 MHz, Leeson estimate (dBc/Hz)
+     - -107.7
+     - -107.3
+     - -107.8
+     - noise bench, extracted core (stretch row missed)
+
+The current at tt and vtune 0.6 V, code 32, is 5.47 mA from vddo (the cores) and 7.45 mA from vdd
+(buffers, bias legs, detector, comparator and code inverters). The search logic adds 0.23 mA at
+1.2 V (below).
+
+.. image:: tuning.png
+
+Frequency against vtune at code 32 (tune_curve bench in datasheet/datasheet.toml, run on the
+extracted core of commit 192dd7a's design). The curve is steep below 0.6 V and flat above it,
+where the varactors have left their transition.
+
+.. image:: startup.png
+
+Tank I envelope from enable at the slow corner, vtune 0.6 V, code 32 (startup_wave bench, same
+design).
+
+Phase error and calibration
+---------------------------
+
+The phase error is the lag of Q behind I at the output pins, less 90 degrees. A higher code adds
+capacitance to tank I and takes it from tank Q, which lowers the phase error. The search sets
+each bit from the top, keeps it while comp is low, and holds round high until done, so that it
+ends on the code nearest quadrature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity, 40 mismatch seeds
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Phase error at code 32 before trim, worst and mean (degrees)
+     - 3.78, 1.34
+     - 3.67, 1.26
+     - 3.25, 0.77
+     - cal bench, model
+   * - Phase error after calibration, worst and mean (degrees)
+     - 1.40, 0.49
+     - 1.29, 0.49
+     - 1.10, 0.34
+     - cal bench, model (limit 1.5)
+   * - Calibration time, enable to done (us)
+     - 0.76
+     - 0.76
+     - 0.76
+     - cal bench, sar_cal's clock counts at 100 MHz
+   * - Final codes
+     - 20 to 45
+     - 22 to 39
+     - 18 to 49
+     - cal bench, model
+
+With the model's code held on the whole circuit (extracted core, five seeds at tt) the phase
+error at the pins read 0.07 to 0.53 degree (codecheck bench). The model's slope between codes 24
+and 40 read -0.290 degree a code against the transistors' -0.274, 5.8 % apart (agree bench, tt).
+What is left after calibration comes mostly from the detector's offset (1.17 mV sigma over 10
+seeds at tt, about 0.2 degree) and from the shift of the pins' zero crossings that the detector,
+which mixes their fundamentals, does not see (up to 1.17 degree in one seed at tt).
+
+.. image:: phase_vs_code.png
+
+Output phase error against code at tt without mismatch: the model (agree bench's block runs) and
+the whole circuit at codes 24 and 40 (agree bench, extracted core).
+
+.. image:: cal_histogram.png
+
+Phase error over the 40 seeds of each corner, before trim at code 32 and at the search's code
+(cal bench, model).
+
+With the code held at 32, the phase error at the pins moves by 0.13 degree at most between vtune
+0.1 and 1.1 V (-0.21 to -0.33 degree at tt, -0.27 to -0.41 at slow, -0.15 to -0.27 at fast,
+outputs bench, extracted core, no mismatch).
+
+Search logic
+------------
+
+sar_cal was taken through the kit's stock OpenROAD flow for ihp-sg13g2 at 100 MHz with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate (``make flow``, same CI
+run): 2,751 um2 of cells on a 16,550 um2 die, setup slack 5.88 ns, hold slack 0.13 ns, no routing
+or antenna violation, and 0.27 mW at the fast corner (0.18 mW at slow) with the flow's default
+switching activity, which is 0.23 mA from the 1.2 V supply. Its reset test in Icarus, from
+power-up and from en dropped in every state, leaves no unknown output.
 
 Layout
 ------
@@ -124,7 +239,7 @@ Layout
    :width: 100%
 
 qvco_core with both trim banks, drawn by layout/qvco_core.py from the kit's cells (picture made by
-``make pictures`` from the drawn GDS): 80,235 um2, drc clean and lvs matched under
+``make pictures`` from the drawn GDS): 94,027 um2, drc clean and lvs matched under
 ``signoff run signoff/qvco_core.toml``. Core I is on the left and core Q its mirror image on the
 right; the tank pins are on TopMetal2 at the left and right edges, where the coils attach. The
 code and round pins are on Metal2 at the bottom edge, the supplies, vtune and the bias inputs on
@@ -138,8 +253,8 @@ Integration notes
   and the core and buffers are off.
 - The coils are not part of the IP. Each tank pair takes a 2.0 nH differential coil with its
   centre tap on vddo, placed as close to the pins as the floor plan allows.
-- Calibration runs at vtune 0.6 V. The drift of the phase error across vtune and temperature
-  with the code held is not yet reported.
+- Calibration runs at vtune 0.6 V. With the code held, the phase error moves by up to 0.13
+  degree over vtune and by 0.16 degree between the corners (above).
 - sar_cal (rtl/sar_cal.sv) runs from the 100 MHz calibration clock. It waits 16 clocks after en,
   then decides one bit every 10 clocks, and raises done 76 clocks after en. A result of 0 or 63
   restarts the search once, and done stays low if it repeats.

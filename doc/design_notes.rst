@@ -494,7 +494,8 @@ I/Q imbalance on the extracted core
      drawn core grew from 80,235 to 94,027 um2. This is the layout now.
 
    The figures are from outputs and tune runs at slow and fast on the extracted core, in a work
-   tree of commit ce9dabf, before cf_q was set back (next item).
+   tree of commit ce9dabf, before cf_q was set back (next item). The CI run of 192dd7a, with cf_q
+   back at 9 um and the detector resized, read 0.25, 0.43 and 0.20 dB at tt, slow and fast.
 
 Symmetric cf again
    With the coupling routes symmetric, the model's nominal runs put the cores' own offset within
@@ -510,8 +511,10 @@ Decision at fast on the extracted core
    code 20 at the tanks and near code 23 at the detector, about 1.7 degrees off at code 32. Part
    of it is the mid code itself: bank I at code 32 has bit 5 on, in one array, and bank Q bits 4 to
    0 and round, in the other, and the two arrays' units weigh differently on the extraction (code
-   step above). Where the rest comes from is not yet found. The row is
-   pending.
+   step above). Where the rest comes from was found later: the coupling routes' asymmetry (I/Q
+   imbalance item above) gave the cores an offset of their own of -1.0 to -1.5 degrees. With the
+   routes symmetric, the CI run of 192dd7a read the decision right at every corner, with margins
+   of 10.3, 14.7 and 5.4 mV at tt, slow and fast.
 
 Schematic changes for lvs
    The isolbox instances of the coupling devices are drawn in the layout only, since the
@@ -545,10 +548,11 @@ Error model and calibration
 The model (kokvane/model.py) takes every parameter from block runs at the same corner and seed,
 all in one ngspice run (benches/cal.inc) that expands the whole top first:
 
-- The tanks' small-signal resonances with the tails off (en low), at code 0, each bit alone, the
-  round unit alone, and code 32 with a 2 fF bench capacitor across tank I and then across tank
-  Q. Each tank's capacitance goes as 1/f^2, so any code's resonances follow from the bit readings
-  by adding capacitance, not by a straight line.
+- The tanks' small-signal resonances with the bias current at 1 uA (tank readings item below), at
+  code 0, bits 3 to 5 alone, the bank's mixed row (code 7 with round high, split by unit count),
+  and code 32 with a 2 fF bench capacitor across tank I and then across tank Q. Each tank's
+  capacitance goes as 1/f^2, so any code's resonances follow from the readings by adding
+  capacitance, not by a straight line.
 - Two whole-circuit transients at code 32 with the same bench capacitors, started with a 3 mA
   kick so the tanks begin near their final swing. Their phase errors at the tanks and at the pins
   give K (degrees per unit of relative detune d), the cores' own offset at zero detune, the pins'
@@ -634,14 +638,14 @@ faster, not slower. The run with the varactor bias change took about 15 minutes 
 change was taken back. The plan's budget is 30 minutes. The spec check (every bench at every
 corner, 90 comparator samples) takes most of it, 538 s in the last run.
 
-Run table on the extracted core (R33)
-   ``bash .ci/run`` of commit ed08fea on a clean clone with an empty HOME, on this machine's 8
-   cores, took 974 s (16.2 minutes) wall and 110.6 CPU-minutes, and failed only on
-   decision_corners at fast, which was then listed in signoff/pending. The spec check of
-   signoff/kokvane.toml took 903 s. The seconds a run below are from the run folders' file times
-   in that run (the start of each deck to its last log), one ngspice thread a run; the
-   core-minutes are their sum. signoff/qvco_core.toml took 54 s more by its own report (drc, lvs, pex,
-   core_tune at three corners, the layout fault).
+Run table with the model's benches (R33)
+   ``bash .ci/run`` of commit 192dd7a on a clean clone with an empty HOME, on this machine's 8
+   cores, took 27.5 minutes of wall time. The spec check of signoff/kokvane.toml took 1,504 s,
+   its planted faults 71 s, and signoff/qvco_core.toml about 50 s. The seconds a run below are
+   from the run folders' file times in that run (the first file of a run to its last), one
+   ngspice thread a run; the core-minutes are their sum. The cal bench's 120 samples are half of
+   it. Before its kick was taken away for the detector and comparator runs a sample took about
+   55 s, and with the ten tank states about 65 s.
 
    .. list-table::
       :header-rows: 1
@@ -650,67 +654,84 @@ Run table on the extracted core (R33)
         - Runs
         - Seconds a run, mean (longest)
         - Core-minutes
+      * - cal
+        - 120
+        - 48.5 (67.3)
+        - 97.0
       * - outputs
         - 3
-        - 565 (632)
-        - 28.3
-      * - detector_offset
-        - 10
-        - 125 (134)
-        - 20.8
+        - 576 (662)
+        - 28.8
       * - decision
         - 3
-        - 257 (286)
-        - 12.8
+        - 283 (322)
+        - 14.1
       * - codestep
         - 3
-        - 232 (237)
-        - 11.6
+        - 248 (281)
+        - 12.4
       * - comparator
         - 90
-        - 5.8 (8.5)
-        - 8.8
+        - 5.5 (8.7)
+        - 8.3
       * - tune
         - 3
-        - 170 (191)
-        - 8.5
+        - 144 (152)
+        - 7.2
       * - pretrim
         - 8
-        - 41 (43)
-        - 5.4
+        - 47 (56)
+        - 6.3
+      * - codecheck
+        - 5
+        - 58 (63)
+        - 4.8
       * - startup
         - 1
-        - 252
-        - 4.2
-      * - detector
-        - 3
-        - 61 (63)
-        - 3.0
+        - 256
+        - 4.3
       * - buffer
         - 10
-        - 17 (22)
-        - 2.9
+        - 18 (20)
+        - 3.0
+      * - detector
+        - 3
+        - 52 (55)
+        - 2.6
       * - noise
         - 3
-        - 39 (48)
+        - 40 (48)
         - 2.0
+      * - flow
+        - 1
+        - 95
+        - 1.6
+      * - agree
+        - 1
+        - 73
+        - 1.2
       * - loopgain
         - 3
-        - 19 (21)
-        - 0.9
+        - 22 (25)
+        - 1.1
       * - logic
         - 1
-        - 24
+        - 26
         - 0.4
       * - stability
         - 3
-        - 1.4 (1.8)
+        - 1.2 (1.3)
         - 0.1
+      * - reset
+        - 1
+        - under 1
+        - 0.0
       * - total
-        - 144
-        -
-        - 109.7
+        - 262
+        - 
+        - 195.1
 
-   That is 110 core-minutes against the 150 of the whole specification's budget, before the cal,
-   codecheck, agree, reset and flow benches, which are not built. Without the parallel-device
-   merge the tune bench alone took 18.7 minutes at tt.
+   That is 195 core-minutes against the 150 of the plan's budget, which was set before the
+   sweeps, the seeds and the extracted core. The detector_offset bench (21 core-minutes) is gone:
+   its row now reads the cal bench's detector runs of the first 10 seeds at tt, which signoff
+   runs once for both rows.

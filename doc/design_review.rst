@@ -30,14 +30,18 @@ whose cover is not built yet stands in ``signoff/pending``.
      - calibrated error
      - Unit of two minimum cap_cmim in series, one extra unit on bank Q switched by round
        during the search.
-     - Logic bench cases with fractional quadrature codes in both directions: pass. cal row:
-       not built yet.
+     - Logic bench cases with fractional quadrature codes in both directions: pass. cal bench,
+       40 seeds at every corner (CI run of 192dd7a): worst calibrated error 1.40, 1.29 and 1.10
+       degrees at tt, slow and fast, met.
    * - R3
      - The model's K needs the large-signal coupling ratio, which a bias-point bench does not give.
      - model agreement
      - m from a describing function or a short core transient with a capacitor detune, never
        from the code-step slope.
-     - agree and codecheck benches (not built yet).
+     - K comes from two core transients at code 32 with a 2 fF bench capacitor on tank I and then
+       on tank Q, never from a code step. agree (CI run of 192dd7a): model -0.290, transistors
+       -0.274 degree a code, 5.8 %, met; codecheck, 5 seeds at tt: 0.07 to 0.53 degree, met.
+       Closed.
    * - R4
      - A silent, symmetric transient starts from round-off and may pick either sequence, which
        flips the detector's sign.
@@ -61,7 +65,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - A varactor DC-coupled between tank and vtune stays in accumulation and tunes 2.4%.
      - tuning rows
      - hv MOS varactors AC-coupled through cap_cmim with their gates biased inside.
-     - tune bench at every corner: met on the schematic; extraction not built yet.
+     - tune bench at every corner on the extracted core (CI run of 192dd7a): 4.556 to 5.029 GHz at
+       slow and 4.776 to 5.294 at fast, met.
    * - R8
      - 50 uA bias legs take 15 ns to charge a tail gate at the slow corner.
      - start-up
@@ -99,7 +104,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - calibrated error, model agreement
      - err_after_deg, err_before_deg, err_deg and slope_err_pct are magnitudes, taken before
        the worst seed is picked. The search keeps the signed error.
-     - cal, codecheck and agree benches, each with a negative-value test (not built yet).
+     - cal, codecheck and agree print magnitudes of the signed errors; pytest covers negative
+       errors and a model slope half and twice the transistors' (50 % and 100 %). Closed.
    * - R14
      - ngspice draws mismatch in netlist order, so one seed gives different deviations in a
        block bench and in the whole circuit, and separate detector and comparator benches at
@@ -109,13 +115,17 @@ whose cover is not built yet stands in ``signoff/pending``.
        same order; deviations are compared between benches at one seed.
      - Shown once: seed_check_mv (the threshold shift of one detector switch) reads 0.330 mV at
        seed 1 and -12.417 mV at seed 2 in both the pretrim and detector_offset benches, which
-       now instantiate the top first. cal and codecheck are not built yet.
+       now instantiate the top first. cal, codecheck and agree run their block and whole-circuit
+       decks with the top expanded first as well, and print cal_seed_check_mv and
+       hold_seed_check_mv. In the CI run of 192dd7a seed 1 at tt read -4.511 mV in the cal bench,
+       in both of codecheck's decks and in the pretrim bench, and seed 2 read 7.148 mV in cal and
+       codecheck. Closed.
    * - R15
      - At vtune 1.1 V and fast the buffer's input gate reached 1.308 V to bulk during start-up.
      - lv_stress
      - Buffer gate bias from a threshold replica (about 0.71 V at fast), the bias turn-on pulse that overdrove the tails removed, and every stress figure taken over vtune and codes.
-     - outputs bench over vtune 0.1, 0.6, 1.1 V and codes 0, 32, 63 at every corner. Now: lv_vmax_v 1.145 V
-       tt, 1.126 slow, 1.158 fast on the extracted core, met; 1.210 V at the fast_cold_high crossing
+     - outputs bench over vtune 0.1, 0.6, 1.1 V and codes 0, 32, 63 at every corner. Now: lv_vmax_v 1.136 V
+       tt, 1.118 slow, 1.148 fast on the extracted core (CI run of 192dd7a), met; 1.210 V at the fast_cold_high crossing
        (schematic), listed.
    * - R16
      - The loop gain at vtune 0.1 V was about 2 at every corner.
@@ -134,8 +144,9 @@ whose cover is not built yet stands in ``signoff/pending``.
      - A 1% load mismatch moved the output crossings by 0.58 degree, mostly as DC offset the detector cannot see.
      - calibrated error
      - Buffer outputs AC-coupled to the pins.
-     - buffer bench (10 seeds) 0.228 degree, met; pretrim bench (8 seeds, whole circuit, extracted core)
-       0.658 degree against 0.3, pending.
+     - buffer bench (10 seeds) 0.259 degree, met; pretrim bench (8 seeds, whole circuit, extracted core)
+       0.80 degree against 0.3, pending (CI run of 192dd7a). The model carries the shift per seed
+       (a line in the detune from its two core transients), and the calibrated error is met with it.
    * - R19
      - The code step was 0.28 to 0.56 degree at the outputs with an unexplained code-dependent skew.
      - quantisation, model agreement
@@ -154,8 +165,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - At slow the coupling devices' trough overdrive was 12 mV, so m and the loop gain moved with corner.
      - loop gain, model's m
      - Kept on purpose: more overdrive cut m to 0.45 and the step to 2.3 degrees. The model takes m per corner.
-     - codestep bench shows the step at each corner; the model's m per corner comes with the model (not
-       built).
+     - codestep bench shows the step at each corner. The model takes K, which holds m, from two core
+       transients at each corner and seed (cal bench): 771 to 987 degrees per unit of detune at tt.
    * - R22
      - The bank's off bit nodes and middle nodes had no DC path and rectified the swing.
      - code step drift
@@ -205,7 +216,9 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Detector offset sigma about 1.9 mV against 0.75 mV.
      - calibrated error
      - Sizing cannot reach it without losing the gain row; a chopped search is the remaining fix, not built.
-     - detector_offset bench, 10 seeds, row detector_offset: 2.17 mV sigma, pending.
+     - row detector_offset from the cal bench's detector run, 10 seeds at tt: 1.17 mV sigma after the
+       switches were doubled in area (1.73 before), pending; the calibrated error, which carries it
+       per seed, is met at every corner (CI run of 192dd7a).
    * - R31
      - Printing only the lowest loop gain let a 6 at one end pass, and the window is a product of spreads.
      - startup_loop_gain
@@ -221,13 +234,16 @@ whose cover is not built yet stands in ``signoff/pending``.
      - The CI table was not redone for the sweeps and seeds.
      - CI time
      - Benches re-timed; seeded block benches run with the rest of the top idle.
-     - run table in the design notes, re-timed on the extracted core: about 110 core-minutes for the spec
-       check against 150.
+     - run table in the design notes, re-timed with the model's benches (CI run of 192dd7a): 195
+       core-minutes for the spec check, 27.5 minutes of wall time for the whole of .ci/run on 8
+       cores, against 30.
    * - R34
      - A model-agreement fault that both sides see cannot fail it.
      - planted fault
-     - To be chosen with the model.
-     - not built (model issue).
+     - A slip that only the model's tank readings see: the core's vdd wired to en failed agree
+       (37 %) while those readings ran with en low.
+     - Not standing: once the readings moved to en high at 1 uA, both sides see that slip. Two
+       other slips were tried and are listed in signoff/pending (fault_circuit_model), open.
    * - R35
      - Lowering the bases raises Vce by the same amount.
      - vce_peak
