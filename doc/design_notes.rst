@@ -626,6 +626,28 @@ Calibrated error (phase_error_calibrated), attempts 1 to 3
      bias resistors (10 ns as before): offset sigma 1.17 mV over 10 seeds at tt, gain 5.77, 6.88 and
      5.20 mV per degree. This is the detector now; the next whole run gives the row's figure.
 
+Planted fault against model_agreement (R34)
+   A slip that the model's benches and the transistors' slope see alike moves both slopes and
+   cannot fail agree. The first planted slip wired the core's vdd to en, which the tank readings
+   saw while they ran with en low (agree 37 %), and both sides saw it alike once the readings
+   moved to en high at 1 uA. Two more were tried and did not stand: 100 kOhm in each code line
+   (agree 5.8 %) and a detector common-mode resistor to vdd aimed at phase_error_model_code,
+   which ran the comparator's bisection out of its range, a crash rather than a miss.
+
+   Slips whose effect at the slope's codes differs from what the model composes out of
+   single-bit readings at 1 uA and two transients at code 32 were then run through agree at tt
+   on the schematic core (1.3 % without a slip): the differential switches gated off 17.2 %, the
+   coupling capacitors at a tenth 11.0 %, a 6 kOhm leak into each core mirror (cores on during
+   the tank readings) 8.6 %, the varactor bias divider swapped 3.7 %, and the pull-ups gated off
+   0.1 %. The planted fault is the first one on the extracted core, with the strip switches of
+   bits 3 to 5 gated by vss in both the schematic and the layout (tests/faults, rebuilt by make
+   extracted). An on cell pair then reaches ground through its two grounded switches alone, three
+   times the designed resistance. The model read -0.177 degree a code against the transistors'
+   -0.134, 31.9 % (-0.290 against -0.274 without the slip). The tank amplitudes in the hold runs
+   parted by +1.8 and -2.6 % at codes 24 and 40 against +1.5 and -1.7 % without it, so the
+   larger fall on the transistors' side is not the amplitude split alone; the rest was not
+   isolated.
+
 CI time
 -------
 

@@ -240,10 +240,12 @@ whose cover is not built yet stands in ``signoff/pending``.
    * - R34
      - A model-agreement fault that both sides see cannot fail it.
      - planted fault
-     - A slip that only the model's tank readings see: the core's vdd wired to en failed agree
-       (37 %) while those readings ran with en low.
-     - Not standing: once the readings moved to en high at 1 uA, both sides see that slip. Two
-       other slips were tried and are listed in signoff/pending (fault_circuit_model), open.
+     - Planted diff_switch_off: the differential switches of bits 3 to 5 gated by vss, in the
+       schematic and the layout alike. The model reads the cells' lower small-signal contrast, and
+       the transistors' slope falls further.
+     - signoff's faults check (run of the working tree on 30a3507 with the fault added): agree on the
+       patched, re-extracted core read 31.9 % at tt, the model -0.177 degree a code against the
+       transistors' -0.134, so model_agreement fails. Without the slip 5.8 %.
    * - R35
      - Lowering the bases raises Vce by the same amount.
      - vce_peak
