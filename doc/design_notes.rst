@@ -344,6 +344,95 @@ Crossing shift in the whole circuit is still missed (R18)
    of 1% moves a zero crossing by about 0.6 degree, and the whole circuit gives the buffers the
    tanks' own harmonics, which the buffer bench's sine drive does not. The row stays pending.
 
+Where the whole-circuit crossing shift comes from (R18)
+   We ran the pretrim bench at tt on the design of 192dd7a (8 seeds, extracted core), which read
+   0.800 degree at seed 7 as in CI, and split its waveforms into DC, second and third harmonic
+   against each channel's fundamental, at the tanks and at the pins. The tanks carry under 0.13 mV
+   of differential DC, 0.04 to 0.31% of differential second harmonic and 35 to 42 mV of common-mode
+   second harmonic. Their own Q less I crossing shift is -0.12 to +0.31 degree. The pins carry 4.0
+   to 5.5% of third harmonic, and its phase behind the drain pole moves each channel's rising
+   crossing by -2.3 to -3.1 degree. That term follows the buffer's tail current and gate swing, so
+   it cancels between I and Q only when both buffers match. It made -0.59 of seed 7's -0.80 degree,
+   -0.29 of seed 4's -0.40 and +0.42 of seed 5's +0.32.
+
+   With en high and no swing the two buffer tails drew 0.93 to 1.26 times each other over the 8
+   seeds (operating points of scratch copies of the bench's decks). Each buffer's mirror runs in
+   triode behind its 2.07 um by 0.13 um replica, and that ratio alone differed by -6 to +28%
+   between I and Q. Seed 2 has a 20.6 mV threshold shift on one replica. The bias block's two
+   buffer legs added -5 to +9%.
+
+   The rest is second harmonic, which the limiting buffers pass on as crossing shift. In seed 2
+   the tanks hold 0.20% (I) and 0.31% (Q), or +0.29 degree. It comes from the core's coupling
+   devices. With their mismatch switched off (``mm_ok=0``, which also redraws every device after
+   them) the tanks fell to 0.05 and 0.08% and to 0.06 degree. The kit draws a 2 nm length
+   deviation for each device whatever its area, 1.5% at 0.13 um. The buffers' own mismatch adds
+   as much again in some seeds. With every thin-oxide buffer device free of mismatch, seed 2's
+   pins read 0.30 degree against the tanks' 0.32, where they read 0.64 with mismatch and a shared
+   tail gate (below). The pins also hold a differential mean of up to 0.9 mV (0.12 degree), which
+   in seed 7 stays level from 10 to 27 ns instead of decaying. We did not find its path.
+
+Attempts at crossing_shift (R18)
+   Three changes aimed at the causes above. None met the row, so none is committed.
+
+   - Shared tail gate. Both buffers' ibias pins and both of the bias block's buffer legs were put
+     on one net in ``kokvane``, so the tails differ only by their own devices (within 3.4% at DC
+     in seeds 2, 4, 7 and 8). The third-harmonic term fell to 0.15 degree or less. Seed 2 had
+     hidden +0.72 degree of second harmonic behind -0.75 of third, and now shows it. The buffer,
+     stability and detector decks do not include the top level and were not rerun.
+   - Longer buffer pairs, on top of the shared gate. The input pair went to 26 um by 0.18 um and
+     the assist pair to 14 um by 0.18 um, so the fixed length deviation is a smaller share of the
+     channel. Seed 2 improved by 0.14 degree only. The 0.18 um pair has less gm and took the
+     detector gain at fast under its limit, and its larger gates pulled the tank down by 42 MHz
+     at vtune 0.6 V, more than the 29 MHz that tuning_high has at slow.
+   - Longer coupling devices in the core, on top of the shared gate, on the schematic only (the
+     layout was not redrawn). xm1 to xm4 went to 104 um by 0.18 um for the same on-resistance.
+     Their larger gate capacitance changed the coupling's phase and strength. The core ran at
+     5.38 GHz instead of 5.61, with 500 to 590 mV of tank swing instead of 675 to 795 mV and 5.9
+     to 29 degrees of phase error before trim. At that swing the buffers limit less, and the
+     third-harmonic term followed the tanks' amplitudes (seed 3, 593 and 498 mV, +0.65 degree).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run (8 seeds at tt)
+        - Source
+        - crossing_shift, worst seed
+        - Seeds over 0.3 degree
+        - Other rows
+      * - Design of 192dd7a
+        - extracted core
+        - 0.800 (seed 7)
+        - 3
+        -
+      * - Shared tail gate
+        - extracted core
+        - 0.641 (seed 2)
+        - 1
+        - outputs at tt: swing 392.7 mV, imbalance 0.236 dB, 12.91 mA, lv 1.137 V
+      * - Shared gate, longer buffer pairs
+        - extracted core
+        - 0.503 (seed 2)
+        - 1
+        - buffer_crossing_shift 0.230, 0.250 and 0.130 and detector_gain 5.67, 6.74 and
+          4.89 mV/deg at tt, slow and fast, buffer_stability 0.828 mS lowest (slow), all
+          schematic
+      * - Design of 192dd7a
+        - schematic
+        - 0.717 (seed 8)
+        - 4
+        -
+      * - Shared gate, longer coupling devices
+        - schematic
+        - 0.765 (seed 3)
+        - 3
+        - pretrim phase error 5.9 to 29 degrees
+
+   The row needs matched I and Q tail currents, which the shared gate gives, and less second
+   harmonic from both the core's coupling devices and the buffers' own offset. Both move a
+   channel's rising and falling crossings apart, so a duty-cycle loop in the buffer (the drains'
+   mean back to the gates through a low-offset integrator) could cancel them together. It was
+   not tried.
+
 Crossings (R29)
 ---------------
 
