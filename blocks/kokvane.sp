@@ -3,13 +3,16 @@
 .subckt kokvane tank_ip tank_in tank_qp tank_qn vddo vdd vss ibias en vtune
 + code5 code4 code3 code2 code1 code0 round strobe out_ip out_in out_qp out_qn comp
 
-xbias ibias en bias_core_i bias_core_q bias_buf_i bias_buf_q vdd vss bias
+* Both buffer legs feed one tail-gate net, so the I and Q tail currents differ only by the tail
+* devices' own mismatch. Each buffer's reference runs its tail mirror in triode behind a small
+* replica, and on their own the two tails drew 6 to 19% apart under mismatch at tt.
+xbias ibias en bias_core_i bias_core_q bias_buf bias_buf vdd vss bias
 
 xcore tank_ip tank_in tank_qp tank_qn vtune code5 code4 code3 code2 code1 code0 round
 + bias_core_i bias_core_q vddo vdd vss qvco_core
 
-xbuf_i tank_ip tank_in out_ip out_in bias_buf_i en vdd vss cml_buf
-xbuf_q tank_qp tank_qn out_qp out_qn bias_buf_q en vdd vss cml_buf
+xbuf_i tank_ip tank_in out_ip out_in bias_buf en vdd vss cml_buf
+xbuf_q tank_qp tank_qn out_qp out_qn bias_buf en vdd vss cml_buf
 
 * DETECTOR TAPS
 * 150 um of Metal3 from each output pin to the detector, about 30 Ohm and 15 fF

@@ -372,7 +372,8 @@ Where the whole-circuit crossing shift comes from (R18)
    in seed 7 stays level from 10 to 27 ns instead of decaying. We did not find its path.
 
 Attempts at crossing_shift (R18)
-   Three changes aimed at the causes above. None met the row, so none is committed.
+   Three changes aimed at the causes above. None met the row. The shared tail gate is kept, since
+   it matches the pins' skew as well (below), and the other two were not taken.
 
    - Shared tail gate. Both buffers' ibias pins and both of the bias block's buffer legs were put
      on one net in ``kokvane``, so the tails differ only by their own devices (within 3.4% at DC
@@ -426,6 +427,15 @@ Attempts at crossing_shift (R18)
         - 0.765 (seed 3)
         - 3
         - pretrim phase error 5.9 to 29 degrees
+
+   We kept the shared tail gate after checking it on the rows that see the top level. The cal
+   bench at tt over its first 8 seeds gave the pins' skew at mid code a sigma of 0.51 degree
+   against 1.37 without it, the unseen crossing shift 0.17 against 0.36, and a worst calibrated
+   error of 0.55 degree against 0.62. The outputs bench at slow and fast (swing 421.5 and 388.8
+   mV, imbalance 0.42 and 0.19 dB, 12.84 and 13.53 mA, lv_stress 1.118 and 1.149 V) and the
+   decision bench at fast (right, margin 5.5 mV) stayed met. These are runs of the extracted core
+   in a work tree of commit 9e29c63 with the change. The generated lv_stress lists were rewritten
+   by ``make lvstress``, since they name the bias nets.
 
    The row needs matched I and Q tail currents, which the shared gate gives, and less second
    harmonic from both the core's coupling devices and the buffers' own offset. Both move a
