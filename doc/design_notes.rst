@@ -446,11 +446,17 @@ Attempts at crossing_shift (R18)
 Crossings (R29)
 ---------------
 
-``make crossings`` ran each block's shortest bench once at the five crossings of
+``make crossings`` runs each block's shortest bench once at the five crossings of
 crossings/crossings.toml (tune, loopgain, startup, outputs, stability, detector, comparator and
-decision, 40 runs, schematic), between commits fef7cdd and 4b313ad. The detector runs at
-fast_hot_low and fast_cold_high used the 0.5 pF pin coupling of fef7cdd, the rest the tree as it
-then stood. Every other row was met at every crossing. The misses:
+decision, 40 runs). The first run was on the schematic core, between commits fef7cdd and 4b313ad,
+and missed startup_loop_gain at slow_hot (2.53), lv_stress at fast_cold_high (1.210 V) and
+detector_gain at fast_cold_high and fast_hot_low (4.73 and 4.97 mV/deg with the 0.5 pF pin
+coupling of that time).
+
+We ran it again on the extracted core with the detector of 192dd7a, in the tree of commit 9e29c63
+(the last six runs of the last crossing started after the shared buffer tail gate of c2e0d2c went
+in; at nominal process both buffers draw the same current either way). Every other row was met at
+every crossing. The misses:
 
 .. list-table::
    :header-rows: 1
@@ -462,26 +468,24 @@ then stood. Every other row was met at every crossing. The misses:
      - Cause, status
    * - slow_hot (ss, 105 C, low supply)
      - startup_loop_gain
-     - 2.53
+     - 2.46
      - 3 to 5
      - The npn13G2's gm per mA falls with temperature and the slow passives add tank loss. The
        3 to 5 window is narrower than the spread of temperature and vtune (R31). Listed.
    * - fast_cold_high (ff, 0 C, high supply)
-     - lv_stress
-     - 1.210 V
-     - at most 1.2 V
-     - Cold fast devices give the largest swing (loop gain 4.62). Listed.
-   * - fast_cold_high
      - detector_gain
-     - 4.73 mV/deg (0.5 pF pins); 4.97 with 1 pF into 4 kOhm and 5.01 with 1 pF into 8 kOhm
-       (our copies of the tree, same bench)
+     - 4.98 mV/deg
      - at least 5
-     - The pin coupling is not the main lever. Listed.
-   * - fast_hot_low (ff, 105 C, low supply)
-     - detector_gain
-     - 4.97 mV/deg (0.5 pF pins)
-     - at least 5
-     - Not rerun with the 1 pF coupling. Listed.
+     - The 1 pF pin coupling into 4 kOhm left it 0.02 mV/deg short. Listed.
+   * - slow_devices_fast_passives (ss devices, 0 C, low supply, fast passives)
+     - tuning_low
+     - 4.817 GHz
+     - at most 4.8 GHz
+     - New on the extracted core. The fast MIMs lower the bank and fixed capacitance while the
+       slow devices keep the varactors' range, so the whole band sits high. Listed.
+
+lv_stress at fast_cold_high now reads 1.164 V, met. fast_hot_low's detector gain reads 5.08
+mV/deg, met.
 
 Drawing the core
 ----------------

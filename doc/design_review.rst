@@ -210,8 +210,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - The crossings of the specification's ranges were never run.
      - corners not closed
      - make crossings over five crossing corners.
-     - make crossings over five crossing corners, run once on the schematic before the layout; three misses
-       listed in signoff/pending and the design notes.
+     - make crossings over five crossing corners, rerun on the extracted core (tree of 9e29c63):
+       three misses listed in signoff/pending and the design notes.
    * - R30
      - Detector offset sigma about 1.9 mV against 0.75 mV.
      - calibrated error
