@@ -411,7 +411,9 @@ The trim banks
    a TopMetal2 strap past the centre line to the other half's near bar. A pair of whole columns
    has its eight differential fingers in one device in a strip under the array, between the
    two bit tracks; the mixed pair has one finger a row in the dummy column beside it, fed on
-   Metal4 in the row.
+   Metal4 in the row. Each bit's unit MIM is sized against its own wiring, from 1.26 um square in
+   bit 3 to 1.385 um in bit 2 (see the code-step item below), and the round unit and the dummies
+   are 1.3 um square.
 
 First drawing without the differential switch
    The first drawing gave each side its own array in its own half of the core, about 60 um from
@@ -430,8 +432,8 @@ Extracted run time
    18.7 minutes, and core_tune at fast did not finish in signoff's 30 minutes.
    ``kokvane/merge_parallel.py`` merges the devices whose terminals are on the same nets, as lvs
    does: MOS devices to one instance with m = N and the junctions averaged, MIM units to one MIM
-   of N times the width (which keeps the capacitance and the mismatch of the sum), and dummy MIMs
-   dropped; every parasitic capacitor is kept. 164 devices remain. ``make extracted`` writes the
+   with their total area and perimeter (which keeps the capacitance and the mismatch of the sum),
+   and dummy MIMs dropped; every parasitic capacitor is kept. 164 devices remain. ``make extracted`` writes the
    merged netlist and signoff simulates it through the cell's ``extracted`` key, after checking
    it against the schematic and against Magic's capacitance. The tune bench then took 2.5 to 2.8
    minutes a corner and core_tune at fast about a minute. Its tests are in
@@ -448,7 +450,7 @@ Tuning re-centred on the extracted core (R17)
    tuning_high keeps 32 MHz at slow and tuning_low 24 MHz at fast, about 0.5% each; the MIM's
    own corner spread moves cf in the helpful direction at both ends.
 
-Code step on the extracted core (R19), attempt 1 on the layout
+Code step on the extracted core (R19), attempts on the layout
    On the schematic the codestep bench read 0.233 to 0.235 degree at fast and 0.482 to 0.486 at
    slow. On the extracted core (cf 9 um) it read 0.100 to 0.547 degree at fast and 0.196 to
    1.089 at slow, the worst steps at codes 8, 24, 40 and 56, with the mean step down to 0.166
@@ -466,6 +468,71 @@ Code step on the extracted core (R19), attempt 1 on the layout
    equal wiring a unit (every pair's switches in the strip, the small bits on their own tracks)
    and a larger unit MIM, which raises the contrast against the wiring; the window of 0.2 to 0.5
    degree against a slow to fast ratio of about 1.93 leaves about 13% for the steps' spread.
+
+   Summing Magic's netlist by net pair shows where a bit node's capacitance goes. A unit of bit 5
+   has 0.61 fF to vss, 0.49 to its code line, 0.40 to its own bank node, 0.32 to its partner on
+   the other side and 0.30 to vdd; a unit of bit 3 has the same except 0.16 to its partner, since
+   bits 5 and 4 also have their buses on Metal4 0.4 um apart. A unit of the mixed pair has 0.7 to
+   0.9 fF to vss, 0.6 to 0.7 to its code line, 0.4 to 0.5 to its own bank node and 0.14 to the
+   other one, 0.33 to 0.38 to its partner and 0.1 to 0.35 to each neighbouring bit. The coupling
+   to the own bank node lies across the MIM and adds to it. The partner swings the other way
+   while the bit is off, so that coupling counts twice against ground, and the coupling to the
+   other bank node takes contrast away.
+
+   - Attempt 2: every unit MIM 1.3 um square instead of 1.15 um, with the column plates widened to
+     match, the near bars 0.1 um higher to keep TopMetal1 spacing, and cf 8.87 um to hold the
+     tuning. On the extracted core the codestep bench read 0.126 to 0.525 degree at fast (mean
+     0.217) and 0.266 to 1.026 at slow (mean 0.419), and the tune bench 4.557 to 5.020 GHz at slow
+     and 4.780 to 5.287 at fast. The mean step rose with the unit's capacitance to the power 1.17,
+     as planned, but the bits' weights a unit, read from the single-bit codes, moved by under 1%:
+     in mean steps at fast, bit 3 1.09, bit 5 1.01, bit 0 1.0, bit 4 0.975, bit 1 0.91 and bit 2
+     0.87. The carries into bit 3 (codes 7, 23, 39 and 55) still made 2.4 mean steps and those
+     into bit 4 (codes 15 and 47) 0.6. The spread grows with the unit, which the plain divider of
+     MIM and wiring would not do, so a larger unit alone cannot meet the rows. Not kept.
+   - The merged netlist lost edge capacitance. kokvane/merge_parallel.py made N unit MIMs one MIM
+     of N times the width, which keeps the area but about half of the perimeter, and the kit's
+     MIM has 0.04 fF of edge a micron. A unit of bit 5 lost about 0.1 fF against none for bit 0,
+     which moved the carry into bit 5 by about 0.2 of a step in simulation alone. The merge now
+     gives the merged MIM the units' total area and total perimeter, as lvs adds them.
+   - Attempt 3: each bit's unit MIM sized against its own wiring, with cf 8.83 um and the merge
+     above. The first sizes came from attempt 2's weights, taking a unit's weight as its
+     simulated capacitance to the power 1.17 (the fit between attempts 1 and 2, within 0.01 for
+     every bit), and two corrections followed from the codestep runs themselves. All figures below
+     are on the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cut
+        - Unit MIMs, bits 5 to 0 (um)
+        - codestep at fast (deg)
+        - codestep at slow (deg)
+        - Smallest step
+      * - 1
+        - 1.295, 1.34 by 1.295, 1.255, 1.39, 1.375 by 1.37, 1.335 by 1.33
+        - 0.200 to 0.246
+        - 0.401 to 0.469
+        - carry into bit 3, 0.86 mean steps at fast
+      * - 2
+        - bits 3 to 0 at 1.26, 1.385, 1.37 and 1.335
+        - 0.201 to 0.236
+        - 0.394 to 0.456
+        - carry into bit 5, 0.86 mean steps at fast
+      * - 3
+        - bit 5 at 1.3 by 1.295
+        - 0.225 to 0.237
+        - 0.431 to 0.462
+        - every step within 3% of the mean at fast and 6% at slow
+
+   With cut 3 every bit's weight a unit is within 0.6% of the mean at both corners. The codestep
+   bench read 0.333 to 0.380 degree at tt, so both rows are met at every corner, with 12% to spare
+   on code_step_min at fast and 8% on code_step_max at slow. The tune bench read 4.559 to 5.020
+   GHz at slow, 4.654 to 5.146 at tt and 4.782 to 5.287 at fast, which keeps 20 MHz on
+   tuning_high and 18 MHz on tuning_low. signoff/qvco_core.toml passed: drc clean, lvs matched
+   with the bits' MIMs as one instance each with m = N, and core_tune at 5.084 to 5.263 GHz.
+   These sizes hold for this drawing only, and a change to the bank's wiring needs them set again
+   from the single-bit codes. The schematic's units now differ by up to a fifth in area, so the
+   schematic alone no longer ratios exactly.
 
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
