@@ -8,15 +8,7 @@ BIT_U, BIT_V = 2.3, 1.3                    # bit node stack
 TRACK_U = 5.0                              # bit track on Metal3, clear of the plate and the gate tracks
 VSS_RAIL, VDD_RAIL = (0.15, 0.55), (5.75, 6.15)
 MIM_AT = (1.725, 3.25)
-
-# Unit MIM (w, l) by bit, as in blocks/trim_bank.sp. Each bit's unit is sized against its own wiring
-# on the extracted core, so that every unit moves the tank by the same step. Set from the codestep
-# bench's single-bit codes, so a change to the bank's wiring needs them set again.
-UNIT_MIM = {5: (1.3, 1.295), 4: (1.34, 1.295), 3: (1.26, 1.26), 2: (1.385, 1.385), 1: (1.37, 1.37),
-            0: (1.335, 1.335), "r": (1.3, 1.3)}
-PLAIN_MIM = (1.3, 1.3)                     # dummies and the round unit
-MIM_SIZE = max(max(size) for size in UNIT_MIM.values())
-PLATE_U = (MIM_AT[0] - 0.245, MIM_AT[0] + MIM_SIZE + 0.245)  # TopMetal1 over a unit's MIM
+PLATE_U = (MIM_AT[0] - 0.245, MIM_AT[0] + 1.395)  # TopMetal1 over a unit's MIM, 1.64 um wide
 
 # BITS
 # A bank's two sides are drawn together: a column holds units of the side whose bank node is in this
@@ -36,7 +28,7 @@ WIDTH = GRID * PITCH_U
 HEIGHT = GRID * PITCH_V
 
 # TopMetal1 bars that join each side's column plates: near above the array, far below it
-NEAR_BAR = (HEIGHT + 1.9, HEIGHT + 3.9)
+NEAR_BAR = (HEIGHT + 1.8, HEIGHT + 3.8)
 FAR_BAR = (-4.0, -2.0)
 
 # DIFFERENTIAL SWITCH STRIP (under the array, for a pair of whole columns of one bit)
@@ -88,10 +80,10 @@ def mixed_pair(kind):
     return 2 * pairs.index("mixed") + 1 if "mixed" in pairs else None
 
 
-def draw_unit(frame, pcells, dummy, track, gate_to_m4=False, size=PLAIN_MIM):
-    width, length = size
-    frame.place(pcells.get("cmim", w=f"{width}u", l=f"{length}u"), *MIM_AT)
-    frame.rect("tm1", PLATE_U[0], MIM_AT[1] - 0.245, PLATE_U[1], MIM_AT[1] + max(length, PLAIN_MIM[1]) + 0.245)
+def draw_unit(frame, pcells, dummy, track, gate_to_m4=False):
+    mim = pcells.get("cmim", w="1.15u", l="1.15u")
+    frame.place(mim, *MIM_AT)
+    frame.rect("tm1", PLATE_U[0], MIM_AT[1] - 0.245, PLATE_U[1], MIM_AT[1] + 1.395)
     if dummy:
         # Both plates on the bank node, so lvs drops the unit
         frame.rect("m5", 1.95, 0.9, 2.65, 2.65)
@@ -175,8 +167,7 @@ def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
             unit = frame.child(column * PITCH_U, row * PITCH_V)
             found = wired.get((column, row))
             draw_unit(unit, pcells, found is None, found[1] if found else 0,
-                      gate_to_m4=mixed is not None and column == mixed + 1,
-                      size=UNIT_MIM[found[0]] if found else PLAIN_MIM)
+                      gate_to_m4=mixed is not None and column == mixed + 1)
 
     # wells and sheet
     frame.rect("tgo", 0.3, PITCH_V, WIDTH - 0.3, 9 * PITCH_V)
@@ -190,7 +181,7 @@ def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
         if side_of(column) == "near":
             frame.rect("tm1", left + PLATE_U[0], -0.2, left + PLATE_U[1], NEAR_BAR[1])
         else:
-            frame.rect("tm1", left + PLATE_U[0], FAR_BAR[0], left + PLATE_U[1], (GRID - 1) * PITCH_V + MIM_AT[1] + PLAIN_MIM[1] + 0.245)
+            frame.rect("tm1", left + PLATE_U[0], FAR_BAR[0], left + PLATE_U[1], (GRID - 1) * PITCH_V + MIM_AT[1] + 1.395)
     frame.rect("tm1", PLATE_U[0], NEAR_BAR[0], WIDTH, NEAR_BAR[1])
     last_far = max(column for column in range(GRID) if side_of(column) == "far")
     frame.rect("tm1", PLATE_U[0], FAR_BAR[0], last_far * PITCH_U + PLATE_U[1], FAR_BAR[1])
