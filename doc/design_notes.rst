@@ -411,9 +411,7 @@ The trim banks
    a TopMetal2 strap past the centre line to the other half's near bar. A pair of whole columns
    has its eight differential fingers in one device in a strip under the array, between the
    two bit tracks; the mixed pair has one finger a row in the dummy column beside it, fed on
-   Metal4 in the row. Each bit's unit MIM is sized against its own wiring, from 1.26 um square in
-   bit 3 to 1.385 um in bit 2 (see the code-step item below), and the round unit and the dummies
-   are 1.3 um square.
+   Metal4 in the row.
 
 First drawing without the differential switch
    The first drawing gave each side its own array in its own half of the core, about 60 um from
@@ -432,8 +430,8 @@ Extracted run time
    18.7 minutes, and core_tune at fast did not finish in signoff's 30 minutes.
    ``kokvane/merge_parallel.py`` merges the devices whose terminals are on the same nets, as lvs
    does: MOS devices to one instance with m = N and the junctions averaged, MIM units to one MIM
-   with their total area and perimeter (which keeps the capacitance and the mismatch of the sum),
-   and dummy MIMs dropped; every parasitic capacitor is kept. 164 devices remain. ``make extracted`` writes the
+   of N times the width (which keeps the capacitance and the mismatch of the sum), and dummy MIMs
+   dropped; every parasitic capacitor is kept. 164 devices remain. ``make extracted`` writes the
    merged netlist and signoff simulates it through the cell's ``extracted`` key, after checking
    it against the schematic and against Magic's capacitance. The tune bench then took 2.5 to 2.8
    minutes a corner and core_tune at fast about a minute. Its tests are in
@@ -489,16 +487,17 @@ Code step on the extracted core (R19), attempts on the layout
      0.87. The carries into bit 3 (codes 7, 23, 39 and 55) still made 2.4 mean steps and those
      into bit 4 (codes 15 and 47) 0.6. The spread grows with the unit, which the plain divider of
      MIM and wiring would not do, so a larger unit alone cannot meet the rows. Not kept.
-   - The merged netlist lost edge capacitance. kokvane/merge_parallel.py made N unit MIMs one MIM
-     of N times the width, which keeps the area but about half of the perimeter, and the kit's
-     MIM has 0.04 fF of edge a micron. A unit of bit 5 lost about 0.1 fF against none for bit 0,
-     which moved the carry into bit 5 by about 0.2 of a step in simulation alone. The merge now
-     gives the merged MIM the units' total area and total perimeter, as lvs adds them.
+   - The merged netlist loses edge capacitance. kokvane/merge_parallel.py makes N unit MIMs one
+     MIM of N times the width, which keeps the area but about half of the perimeter, and the kit's
+     MIM has 0.04 fF of edge a micron. A unit of bit 5 loses about 0.1 fF against none for bit 0,
+     which moves the carry into bit 5 by about 0.2 of a step in simulation alone. Attempt 3 gave
+     the merged MIM the units' total area and total perimeter, as lvs adds them.
    - Attempt 3: each bit's unit MIM sized against its own wiring, with cf 8.83 um and the merge
-     above. The first sizes came from attempt 2's weights, taking a unit's weight as its
-     simulated capacitance to the power 1.17 (the fit between attempts 1 and 2, within 0.01 for
-     every bit), and two corrections followed from the codestep runs themselves. All figures below
-     are on the extracted core.
+     change above. The bits' MIMs went into the schematic as one instance each with m = N. The
+     first sizes came from attempt 2's weights, taking a unit's weight as its simulated
+     capacitance to the power 1.17 (the fit between attempts 1 and 2, within 0.01 for every bit),
+     and two corrections followed from the codestep runs themselves. All figures below are on the
+     extracted core.
 
    .. list-table::
       :header-rows: 1
@@ -528,11 +527,21 @@ Code step on the extracted core (R19), attempts on the layout
    bench read 0.333 to 0.380 degree at tt, so both rows are met at every corner, with 12% to spare
    on code_step_min at fast and 8% on code_step_max at slow. The tune bench read 4.559 to 5.020
    GHz at slow, 4.654 to 5.146 at tt and 4.782 to 5.287 at fast, which keeps 20 MHz on
-   tuning_high and 18 MHz on tuning_low. signoff/qvco_core.toml passed: drc clean, lvs matched
-   with the bits' MIMs as one instance each with m = N, and core_tune at 5.084 to 5.263 GHz.
-   These sizes hold for this drawing only, and a change to the bank's wiring needs them set again
-   from the single-bit codes. The schematic's units now differ by up to a fifth in area, so the
-   schematic alone no longer ratios exactly.
+   tuning_high and 18 MHz on tuning_low. signoff/qvco_core.toml passed, with drc clean, lvs
+   matched and core_tune at 5.084 to 5.263 GHz. The sizes would hold for this drawing only, and
+   the schematic's units would differ by up to a fifth in area.
+
+   The outputs bench at slow then read iq_imbalance 0.658 dB against 0.5 (0.429 in the last CI
+   run), at the bank ends only: 0.63 to 0.66 dB at codes 0 and 63 for vtune 0.6 and 1.1 V, 0.36 to
+   0.38 at vtune 0.1 V and under 0.01 dB at code 32. The imbalance follows the output phase error
+   at the ends, about 0.044 dB a degree (9.1 degrees gave 0.377 dB and 14.7 gave 0.658), and the
+   larger step took the ends from about 10 to 14.7 degrees. The rows pull against each other.
+   The code_step_min row needs a mean step of about 0.206 degree at fast even with every step
+   within 3%, which at the slow to fast ratio of 1.90 is a span of 24.7 degrees at slow, ends
+   near 12 degrees and an imbalance of about 0.54 dB. Attempt 3 was therefore taken back with the
+   merge change, and both code-step rows stay pending. Meeting all three rows needs a step that
+   moves less between the corners, or less amplitude imbalance for a given detune at the bank
+   ends.
 
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
