@@ -535,13 +535,15 @@ Code step on the extracted core (R19), attempts on the layout
    run), at the bank ends only: 0.63 to 0.66 dB at codes 0 and 63 for vtune 0.6 and 1.1 V, 0.36 to
    0.38 at vtune 0.1 V and under 0.01 dB at code 32. The imbalance follows the output phase error
    at the ends, about 0.044 dB a degree (9.1 degrees gave 0.377 dB and 14.7 gave 0.658), and the
-   larger step took the ends from about 10 to 14.7 degrees. The rows pull against each other.
+   larger step took the ends' phase error to 14.7 degrees. The rows pull against each other.
    The code_step_min row needs a mean step of about 0.206 degree at fast even with every step
    within 3%, which at the slow to fast ratio of 1.90 is a span of 24.7 degrees at slow, ends
-   near 12 degrees and an imbalance of about 0.54 dB. Attempt 3 was therefore taken back with the
-   merge change, and both code-step rows stay pending. Meeting all three rows needs a step that
-   moves less between the corners, or less amplitude imbalance for a given detune at the bank
-   ends.
+   near 12 degrees and an imbalance of about 0.54 dB. The cal bench with attempt 3 also read
+   phase_error_calibrated 1.642 degree at tt, worst of 40 seeds, against 1.5 (1.395 in the last
+   CI run), and 1.297 at slow (1.286), which was not looked into. Attempt 3 was therefore taken
+   back with the merge change, and both code-step rows stay pending. Meeting all three rows needs
+   a step that moves less between the corners, or less amplitude imbalance for a given detune at
+   the bank ends.
 
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
