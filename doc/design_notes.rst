@@ -551,7 +551,7 @@ Tuning re-centred on the extracted core (R17)
    tuning_high keeps 32 MHz at slow and tuning_low 24 MHz at fast, about 0.5% each; the MIM's
    own corner spread moves cf in the helpful direction at both ends.
 
-Code step on the extracted core (R19), attempt 1 on the layout
+Code step on the extracted core (R19), attempts on the layout
    On the schematic the codestep bench read 0.233 to 0.235 degree at fast and 0.482 to 0.486 at
    slow. On the extracted core (cf 9 um) it read 0.100 to 0.547 degree at fast and 0.196 to
    1.089 at slow, the worst steps at codes 8, 24, 40 and 56, with the mean step down to 0.166
@@ -569,6 +569,84 @@ Code step on the extracted core (R19), attempt 1 on the layout
    equal wiring a unit (every pair's switches in the strip, the small bits on their own tracks)
    and a larger unit MIM, which raises the contrast against the wiring; the window of 0.2 to 0.5
    degree against a slow to fast ratio of about 1.93 leaves about 13% for the steps' spread.
+
+   Summing Magic's netlist by net pair shows where a bit node's capacitance goes. A unit of bit 5
+   has 0.61 fF to vss, 0.49 to its code line, 0.40 to its own bank node, 0.32 to its partner on
+   the other side and 0.30 to vdd; a unit of bit 3 has the same except 0.16 to its partner, since
+   bits 5 and 4 also have their buses on Metal4 0.4 um apart. A unit of the mixed pair has 0.7 to
+   0.9 fF to vss, 0.6 to 0.7 to its code line, 0.4 to 0.5 to its own bank node and 0.14 to the
+   other one, 0.33 to 0.38 to its partner and 0.1 to 0.35 to each neighbouring bit. The coupling
+   to the own bank node lies across the MIM and adds to it. The partner swings the other way
+   while the bit is off, so that coupling counts twice against ground, and the coupling to the
+   other bank node takes contrast away.
+
+   - Attempt 2: every unit MIM 1.3 um square instead of 1.15 um, with the column plates widened to
+     match, the near bars 0.1 um higher to keep TopMetal1 spacing, and cf 8.87 um to hold the
+     tuning. On the extracted core the codestep bench read 0.126 to 0.525 degree at fast (mean
+     0.217) and 0.266 to 1.026 at slow (mean 0.419), and the tune bench 4.557 to 5.020 GHz at slow
+     and 4.780 to 5.287 at fast. The mean step rose with the unit's capacitance to the power 1.17,
+     as planned, but the bits' weights a unit, read from the single-bit codes, moved by under 1%:
+     in mean steps at fast, bit 3 1.09, bit 5 1.01, bit 0 1.0, bit 4 0.975, bit 1 0.91 and bit 2
+     0.87. The carries into bit 3 (codes 7, 23, 39 and 55) still made 2.4 mean steps and those
+     into bit 4 (codes 15 and 47) 0.6. The spread grows with the unit, which the plain divider of
+     MIM and wiring would not do, so a larger unit alone cannot meet the rows. Not kept.
+   - The merged netlist loses edge capacitance. kokvane/merge_parallel.py makes N unit MIMs one
+     MIM of N times the width, which keeps the area but about half of the perimeter, and the kit's
+     MIM has 0.04 fF of edge a micron. A unit of bit 5 loses about 0.1 fF against none for bit 0,
+     which moves the carry into bit 5 by about 0.2 of a step in simulation alone. Attempt 3 gave
+     the merged MIM the units' total area and total perimeter, as lvs adds them.
+   - Attempt 3: each bit's unit MIM sized against its own wiring, with cf 8.83 um and the merge
+     change above. The bits' MIMs went into the schematic as one instance each with m = N. The
+     first sizes came from attempt 2's weights, taking a unit's weight as its simulated
+     capacitance to the power 1.17 (the fit between attempts 1 and 2, within 0.01 for every bit),
+     and two corrections followed from the codestep runs themselves. All figures below are on the
+     extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cut
+        - Unit MIMs, bits 5 to 0 (um)
+        - codestep at fast (deg)
+        - codestep at slow (deg)
+        - Smallest step
+      * - 1
+        - 1.295, 1.34 by 1.295, 1.255, 1.39, 1.375 by 1.37, 1.335 by 1.33
+        - 0.200 to 0.246
+        - 0.401 to 0.469
+        - carry into bit 3, 0.86 mean steps at fast
+      * - 2
+        - bits 3 to 0 at 1.26, 1.385, 1.37 and 1.335
+        - 0.201 to 0.236
+        - 0.394 to 0.456
+        - carry into bit 5, 0.86 mean steps at fast
+      * - 3
+        - bit 5 at 1.3 by 1.295
+        - 0.225 to 0.237
+        - 0.431 to 0.462
+        - every step within 3% of the mean at fast and 6% at slow
+
+   With cut 3 every bit's weight a unit is within 0.6% of the mean at both corners. The codestep
+   bench read 0.333 to 0.380 degree at tt, so both rows are met at every corner, with 12% to spare
+   on code_step_min at fast and 8% on code_step_max at slow. The tune bench read 4.559 to 5.020
+   GHz at slow, 4.654 to 5.146 at tt and 4.782 to 5.287 at fast, which keeps 20 MHz on
+   tuning_high and 18 MHz on tuning_low. signoff/qvco_core.toml passed, with drc clean, lvs
+   matched and core_tune at 5.084 to 5.263 GHz. The sizes would hold for this drawing only, and
+   the schematic's units would differ by up to a fifth in area.
+
+   The outputs bench at slow then read iq_imbalance 0.658 dB against 0.5 (0.429 in the last CI
+   run), at the bank ends only: 0.63 to 0.66 dB at codes 0 and 63 for vtune 0.6 and 1.1 V, 0.36 to
+   0.38 at vtune 0.1 V and under 0.01 dB at code 32. The imbalance follows the output phase error
+   at the ends, about 0.044 dB a degree (9.1 degrees gave 0.377 dB and 14.7 gave 0.658), and the
+   larger step took the ends' phase error to 14.7 degrees. The rows pull against each other.
+   The code_step_min row needs a mean step of about 0.206 degree at fast even with every step
+   within 3%, which at the slow to fast ratio of 1.90 is a span of 24.7 degrees at slow, ends
+   near 12 degrees and an imbalance of about 0.54 dB. The cal bench with attempt 3 also read
+   phase_error_calibrated 1.642 degree at tt, worst of 40 seeds, against 1.5 (1.395 in the last
+   CI run), and 1.297 at slow (1.286), which was not looked into. Attempt 3 was therefore taken
+   back with the merge change, and both code-step rows stay pending. Meeting all three rows needs
+   a step that moves less between the corners, or less amplitude imbalance for a given detune at
+   the bank ends.
 
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
