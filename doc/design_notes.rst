@@ -533,8 +533,8 @@ Extracted run time
    18.7 minutes, and core_tune at fast did not finish in signoff's 30 minutes.
    ``kokvane/merge_parallel.py`` merges the devices whose terminals are on the same nets, as lvs
    does: MOS devices to one instance with m = N and the junctions averaged, MIM units to one MIM
-   of N times the width (which keeps the capacitance and the mismatch of the sum), and dummy MIMs
-   dropped; every parasitic capacitor is kept. 164 devices remain. ``make extracted`` writes the
+   with their total area and total perimeter (which keeps the capacitance, edge included, and the
+   mismatch of the sum), and dummy MIMs dropped; every parasitic capacitor is kept. 164 devices remain. ``make extracted`` writes the
    merged netlist and signoff simulates it through the cell's ``extracted`` key, after checking
    it against the schematic and against Magic's capacitance. The tune bench then took 2.5 to 2.8
    minutes a corner and core_tune at fast about a minute. Its tests are in
@@ -644,7 +644,10 @@ Code step on the extracted core (R19), attempts on the layout
    near 12 degrees and an imbalance of about 0.54 dB. The cal bench with attempt 3 also read
    phase_error_calibrated 1.642 degree at tt, worst of 40 seeds, against 1.5 (1.395 in the last
    CI run), and 1.297 at slow (1.286), which was not looked into. Attempt 3 was therefore taken
-   back with the merge change, and both code-step rows stay pending. Meeting all three rows needs
+   back with the merge change, and both code-step rows stay pending. The merge change then went
+   back in on its own, since it corrects the simulation and not the design. With it the tune bench
+   read 4.555 to 5.026 GHz at slow and 4.775 to 5.290 at fast, and agree 5.6 % at tt (extracted
+   core, tree of 6cccf15 with the change). Meeting all three rows needs
    a step that moves less between the corners, or less amplitude imbalance for a given detune at
    the bank ends.
 

@@ -9,9 +9,10 @@ are merged here, exactly as lvs merges them:
   order) become one instance with m = N. Their drain and source areas and perimeters are averaged,
   so the total junction is kept. The kit's mismatch scales the threshold with 1/sqrt(m w l), as
   for N devices drawn together.
-- cap_cmim units on the same two nets, top plate first, become one MIM of the same length and N
-  times the width. The capacitance is kept, and so is the mismatch of their sum, since the kit
-  scales a MIM's mismatch with 1/sqrt(w l).
+- cap_cmim units on the same two nets, top plate first, become one MIM with the units' total area
+  and total perimeter, as lvs adds them. The kit's MIM has a perimeter term, so a MIM of N times
+  the width alone would lose about half of the units' edge capacitance. The mismatch of their sum
+  is kept, since the kit scales a MIM's mismatch with 1/sqrt(w l).
 - A MIM with both plates on one net (a dummy unit) is dropped, as lvs drops it.
 
 Every other line, the parasitic capacitors included, is copied unchanged.
@@ -19,6 +20,7 @@ Every other line, the parasitic capacitors included, is copied unchanged.
     python3 -m kokvane.merge_parallel IN OUT
 """
 import argparse
+import math
 import re
 import sys
 
@@ -57,6 +59,14 @@ def parse_device(line):
 
 def format_value(value):
     return f"{value:.6g}"
+
+
+def same_area_and_perimeter(items):
+    """Width and length of the one rectangle with the items' total area and perimeter."""
+    area = sum(number(p["w"]) * number(p["l"]) for _, _, p in items)
+    half_perimeter = sum(number(p["w"]) + number(p["l"]) for _, _, p in items)
+    length = (half_perimeter - math.sqrt(half_perimeter ** 2 - 4 * area)) / 2
+    return half_perimeter - length, length
 
 
 def merge(lines):
@@ -124,9 +134,11 @@ def merge(lines):
             words.append(f"m={count}")
         else:
             _, model, top, bottom, fixed = value
-            width = sum(number(p["w"]) for _, _, p in items)
             params = dict(fixed)
-            params["w"] = format_value(width)
+            params.update(items[0][2])
+            if len(items) > 1:
+                width, length = same_area_and_perimeter(items)
+                params["w"], params["l"] = format_value(width), format_value(length)
             words = [name, top, bottom, model] + [f"{k}={v}" for k, v in sorted(params.items())]
         text.append(" ".join(words))
     return text

@@ -46,7 +46,7 @@ def test_mos_on_other_nets_or_sizes_stay_apart():
     assert len(devices(merge(lines))) == 4
 
 
-def test_parallel_mims_become_one_wider_mim_and_plate_order_counts():
+def test_parallel_mims_keep_area_and_perimeter_and_plate_order_counts():
     lines = HEADER + [
         "X0 a b cap_cmim l=1.15u w=1.15u",
         "X1 a b cap_cmim l=1.15u w=1.15u",
@@ -58,7 +58,9 @@ def test_parallel_mims_become_one_wider_mim_and_plate_order_counts():
     assert len(found) == 2
     first, second = found
     assert first[1:4] == ["a", "b", "cap_cmim"]
-    assert number(params(first)["w"]) == pytest.approx(2.3e-6)
+    width, length = number(params(first)["w"]), number(params(first)["l"])
+    assert width * length == pytest.approx(2 * 1.15e-6 ** 2)
+    assert width + length == pytest.approx(4 * 1.15e-6)
     assert second[1:3] == ["b", "a"]
     assert number(params(second)["w"]) == pytest.approx(1.15e-6)
 
