@@ -456,7 +456,7 @@ coupling of that time).
 We ran it again on the extracted core with the detector of 192dd7a, in the tree of commit 9e29c63
 (the last six runs of the last crossing started after the shared buffer tail gate of c2e0d2c went
 in; at nominal process both buffers draw the same current either way). Every other row was met at
-every crossing. The misses:
+every crossing. The misses, before cf went to 9.15 um:
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +482,8 @@ every crossing. The misses:
      - 4.817 GHz
      - at most 4.8 GHz
      - New on the extracted core. The fast MIMs lower the bank and fixed capacitance while the
-       slow devices keep the varactors' range, so the whole band sits high. Listed.
+       slow devices keep the varactors' range, so the whole band sits high. Met since cf went to
+       9.15 um (4.799 GHz, tune bench, item "Tuning re-centred on the extracted core").
 
 lv_stress at fast_cold_high now reads 1.164 V, met. fast_hot_low's detector gain reads 5.08
 mV/deg, met.
@@ -550,6 +551,17 @@ Tuning re-centred on the extracted core (R17)
    reads 4.557 to 5.032 GHz at slow, 4.650 to 5.157 GHz at tt and 4.776 to 5.296 GHz at fast.
    tuning_high keeps 32 MHz at slow and tuning_low 24 MHz at fast, about 0.5% each; the MIM's
    own corner spread moves cf in the helpful direction at both ends.
+
+   The crossings on the extracted core then read tuning_low 4.817 GHz at slow devices with fast
+   passives, where the fast MIMs lower the fixed and bank capacitance and the slow devices keep
+   the varactors' range. The band had to move down by 17 to 26 MHz to meet both ends at every
+   corner and crossing. cf is now 9.15 um on both tanks, about 4 fF more. The tune bench on the
+   extracted core (tree of f40b195 with the change) read 4.632 to 5.129 GHz at tt, 4.538 to 5.003
+   at slow and 4.759 to 5.269 at fast, and at the crossings 4.547 to 5.016 (slow_hot), 4.758 to
+   5.257 (fast_hot_low), 4.741 to 5.258 (fast_cold_high), 4.799 to 5.259 (slow devices, fast
+   passives) and 4.490 to 5.009 (fast devices, slow passives). Every end is met, with 1.4 MHz to
+   spare at the low end with fast passives and 3.2 MHz at the high end at slow. The two ends pull
+   against each other by that much, so the band has no more room than this.
 
 Code step on the extracted core (R19), attempts on the layout
    On the schematic the codestep bench read 0.233 to 0.235 degree at fast and 0.482 to 0.486 at
@@ -809,6 +821,25 @@ Calibrated error (phase_error_calibrated), attempts 1 to 3
    - Attempt 3: l = 0.18 um at twice the area, with 600 fF coupling capacitors and 17 kOhm gate
      bias resistors (10 ns as before): offset sigma 1.17 mV over 10 seeds at tt, gain 5.77, 6.88 and
      5.20 mV per degree. This is the detector now; the next whole run gives the row's figure.
+
+Calibrated error after the merge change and the shared tail gate
+   The CI run of commit f40b195, with the shared buffer tail gate and the merge that keeps the
+   MIMs' perimeter, read phase_error_calibrated 1.423, 1.513 and 1.586 degrees at tt, slow and
+   fast, all at seed 15, against 1.5. At fast the search stopped at code 23. The carry from code
+   23 to 24 (bits 0 to 2 off, bit 3 on) is a 0.57 degree step in that seed's model, three mean
+   steps (the code-step item under Drawing the core), and the detector output at code 24 sat
+   0.013 mV under the trip level. The seed's detector offset, -3.05 mV at 3.93 mV a degree, puts
+   0.8 degree into the result by itself.
+
+   - Without the shared gate (tree of f40b195 with the gate taken out and cf at 9.15 um) the cal
+     bench read 1.547 at tt and 1.542 at slow, both at seed 31, whose unseen crossing shift is
+     1.20 degrees with separate tail gates and 0.21 with the shared one. The gate stays.
+   - With cf at 9.15 um and the shared gate the cal bench read 1.233 degrees at tt (40 seeds),
+     1.404 at slow and 1.071 at fast (first 15 seeds each), seed 15 the worst at each corner. This
+     is the design now; the CI run gives the row's figure over all 40 seeds.
+   - The bit-sized unit MIMs of the code-step item's attempt 3, with the shared gate, read 1.111 at
+     tt, 1.201 at slow (40 seeds) and 0.961 at fast (first 22 seeds), since every carry is then one
+     step. They were not kept, because iq_imbalance at slow misses with them (0.658 dB).
 
 Planted fault against model_agreement (R34)
    A slip that the model's benches and the transistors' slope see alike moves both slopes and
