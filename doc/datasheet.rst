@@ -7,7 +7,7 @@ passive I x Q mixer and a StrongARM comparator tell the 6-bit search logic on wh
 quadrature the trim code lies, and the code detunes the two tanks against each other.
 
 All figures in this sheet are from ngspice simulations with the PDK's models, run through
-``signoff run signoff/kokvane.toml`` in the CI run of commit 192dd7a, unless a figure names
+``signoff run signoff/kokvane.toml`` in the CI run of commit 176d9be, unless a figure names
 another run. The QVCO core with both trim banks is simulated as extracted from its drawn layout
 (capacitance only); the buffers, detector, comparator and bias are schematic. The calibrated
 phase error comes from the error model, whose parameters are block simulations at the same corner
@@ -89,29 +89,29 @@ at 1.26 V, 1.575 V and 105 C.
      - fast
      - Source
    * - Frequency at vtune 0.1 and 1.1 V, code 32 (GHz)
-     - 4.649, 5.155
-     - 4.556, 5.029
-     - 4.776, 5.294
+     - 4.632, 5.129
+     - 4.538, 5.003
+     - 4.759, 5.269
      - tune bench, extracted core
    * - Output swing, peak differential, lowest point (mV)
-     - 397
-     - 422
      - 393
+     - 421
+     - 389
      - outputs bench, extracted core
    * - I/Q amplitude imbalance, worst point (dB)
      - 0.25
-     - 0.43
+     - 0.44
      - 0.20
      - outputs bench, extracted core
    * - Peak npn13G2 Vce, peak thin-oxide stress (V)
-     - 1.255, 1.136
-     - 1.277, 1.118
-     - 1.215, 1.148
+     - 1.255, 1.135
+     - 1.276, 1.118
+     - 1.216, 1.147
      - outputs bench from enable on, extracted core
    * - Supply current while oscillating (mA)
-     - 12.92
-     - 12.84
-     - 13.53
+     - 12.91
+     - 12.83
+     - 13.52
      - outputs bench, extracted core
    * - Start-up, enable to 90 % amplitude (ns)
      -
@@ -119,19 +119,19 @@ at 1.26 V, 1.575 V and 105 C.
      -
      - startup bench, both kick polarities, extracted core
    * - Loop gain gm R, lowest over vtune and codes
-     - 3.35
-     - 3.12
-     - 3.19
+     - 3.34
+     - 3.11
+     - 3.18
      - loopgain bench, extracted core
    * - Trim step, smallest and largest (degree a code)
-     - 0.137, 0.611
-     - 0.171, 0.771
-     - 0.081, 0.396
-     - codestep bench, extracted core (both missed)
+     - 0.191, 0.669
+     - 0.231, 0.833
+     - 0.121, 0.442
+     - codestep bench, extracted core (smallest missed at tt and fast, largest at tt and slow)
    * - Trim span over codes 0 to 63 (degrees)
-     - 16.2
-     - 19.8
-     - 10.3
+     - 17.0
+     - 20.7
+     - 11.0
      - codestep bench, extracted core
    * - Detector gain (mV a degree)
      - 5.77
@@ -145,19 +145,19 @@ at 1.26 V, 1.575 V and 105 C.
      - comparator bench, schematic
    * - Phase noise at 1 MHz, Leeson estimate (dBc/Hz)
      - -107.7
-     - -107.3
-     - -107.8
+     - -107.4
+     - -107.9
      - noise bench, extracted core (stretch row missed)
 
-The current at tt and vtune 0.6 V, code 32, is 5.47 mA from vddo (the cores) and 7.45 mA from vdd
+The current at tt and vtune 0.6 V, code 32, is 5.47 mA from vddo (the cores) and 7.44 mA from vdd
 (buffers, bias legs, detector, comparator and code inverters). The search logic adds 0.23 mA at
 1.2 V (below).
 
 .. image:: tuning.png
 
-Frequency against vtune at code 32 (tune_curve bench in datasheet/datasheet.toml, run on the
-extracted core of commit 192dd7a's design). The curve is steep below 0.6 V and flat above it,
-where the varactors have left their transition.
+Frequency against vtune at code 32 (tune_curve bench in datasheet/datasheet.toml on the
+extracted core, run by ``make datasheet`` on the design of commit 176d9be). The curve is steep
+below 0.6 V and flat above it, where the varactors have left their transition.
 
 .. image:: startup.png
 
@@ -181,14 +181,14 @@ ends on the code nearest quadrature.
      - fast
      - Source
    * - Phase error at code 32 before trim, worst and mean (degrees)
-     - 3.78, 1.34
-     - 3.67, 1.26
-     - 3.25, 0.77
+     - 3.15, 1.01
+     - 3.74, 1.10
+     - 2.54, 0.80
      - cal bench, model
    * - Phase error after calibration, worst and mean (degrees)
-     - 1.40, 0.49
-     - 1.29, 0.49
-     - 1.10, 0.34
+     - 1.23, 0.36
+     - 1.40, 0.37
+     - 1.07, 0.32
      - cal bench, model (limit 1.5)
    * - Calibration time, enable to done (us)
      - 0.76
@@ -196,30 +196,30 @@ ends on the code nearest quadrature.
      - 0.76
      - cal bench, sar_cal's clock counts at 100 MHz
    * - Final codes
-     - 20 to 45
-     - 22 to 39
-     - 18 to 49
+     - 20 to 39
+     - 22 to 37
+     - 19 to 41
      - cal bench, model
 
 With the model's code held on the whole circuit (extracted core, five seeds at tt) the phase
-error at the pins read 0.07 to 0.53 degree (codecheck bench). The model's slope between codes 24
-and 40 read -0.290 degree a code against the transistors' -0.274, 5.8 % apart (agree bench, tt).
-What is left after calibration comes mostly from the detector's offset (1.17 mV sigma over 10
-seeds at tt, about 0.2 degree) and from the shift of the pins' zero crossings that the detector,
-which mixes their fundamentals, does not see (up to 1.17 degree in one seed at tt).
+error at the pins read 0.08 to 0.67 degree (codecheck bench). The model's slope between codes 24
+and 40 read -0.310 degree a code against the transistors' -0.294, 5.7 % apart (agree bench, tt).
+What is left after calibration comes mostly from the detector's offset (1.16 mV sigma over 10
+seeds at tt, about 0.2 degree, and 1.3 to 1.8 mV over the 40 seeds of each corner) and from the shift of the pins' zero crossings that the detector,
+which mixes their fundamentals, does not see (up to 0.57 degree in one seed at slow).
 
 .. image:: phase_vs_code.png
 
 Output phase error against code at tt without mismatch: the model (agree bench's block runs) and
-the whole circuit at codes 24 and 40 (agree bench, extracted core).
+the whole circuit at codes 24 and 40 (agree bench, extracted core, CI run of 176d9be).
 
 .. image:: cal_histogram.png
 
 Phase error over the 40 seeds of each corner, before trim at code 32 and at the search's code
-(cal bench, model).
+(cal bench, model, CI run of 176d9be).
 
-With the code held at 32, the phase error at the pins moves by 0.13 degree at most between vtune
-0.1 and 1.1 V (-0.21 to -0.33 degree at tt, -0.27 to -0.41 at slow, -0.15 to -0.27 at fast,
+With the code held at 32, the phase error at the pins moves by 0.16 degree at most between vtune
+0.1 and 1.1 V (-0.24 to -0.39 degree at tt, -0.31 to -0.46 at slow, -0.19 to -0.32 at fast,
 outputs bench, extracted core, no mismatch).
 
 Search logic
@@ -253,8 +253,8 @@ Integration notes
   and the core and buffers are off.
 - The coils are not part of the IP. Each tank pair takes a 2.0 nH differential coil with its
   centre tap on vddo, placed as close to the pins as the floor plan allows.
-- Calibration runs at vtune 0.6 V. With the code held, the phase error moves by up to 0.13
-  degree over vtune and by 0.16 degree between the corners (above).
+- Calibration runs at vtune 0.6 V. With the code held, the phase error moves by up to 0.16
+  degree over vtune and by 0.17 degree between the corners (above).
 - sar_cal (rtl/sar_cal.sv) runs from the 100 MHz calibration clock. It waits 16 clocks after en,
   then decides one bit every 10 clocks, and raises done 76 clocks after en. A result of 0 or 63
   restarts the search once, and done stays low if it repeats.

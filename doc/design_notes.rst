@@ -417,6 +417,11 @@ Attempts at crossing_shift (R18)
         - buffer_crossing_shift 0.230, 0.250 and 0.130 and detector_gain 5.67, 6.74 and
           4.89 mV/deg at tt, slow and fast, buffer_stability 0.828 mS lowest (slow), all
           schematic
+      * - Design of 176d9be (shared gate, cf 9.15 um, CI run)
+        - extracted core
+        - 0.597 (seed 2)
+        - 1
+        - seeds 7 and 8 at 0.205, the rest 0.17 or less
       * - Design of 192dd7a
         - schematic
         - 0.717 (seed 8)
@@ -663,6 +668,11 @@ Code step on the extracted core (R19), attempts on the layout
    a step that moves less between the corners, or less amplitude imbalance for a given detune at
    the bank ends.
 
+   The CI run of commit 176d9be (the merge change and cf at 9.15 um, unit MIMs as drawn) read the
+   codestep bench at 0.191 to 0.669 degree at tt (mean 0.271, span 17.0 degrees), 0.231 to 0.833
+   at slow (mean 0.328) and 0.121 to 0.442 at fast (mean 0.175). code_step_min is met at slow and
+   missed at tt and fast, code_step_max missed at tt and slow; both rows stay pending.
+
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
    at fast, at the bank ends. At slow and vtune 0.6 V the points read 0.66, 0.26 and 0.12 dB at
@@ -820,7 +830,8 @@ Calibrated error (phase_error_calibrated), attempts 1 to 3
      4.06 only.
    - Attempt 3: l = 0.18 um at twice the area, with 600 fF coupling capacitors and 17 kOhm gate
      bias resistors (10 ns as before): offset sigma 1.17 mV over 10 seeds at tt, gain 5.77, 6.88 and
-     5.20 mV per degree. This is the detector now; the next whole run gives the row's figure.
+     5.20 mV per degree. This is the detector now. The CI run of commit 176d9be read
+     detector_offset 1.16 mV sigma over the first 10 seeds at tt, and the row stays pending.
 
 Calibrated error after the merge change and the shared tail gate
    The CI run of commit f40b195, with the shared buffer tail gate and the merge that keeps the
@@ -836,7 +847,11 @@ Calibrated error after the merge change and the shared tail gate
      1.20 degrees with separate tail gates and 0.21 with the shared one. The gate stays.
    - With cf at 9.15 um and the shared gate the cal bench read 1.233 degrees at tt (40 seeds),
      1.404 at slow and 1.071 at fast (first 15 seeds each), seed 15 the worst at each corner. This
-     is the design now; the CI run gives the row's figure over all 40 seeds.
+     is the design now. The CI run of commit 176d9be read the same figures over all 40 seeds at
+     each corner, seed 15 the worst at each, with means of 0.36, 0.37 and 0.32 degree; the row is
+     met with 0.096 degree to spare at slow. The detector's offset over the 40 seeds had a sigma of
+     1.60, 1.78 and 1.31 mV at tt, slow and fast, and the unseen crossing shift reached 0.50, 0.57
+     and 0.42 degree (seed 24 at each corner).
    - The bit-sized unit MIMs of the code-step item's attempt 3, with the shared gate, read 1.111 at
      tt, 1.201 at slow (40 seeds) and 0.961 at fast (first 22 seeds), since every carry is then one
      step. They were not kept, because iq_imbalance at slow misses with them (0.658 dB).
@@ -869,20 +884,22 @@ CI time
 ``bash .ci/run`` on a clean clone of the repository, on this machine's 8 cores with an empty
 HOME, took 800 s (13.3 minutes) for the first whole run, while other simulations shared the
 cores, and 851 s (14.2 minutes) for the run before the kick and step changes, both green with
-SIGNOFF OPEN. The run after the kick and step changes took 638 s (10.6 minutes), and the run of
-the current tree 544 s, both green with SIGNOFF OPEN. The 3 ps step cap made the transients
+SIGNOFF OPEN. The run after the kick and step changes took 638 s (10.6 minutes), and a later run,
+before the error model's benches, 544 s, both green with SIGNOFF OPEN. The 3 ps step cap made the transients
 faster, not slower. The run with the varactor bias change took about 15 minutes and failed lv_stress, so that
 change was taken back. The plan's budget is 30 minutes. The spec check (every bench at every
-corner, 90 comparator samples) takes most of it, 538 s in the last run.
+corner, 90 comparator samples) took most of it, 538 s in that run; the run table below gives the
+current figures.
 
 Run table with the model's benches (R33)
-   ``bash .ci/run`` of commit 192dd7a on a clean clone with an empty HOME, on this machine's 8
-   cores, took 27.5 minutes of wall time. The spec check of signoff/kokvane.toml took 1,504 s,
-   its planted faults 71 s, and signoff/qvco_core.toml about 50 s. The seconds a run below are
-   from the run folders' file times in that run (the first file of a run to its last), one
-   ngspice thread a run; the core-minutes are their sum. The cal bench's 120 samples are half of
-   it. Before its kick was taken away for the detector and comparator runs a sample took about
-   55 s, and with the ten tank states about 65 s.
+   ``bash .ci/run`` of commit 176d9be on a clean clone with an empty HOME, on this machine's 8
+   cores, took 1,554 s (25.9 minutes) of wall time. The spec check of signoff/kokvane.toml took
+   1,409 s, its planted faults 72 s, and signoff/qvco_core.toml about 45 s. The seconds a run
+   below are from the run folders' file times in that run (the first file of a run to its last),
+   one ngspice thread a run; the core-minutes are their sum. The cal bench's 120 samples are half
+   of it. Before its kick was taken away for the detector and comparator runs a sample took about
+   55 s, and with the ten tank states about 65 s. The run of commit 192dd7a, before the shared
+   tail gate and cf at 9.15 um, took 27.5 minutes and 195 core-minutes.
 
    .. list-table::
       :header-rows: 1
@@ -893,71 +910,71 @@ Run table with the model's benches (R33)
         - Core-minutes
       * - cal
         - 120
-        - 48.5 (67.3)
-        - 97.0
+        - 44.6 (57.7)
+        - 89.2
       * - outputs
         - 3
-        - 576 (662)
-        - 28.8
+        - 536 (620)
+        - 26.8
       * - decision
         - 3
-        - 283 (322)
-        - 14.1
+        - 243 (272)
+        - 12.1
       * - codestep
         - 3
-        - 248 (281)
-        - 12.4
-      * - comparator
-        - 90
-        - 5.5 (8.7)
-        - 8.3
+        - 239 (253)
+        - 11.9
       * - tune
         - 3
-        - 144 (152)
-        - 7.2
+        - 163 (187)
+        - 8.1
+      * - comparator
+        - 90
+        - 5.2 (7.2)
+        - 7.8
       * - pretrim
         - 8
-        - 47 (56)
-        - 6.3
+        - 51 (59)
+        - 6.8
       * - codecheck
         - 5
-        - 58 (63)
-        - 4.8
+        - 52 (57)
+        - 4.3
       * - startup
         - 1
-        - 256
-        - 4.3
+        - 229
+        - 3.8
       * - buffer
         - 10
-        - 18 (20)
-        - 3.0
+        - 20 (23)
+        - 3.3
       * - detector
         - 3
-        - 52 (55)
+        - 51 (53)
         - 2.6
       * - noise
         - 3
-        - 40 (48)
-        - 2.0
+        - 38 (53)
+        - 1.9
       * - flow
         - 1
-        - 95
-        - 1.6
+        - 92
+        - 1.5
       * - agree
         - 1
-        - 73
-        - 1.2
+        - 58
+        - 1.0
       * - loopgain
         - 3
-        - 22 (25)
-        - 1.1
+        - 20 (21)
+        - 1.0
       * - logic
         - 1
-        - 26
-        - 0.4
+        - 20
+        - 0.3
       * - stability
         - 3
-        - 1.2 (1.3)
+        - 1.3 (1.4)
         - 0.1
       * - reset
         - 1
@@ -966,9 +983,9 @@ Run table with the model's benches (R33)
       * - total
         - 262
         - 
-        - 195.1
+        - 182.6
 
-   That is 195 core-minutes against the 150 of the plan's budget, which was set before the
+   That is 183 core-minutes against the 150 of the plan's budget, which was set before the
    sweeps, the seeds and the extracted core. The detector_offset bench (21 core-minutes) is gone:
    its row now reads the cal bench's detector runs of the first 10 seeds at tt, which signoff
    runs once for both rows.

@@ -23,15 +23,15 @@ whose cover is not built yet stands in ``signoff/pending``.
      - no oscillation
      - Coupling devices in deep triode (about 45 mV and 50 Ohm at 0.875 mA), npn13G2 Nx=4,
        bulk on the tail node inside an isolated p-well.
-     - loopgain bench at every corner: 3.72 tt, 3.45 slow, 2.40 fast (pending at fast).
-       outputs bench lv_vmax_v at most 1.17 V; startup 5.2 ns at slow. Schematic.
+     - loopgain bench at every corner on the extracted core (CI run of 176d9be): lowest 3.34 tt, 3.11
+       slow, 3.18 fast, met; outputs bench lv_vmax_v at most 1.147 V; startup 7.92 ns at slow.
    * - R2
      - A search that keeps a bit on comp low ends up to a whole step below quadrature.
      - calibrated error
      - Unit of two minimum cap_cmim in series, one extra unit on bank Q switched by round
        during the search.
      - Logic bench cases with fractional quadrature codes in both directions: pass. cal bench,
-       40 seeds at every corner (CI run of 192dd7a): worst calibrated error 1.40, 1.29 and 1.10
+       40 seeds at every corner (CI run of 176d9be): worst calibrated error 1.23, 1.40 and 1.07
        degrees at tt, slow and fast, met.
    * - R3
      - The model's K needs the large-signal coupling ratio, which a bias-point bench does not give.
@@ -39,8 +39,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - m from a describing function or a short core transient with a capacitor detune, never
        from the code-step slope.
      - K comes from two core transients at code 32 with a 2 fF bench capacitor on tank I and then
-       on tank Q, never from a code step. agree (CI run of 192dd7a): model -0.290, transistors
-       -0.274 degree a code, 5.8 %, met; codecheck, 5 seeds at tt: 0.07 to 0.53 degree, met.
+       on tank Q, never from a code step. agree (CI run of 176d9be): model -0.310, transistors
+       -0.294 degree a code, 5.7 %, met; codecheck, 5 seeds at tt: 0.08 to 0.67 degree, met.
        Closed.
    * - R4
      - A silent, symmetric transient starts from round-off and may pick either sequence, which
@@ -59,20 +59,20 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Rail-spanning sg13_lv devices see 1.26 V at the fast corner.
      - lv stress
      - Rail-spanning devices are sg13_hv; the CML bleed keeps lv drains below 1.15 V.
-     - outputs bench lv_vmax_v over all 212 thin-oxide terminal pairs: 1.10, 1.07 and 1.17 V
-       at tt, slow and fast.
+     - outputs bench lv_vmax_v over all thin-oxide terminal pairs, vtune and codes: 1.135, 1.118
+       and 1.147 V at tt, slow and fast on the extracted core (CI run of 176d9be).
    * - R7
      - A varactor DC-coupled between tank and vtune stays in accumulation and tunes 2.4%.
      - tuning rows
      - hv MOS varactors AC-coupled through cap_cmim with their gates biased inside.
-     - tune bench at every corner on the extracted core (CI run of 192dd7a): 4.556 to 5.029 GHz at
-       slow and 4.776 to 5.294 at fast, met.
+     - tune bench at every corner on the extracted core (CI run of 176d9be): 4.538 to 5.003 GHz at
+       slow and 4.759 to 5.269 at fast, met.
    * - R8
      - 50 uA bias legs take 15 ns to charge a tail gate at the slow corner.
      - start-up
      - Legs of 0.25 mA or more; en steers the bench current instead of breaking it.
-     - startup bench at the slow corner: 5.2 ns against 15. The bias legs settle in 6 ns, not
-       the 3 ns planned.
+     - startup bench at the slow corner, extracted core (CI run of 176d9be): 7.92 ns against 15. The
+       bias legs settle in 6 ns, not the 3 ns planned.
    * - R9
      - A dead core or an error beyond the range drives every decision one way and done rises
        on a wrong code.
@@ -85,8 +85,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - detector gain
      - Buffers of about 3.2 mA into 240 Ohm with an assist pair, and the core tails carry 2.5 mA,
        so its tank swings about 0.5 V.
-     - outputs swing at least 434 mV and detector gain at least 5.58 mV per degree, through the
-       real buffers, at every corner.
+     - outputs swing at least 389 mV and detector gain at least 5.20 mV per degree, through the
+       real buffers, at every corner (CI run of 176d9be).
    * - R11
      - Counting every run came to 240 core-minutes against 150.
      - CI time
@@ -117,56 +117,58 @@ whose cover is not built yet stands in ``signoff/pending``.
        seed 1 and -12.417 mV at seed 2 in both the pretrim and detector_offset benches, which
        now instantiate the top first. cal, codecheck and agree run their block and whole-circuit
        decks with the top expanded first as well, and print cal_seed_check_mv and
-       hold_seed_check_mv. In the CI run of 192dd7a seed 1 at tt read -4.511 mV in the cal bench,
+       hold_seed_check_mv. In the CI run of 176d9be seed 1 at tt read -4.511 mV in the cal bench,
        in both of codecheck's decks and in the pretrim bench, and seed 2 read 7.148 mV in cal and
        codecheck. Closed.
    * - R15
      - At vtune 1.1 V and fast the buffer's input gate reached 1.308 V to bulk during start-up.
      - lv_stress
      - Buffer gate bias from a threshold replica (about 0.71 V at fast), the bias turn-on pulse that overdrove the tails removed, and every stress figure taken over vtune and codes.
-     - outputs bench over vtune 0.1, 0.6, 1.1 V and codes 0, 32, 63 at every corner. Now: lv_vmax_v 1.136 V
-       tt, 1.118 slow, 1.148 fast on the extracted core (CI run of 192dd7a), met; 1.210 V at the fast_cold_high crossing
-       (schematic), listed.
+     - outputs bench over vtune 0.1, 0.6, 1.1 V and codes 0, 32, 63 at every corner. Now: lv_vmax_v 1.135 V
+       tt, 1.118 slow, 1.147 fast on the extracted core (CI run of 176d9be), met; 1.164 V at the
+       fast_cold_high crossing (extracted core, tree of 9e29c63), met.
    * - R16
      - The loop gain at vtune 0.1 V was about 2 at every corner.
      - startup_loop_gain
      - Thin-oxide varactors at L = 0.25 um (Q above 200 against 1.3), a fixed tank damping resistor, and the loop gain taken over vtune and codes.
-     - loopgain bench over vtune and codes at every corner. Now: 3.35 tt, 3.12 slow, 3.19 fast on the
-       extracted core, met; 2.53 at the slow_hot crossing (schematic), listed.
+     - loopgain bench over vtune and codes at every corner. Now: 3.34 tt, 3.11 slow, 3.18 fast on the
+       extracted core (CI run of 176d9be), met; 2.46 at the slow_hot crossing (extracted core, tree of
+       9e29c63), listed.
    * - R17
      - tuning_high at slow kept 25 MHz, less than the layout wiring would take, and the 3 ps step read 0.25% low.
      - tuning rows
      - Tank wire estimate raised from 10 to 25 fF a node, tuning recentred between slow and fast, step converged at 1 ps.
      - tune bench at every corner on the extracted core, with the wire estimates taken out and cf re-
-       centred to 9 um: 4.557 to 5.031 GHz at slow and 4.776 to 5.295 at fast, met with 31 and 24
-       MHz; step converged at 1 ps on the schematic.
+       centred to 9.15 um (CI run of 176d9be): 4.538 to 5.003 GHz at slow and 4.759 to 5.269 at fast, met
+       with 3.2 and 41 MHz, and 1.4 MHz at the low end with slow devices and fast passives (design
+       notes, Tuning re-centred on the extracted core); step converged at 1 ps on the schematic.
    * - R18
      - A 1% load mismatch moved the output crossings by 0.58 degree, mostly as DC offset the detector cannot see.
      - calibrated error
      - Buffer outputs AC-coupled to the pins.
      - buffer bench (10 seeds) 0.259 degree, met; pretrim bench (8 seeds, whole circuit, extracted core)
-       0.80 degree against 0.3, pending (CI run of 192dd7a). The model carries the shift per seed
+       0.597 degree against 0.3 (seed 2), pending (CI run of 176d9be), after three recorded attempts. The model carries the shift per seed
        (a line in the detune from its two core transients), and the calibrated error is met with it.
    * - R19
      - The code step was 0.28 to 0.56 degree at the outputs with an unexplained code-dependent skew.
      - quantisation, model agreement
      - Identical one-MIM cells, banks on the varactor side of the series MIMs. The skew follows the tank amplitude imbalance away from quadrature (AM to PM in the buffers), and vanishes near the calibrated code.
-     - codestep bench at every corner. Now on the extracted core: 0.140 to 0.622 degree at tt, 0.175 to
-       0.793 at slow, 0.083 to 0.403 at fast, both rows pending: the bit nodes' wiring takes a third
+     - codestep bench at every corner. Now on the extracted core (CI run of 176d9be): 0.191 to 0.669 degree at tt, 0.231
+       to 0.833 at slow, 0.121 to 0.442 at fast, both rows pending after three recorded attempts: the bit nodes' wiring takes a third
        of each unit's contrast and unevenly between the arrays (design notes, Code step on the
        extracted core).
    * - R20
      - The HBT base-collector junction was 0.56 V forward in every cycle and 0.81 V in the start-up overshoot.
      - loss, phase noise
      - Bases AC-coupled and biased at 0.84 vddo, start-up overshoot removed.
-     - outputs bench prints vbc_fwd_v over all points: 0.455 V tt, 0.382 slow, 0.528 fast on the extracted
-       core.
+     - outputs bench prints vbc_fwd_v over all points: 0.433 V tt, 0.362 slow, 0.505 fast on the extracted
+       core (CI run of 176d9be).
    * - R21
      - At slow the coupling devices' trough overdrive was 12 mV, so m and the loop gain moved with corner.
      - loop gain, model's m
      - Kept on purpose: more overdrive cut m to 0.45 and the step to 2.3 degrees. The model takes m per corner.
      - codestep bench shows the step at each corner. The model takes K, which holds m, from two core
-       transients at each corner and seed (cal bench): 771 to 987 degrees per unit of detune at tt.
+       transients at each corner and seed (cal bench): 708 to 951 degrees per unit of detune at tt over 40 seeds (CI run of 176d9be).
    * - R22
      - The bank's off bit nodes and middle nodes had no DC path and rectified the swing.
      - code step drift
@@ -177,7 +179,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - The comparator's SR latch sat at mid-rail for 25 ns.
      - logic input
      - comp cleared by en.
-     - decision bench prints comp_idle_v before the first strobe: 0.6 uV at fast on the extracted core.
+     - decision bench prints comp_idle_v before the first strobe: 0.6 uV at every corner on the extracted core (CI run of 176d9be).
    * - R24
      - The detector's switches sat on cm with no isolbox.
      - layout, accuracy
@@ -188,7 +190,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - The comparator offset was taken at vdd/2, not at the detector's common mode.
      - comparator_offset
      - The comparator bench takes the common mode from the detector's own operating point at each corner.
-     - comparator bench, 30 seeds at every corner: 0.474, 0.472 and 0.500 mV sigma, met.
+     - comparator bench, 30 seeds at every corner: 0.474, 0.472 and 0.503 mV sigma, met (CI run of 176d9be).
    * - R26
      - The sequence check passed in-phase and anti-phase locking, and the noise bench had none.
      - function
@@ -205,7 +207,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - The buffer's assist loop had no stability evidence and a 1245 Ohm impedance peak near 1.1 GHz at slow.
      - stability
      - Stability bench on the real part of the output admittance, balanced and with a 3-sigma assist offset.
-     - stability bench at every corner, row buffer_stability: 1.117, 0.844 and 1.261 mS, met.
+     - stability bench at every corner, row buffer_stability: 1.163, 0.886 and 1.311 mS, met (CI run of 176d9be).
    * - R29
      - The crossings of the specification's ranges were never run.
      - corners not closed
@@ -216,15 +218,15 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Detector offset sigma about 1.9 mV against 0.75 mV.
      - calibrated error
      - Sizing cannot reach it without losing the gain row; a chopped search is the remaining fix, not built.
-     - row detector_offset from the cal bench's detector run, 10 seeds at tt: 1.17 mV sigma after the
-       switches were doubled in area (1.73 before), pending; the calibrated error, which carries it
-       per seed, is met at every corner (CI run of 192dd7a).
+     - row detector_offset from the cal bench's detector run, 10 seeds at tt: 1.16 mV sigma after the
+       switches were doubled in area (1.73 before), pending after three recorded attempts; the
+       calibrated error, which carries it per seed, is met at every corner (CI run of 176d9be).
    * - R31
      - Printing only the lowest loop gain let a 6 at one end pass, and the window is a product of spreads.
      - startup_loop_gain
      - The bench prints the extreme nearer its limit, with both extremes; the vtune spread is cut to about 1.1 by the thin-oxide varactors.
-     - loopgain bench prints gm_r as the extreme nearer its limit with both extremes: lowest 3.35 and
-       highest 3.72 at tt on the extracted core.
+     - loopgain bench prints gm_r as the extreme nearer its limit with both extremes: lowest 3.34 and
+       highest 3.71 at tt on the extracted core (CI run of 176d9be).
    * - R32
      - A chopped search needs matched Q-path switches and its own corner cases.
      - calibrated error
@@ -234,8 +236,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - The CI table was not redone for the sweeps and seeds.
      - CI time
      - Benches re-timed; seeded block benches run with the rest of the top idle.
-     - run table in the design notes, re-timed with the model's benches (CI run of 192dd7a): 195
-       core-minutes for the spec check, 27.5 minutes of wall time for the whole of .ci/run on 8
+     - run table in the design notes, re-timed with the model's benches (CI run of 176d9be): 183
+       core-minutes for the spec check, 25.9 minutes of wall time for the whole of .ci/run on 8
        cores, against 30.
    * - R34
      - A model-agreement fault that both sides see cannot fail it.
@@ -243,12 +245,12 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Planted diff_switch_off: the differential switches of bits 3 to 5 gated by vss, in the
        schematic and the layout alike. The model reads the cells' lower small-signal contrast, and
        the transistors' slope falls further.
-     - signoff's faults check (run of the working tree on 30a3507 with the fault added): agree on the
-       patched, re-extracted core read 31.9 % at tt, the model -0.177 degree a code against the
-       transistors' -0.134, so model_agreement fails. Without the slip 5.8 %.
+     - signoff's faults check (CI run of 176d9be): agree on the patched, re-extracted core read 31.0 % at
+       tt, the model -0.188 degree a code against the transistors' -0.144, so model_agreement
+       fails. Without the slip 5.7 %.
    * - R35
      - Lowering the bases raises Vce by the same amount.
      - vce_peak
      - Swing and start-up overshoot cut together with the base shift.
-     - outputs bench vce_peak_v over all points: 1.259 V tt, 1.279 slow, 1.222 fast on the extracted core,
-       met.
+     - outputs bench vce_peak_v over all points: 1.255 V tt, 1.276 slow, 1.216 fast on the extracted core
+       (CI run of 176d9be), met.

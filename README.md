@@ -27,57 +27,58 @@ opposite senses.
 
 ## Results
 
-The figures below come from the CI run (`bash .ci/run`) of commit 192dd7a on a clean clone, bench
-by bench. That run ended SIGNOFF FAIL only on a planted fault that no longer caught its row and
-has since been taken out (see the last row); the circuits are the same in the commits after it.
-The QVCO core with both trim banks is simulated as extracted from its drawn layout (capacitance
-only, with its parallel devices merged, plus an estimated 0.1 Ohm a tank route); the buffers,
-detector, comparator, bias and coils are schematic. signoff labels every row "on the schematic"
-for that reason. Each figure is the worst over the operating points its bench runs: vtune 0.1,
-0.6 and 1.1 V, and codes 0, 32 and 63 where the bank matters, and the worst seed where a row has
-samples. The margin is the worst corner's distance to the limit, negative where it is missed.
-Rows that miss are listed, with their reasons, in `signoff/pending`.
+The figures below come from the CI run (`bash .ci/run`) of commit 176d9be on a clean clone with
+an empty HOME, bench by bench; it ended SIGNOFF OPEN for kokvane and SIGNOFF PASS for qvco_core.
+The commits after it change only the documents and the plots. The QVCO core with both trim banks
+is simulated as extracted from its drawn layout (capacitance only, with its parallel devices
+merged, plus an estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and
+coils are schematic. signoff labels every row "on the schematic" for that reason. Each figure is
+the worst over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes 0, 32 and
+63 where the bank matters, and the worst seed where a row has samples. The margin is the worst
+corner's distance to the limit, negative where it is missed. Rows that miss are listed, with
+their reasons, in `signoff/pending`.
 
 | row | bench figure | limit | tt | slow | fast | source | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.649 | 4.556 | 4.776 | extracted core | 0.024 GHz | met |
-| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.155 | 5.029 | 5.294 | extracted core | 0.029 GHz | met |
-| phase_error_calibrated | cal.err_after_deg, worst of 40 seeds | at most 1.5 deg | 1.395 | 1.286 | 1.096 | model, parameters from the extracted core | 0.105 deg | met |
-| phase_error_model_code | codecheck.err_deg, worst of 5 seeds | at most 2.0 deg | 0.533 | | | extracted core | 1.47 deg | met |
-| model_agreement | agree.slope_err_pct | at most 20 % | 5.75 | | | model against extracted core | 14.2 % | met |
-| output_swing | outputs.swing_min_mv | at least 300 mV | 396.8 | 422.3 | 393.5 | extracted core | 93 mV | met |
-| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.250 | 0.429 | 0.196 | extracted core | 0.071 dB | met |
-| vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.255 | 1.277 | 1.215 | extracted core | 0.223 V | met |
-| lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.136 | 1.118 | 1.148 | extracted core | 0.052 V | met |
-| supply_current | outputs.idd_ma | at most 14 mA at tt | 12.92 | (12.84) | (13.53) | extracted core | 1.08 mA | met |
-| startup | startup.t90_ns | at most 15 ns at slow | | 7.91 | | extracted core | 7.1 ns | met |
-| startup_loop_gain | loopgain.gm_r (lowest/3 or 5/highest) | 3 to 5 | 3.35 | 3.12 | 3.19 | extracted core | 0.12 | met |
+| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.632 | 4.538 | 4.759 | extracted core | 0.041 GHz | met |
+| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.129 | 5.003 | 5.269 | extracted core | 0.003 GHz | met |
+| phase_error_calibrated | cal.err_after_deg, worst of 40 seeds | at most 1.5 deg | 1.233 | 1.404 | 1.071 | model, parameters from the extracted core | 0.096 deg | met |
+| phase_error_model_code | codecheck.err_deg, worst of 5 seeds | at most 2.0 deg | 0.670 | | | extracted core | 1.33 deg | met |
+| model_agreement | agree.slope_err_pct | at most 20 % | 5.69 | | | model against extracted core | 14.3 % | met |
+| output_swing | outputs.swing_min_mv | at least 300 mV | 392.7 | 421.0 | 389.0 | extracted core | 89 mV | met |
+| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.249 | 0.441 | 0.197 | extracted core | 0.059 dB | met |
+| vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.255 | 1.276 | 1.216 | extracted core | 0.224 V | met |
+| lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.135 | 1.118 | 1.147 | extracted core | 0.053 V | met |
+| supply_current | outputs.idd_ma | at most 14 mA at tt | 12.91 | (12.83) | (13.52) | extracted core | 1.09 mA | met |
+| startup | startup.t90_ns | at most 15 ns at slow | | 7.92 | | extracted core | 7.1 ns | met |
+| startup_loop_gain | loopgain.gm_r (lowest/3 or 5/highest) | 3 to 5 | 3.34 | 3.11 | 3.18 | extracted core | 0.11 | met |
 | detector_gain | detector.gain_mv_deg | at least 5 mV/deg | 5.77 | 6.88 | 5.20 | schematic | 0.20 mV/deg | met |
 | comparator_offset | comparator.offset_mv, sigma of 30 seeds | at most 1.0 mV | 0.474 | 0.472 | 0.503 | schematic | 0.50 mV | met |
-| decision_typical | decision.right | 1 | 1 | | | extracted core | margin 10.3 mV | met |
-| decision_corners | decision.right | 1 | 1 | 1 | 1 | extracted core | margin 5.4 mV at fast | met |
+| decision_typical | decision.right | 1 | 1 | | | extracted core | margin 10.9 mV | met |
+| decision_corners | decision.right | 1 | 1 | 1 | 1 | extracted core | margin 5.7 mV at fast | met |
 | logic_bench | logic.failures | 0 | 0 | | | model of the loop | 0 | met |
 | logic_reset | reset.unknowns | 0 | 0 | | | RTL in Icarus | 0 | met |
 | flow_setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5% derate | at least 0 ns | 5.88 | | | routed logic | 5.88 ns | met |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.13 | | | routed logic | 0.13 ns | met |
 | flow_violations | flow.violations | 0 | 0 | | | routed logic | 0 | met |
-| code_step_max | codestep.step_max_deg | at most 0.5 deg | 0.611 | 0.771 | 0.396 | extracted core | -0.271 deg | missed at tt and slow, pending |
-| code_step_min | codestep.step_min_deg | at least 0.2 deg | 0.137 | 0.171 | 0.081 | extracted core | -0.119 deg | missed, pending |
+| code_step_max | codestep.step_max_deg | at most 0.5 deg | 0.669 | 0.833 | 0.442 | extracted core | -0.333 deg | missed at tt and slow, pending |
+| code_step_min | codestep.step_min_deg | at least 0.2 deg | 0.191 | 0.231 | 0.121 | extracted core | -0.080 deg | missed at tt and fast, pending |
 | buffer_stability | stability.g_min_ms | at least 0.1 mS | 1.163 | 0.886 | 1.311 | schematic | 0.79 mS | met |
 | buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.259 | | | schematic | 0.041 deg | met |
-| crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.800 | | | extracted core | -0.500 deg | missed, pending |
-| detector_offset | cal.det_offset_mv, sigma of 10 seeds | at most 0.75 mV | 1.17 | | | schematic (core idle) | -0.42 mV | missed, pending |
-| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.65 | -107.32 | -107.84 | extracted core | -0.68 dB | missed, gates nothing |
+| crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.597 | | | extracted core | -0.297 deg | missed, pending |
+| detector_offset | cal.det_offset_mv, sigma of 10 seeds | at most 0.75 mV | 1.16 | | | schematic (core idle) | -0.41 mV | missed, pending |
+| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.71 | -107.37 | -107.89 | extracted core | -0.63 dB | missed, gates nothing |
 | calibration_time (stretch) | cal.t_cal_us, 40 seeds | at most 2 us | 0.76 | 0.76 | 0.76 | model of sar_cal | 1.24 us | met |
-| phase_error_before_trim (stretch) | cal.err_before_deg, 40 seeds | stated | 3.78 | 3.67 | 3.25 | model | | stated |
-| planted faults | faults | each caught | | | | | | the logic fault and the buffer fault caught; the fault that must move the model's figure is not standing, pending |
+| phase_error_before_trim (stretch) | cal.err_before_deg, 40 seeds | stated | 3.15 | 3.74 | 2.54 | model | | stated |
+| phase_error_pretrim (stretch) | pretrim.out_err_abs_deg, 8 seeds | stated | 1.81 | | | extracted core | | stated |
+| planted faults | faults | each caught | | | | | | 3 of 3 caught: strobe_not_reset fails logic_reset, assist_pair_oversized fails buffer_stability, diff_switch_off fails model_agreement; qvco_core's dropped_gate_via fails its lvs |
 
 The drawn core alone (signoff/qvco_core.toml, same run): drc clean, lvs matched, area 94,027 um2,
-and core_tune at code 32 and vtune 0.6 V, with the coil model, read 5.206 GHz at tt, 5.092 at
-slow and 5.265 at fast (limit 4.6 to 5.4 GHz). The search logic, routed by the stock flow, takes
+and core_tune at code 32 and vtune 0.6 V, with the coil model, read 5.180 GHz at tt, 5.066 at
+slow and 5.242 at fast (limit 4.6 to 5.4 GHz). The search logic, routed by the stock flow, takes
 2,751 um2 of cells and 0.27 mW at the fast corner from the flow's power report (0.23 mA at
-1.2 V, with the flow's default switching activity), beside the 12.92 mA of the analog blocks at
-tt (5.47 mA from vddo and 7.45 mA from vdd at vtune 0.6 V and code 32).
+1.2 V, with the flow's default switching activity), beside the 12.91 mA of the analog blocks at
+tt (5.47 mA from vddo and 7.44 mA from vdd at vtune 0.6 V and code 32).
 
 ## Layout of the repository
 
