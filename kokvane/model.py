@@ -49,8 +49,8 @@ class Resonance:
 
 @dataclass(frozen=True)
 class Tanks:
-    """Small-signal resonances with the tails off: code 0, bits 3 to 5 alone, and the bank's mixed
-    row (code 7 with round high).
+    """Small-signal resonances with the bias current at 1 uA, so the cores have no gain: code 0,
+    bits 3 to 5 alone, and the bank's mixed row (code 7 with round high).
 
     Each tank's capacitance goes as 1/f^2 with its coil, and the bank's units add as capacitors, so a
     code's resonance follows from these readings without a straight-line fit. Bits 0 to 2 and the

@@ -17,13 +17,13 @@ def pin_error_deg(run, code):
 
 def held_error_deg(path):
     """Phase error at the output pins over the core window of a hold run's waveform."""
-    names, data = cal._window(path, *cal.CORE_WINDOW)
+    names, data = cal.read_window(path, *cal.CORE_WINDOW)
     try:
-        tanks = phase.measure(data[:, 0], cal._differential(names, data, "tank_ip", "tank_in", path),
-                              cal._differential(names, data, "tank_qp", "tank_qn", path),
+        tanks = phase.measure(data[:, 0], cal.differential(names, data, "tank_ip", "tank_in", path),
+                              cal.differential(names, data, "tank_qp", "tank_qn", path),
                               min_cycles=cal.MIN_CYCLES, source=str(path))
-        pins = phase.measure(data[:, 0], cal._differential(names, data, "out_ip", "out_in", path),
-                             cal._differential(names, data, "out_qp", "out_qn", path),
+        pins = phase.measure(data[:, 0], cal.differential(names, data, "out_ip", "out_in", path),
+                             cal.differential(names, data, "out_qp", "out_qn", path),
                              min_cycles=cal.MIN_CYCLES, source=str(path))
     except phase.PhaseError as error:
         raise cal.ReadingError(str(error)) from None

@@ -46,8 +46,10 @@ def settled_levels(time, signal, segments):
             levels.append(float(solution[0]))
         return residual, levels, slow, fast
 
-    # a coarse grid, then a fine one around its best point
+    # a coarse grid, then a fine one around its best point, which must lie inside the grid
     best = min((fit(slow, fast) for slow in SLOW_POLES for fast in FAST_POLES[FAST_POLES < slow / 2]), key=lambda found: found[0])
+    if best[2] in (SLOW_POLES[0], SLOW_POLES[-1]):
+        raise SettleError(f"the slow time constant {best[2]:g} s sits at the end of the range tried")
     for _ in range(2):
         _, _, slow, fast = best
         candidates = [fit(slow * ratio_slow, fast * ratio_fast)
@@ -57,6 +59,4 @@ def settled_levels(time, signal, segments):
     residual, levels, slow, fast = best
     if not all(math.isfinite(level) for level in levels):
         raise SettleError("the fit gave no finite level")
-    if slow in (SLOW_POLES[0], SLOW_POLES[-1]):
-        raise SettleError(f"the slow time constant {slow:g} s sits at the end of the range tried")
     return levels, slow, fast

@@ -169,6 +169,13 @@ def test_settled_levels_known():
     assert slow == pytest.approx(5e-9, rel=0.1)
 
 
+def test_settled_levels_pole_beyond_the_range_fails():
+    time = np.linspace(0, 14e-9, 3000)
+    signal = two_pole(time, [(0.0, -3.0), (7e-9, 9.0)], slow=300e-9, fast=0.4e-9)
+    with pytest.raises(settle.SettleError, match="end of the range"):
+        settle.settled_levels(time, signal, [(1e-9, 7e-9), (8e-9, 14e-9)])
+
+
 def test_period_mean_removes_ripple():
     time = np.linspace(0, 4e-9, 4001)
     smooth_time, smooth = settle.period_mean(time, 1.0 + np.sin(2 * np.pi * 5e9 * time), 0.2e-9)
