@@ -787,6 +787,13 @@ Detector's coupling capacitors started charged
    1.32 mV and 5.40 mV per degree. The 0.1 mV is 0.02 degree. The gain's 7% does not matter to the
    search, which uses only the sign.
 
+Settling fit's range check
+   The detector fit refused a slow time constant at the end of its grid, but it checked the pole
+   after the fine search had moved it, which left it at the grid's end only when no finer point
+   fitted better. A test with a 300 ns pole, ten times past the grid, passed the old check. The
+   coarse pole is now checked before the fine search. Read again with the new check, the 127
+   detector runs of the CI run of commit 176d9be gave the same offsets and none failed.
+
 Comparator read too early
    The first bisection read comp 1.1 ns after a 1 ns strobe and found the trip at the end of its
    range (-3.95 mV) at every seed, because the latch's clock comes through a resistive divider

@@ -27,16 +27,17 @@ opposite senses.
 
 ## Results
 
-The figures below come from the CI run (`bash .ci/run`) of commit 176d9be on a clean clone with
-an empty HOME, bench by bench; it ended SIGNOFF OPEN for kokvane and SIGNOFF PASS for qvco_core.
-The commits after it change only the documents and the plots. The QVCO core with both trim banks
-is simulated as extracted from its drawn layout (capacitance only, with its parallel devices
-merged, plus an estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and
-coils are schematic. signoff labels every row "on the schematic" for that reason. Each figure is
-the worst over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes 0, 32 and
-63 where the bank matters, and the worst seed where a row has samples. The margin is the worst
-corner's distance to the limit, negative where it is missed. Rows that miss are listed, with
-their reasons, in `signoff/pending`.
+The figures below come from the CI run (`bash .ci/run`) of commit 176d9be on a clean clone with an
+empty HOME, bench by bench; it ended SIGNOFF OPEN for kokvane and SIGNOFF PASS for qvco_core. The
+commits after it change the documents, the plots and one check in the cal bench's detector fit,
+which gives the same figures on every detector run of that run (127 runs read again). The QVCO
+core with both trim banks is simulated as extracted from its drawn layout (capacitance only, with
+its parallel devices merged, plus an estimated 0.1 Ohm a tank route); the buffers, detector,
+comparator, bias and coils are schematic. signoff labels every row "on the schematic" for that
+reason. Each figure is the worst over the operating points its bench runs: vtune 0.1, 0.6 and 1.1
+V, and codes 0, 32 and 63 where the bank matters, and the worst seed where a row has samples. The
+margin is the worst corner's distance to the limit, negative where it is missed. Rows that miss
+are listed, with their reasons, in `signoff/pending`.
 
 | row | bench figure | limit | tt | slow | fast | source | margin | status |
 |---|---|---|---|---|---|---|---|---|
