@@ -879,8 +879,10 @@ Planted fault against model_agreement (R34)
    0.1 %. The planted fault is the first one on the extracted core, with the strip switches of
    bits 3 to 5 gated by vss in both the schematic and the layout (tests/faults, rebuilt by make
    extracted). An on cell pair then reaches ground through its two grounded switches alone, three
-   times the designed resistance. The model read -0.177 degree a code against the transistors'
-   -0.134, 31.9 % (-0.290 against -0.274 without the slip). The tank amplitudes in the hold runs
+   times the designed resistance. On the tree before the MIM merge and cf changes the model read
+   -0.177 degree a code against the transistors' -0.134, 31.9 % (-0.290 against -0.274 without
+   the slip); in the CI run of 176d9be it read -0.188 against -0.144, 30.95 % (-0.310 against
+   -0.294, 5.69 %, without it). On the earlier tree the tank amplitudes in the hold runs
    parted by +1.8 and -2.6 % at codes 24 and 40 against +1.5 and -1.7 % without it, so the
    larger fall on the transistors' side is not the amplitude split alone; the rest was not
    isolated.

@@ -64,7 +64,7 @@ def tanks(resonances):
 
 # WAVEFORMS
 
-def read_window(path, start, stop):
+def _read_window(path, start, stop):
     try:
         names, data = phase.read_samples(path)
     except phase.PhaseError as error:
@@ -75,28 +75,38 @@ def read_window(path, start, stop):
     return names, data[inside]
 
 
-def differential(names, data, positive, negative, path):
+def _differential(names, data, positive, negative, path):
     try:
         return phase.node_voltage(names, data, positive, path) - phase.node_voltage(names, data, negative, path)
     except phase.PhaseError as error:
         raise ReadingError(str(error)) from None
 
 
-def core_run(path, detune, window=CORE_WINDOW):
-    names, data = read_window(path, *window)
+def quadrature(path, window=CORE_WINDOW):
+    """Time, the pins' I and Q differentials, and the tanks' and pins' phase readings over window,
+    with the tanks' sequence checked."""
+    names, data = _read_window(path, *window)
     time = data[:, 0]
-    tank_i = differential(names, data, "tank_ip", "tank_in", path)
-    tank_q = differential(names, data, "tank_qp", "tank_qn", path)
-    pins_i = differential(names, data, "out_ip", "out_in", path)
-    pins_q = differential(names, data, "out_qp", "out_qn", path)
+    pins_i = _differential(names, data, "out_ip", "out_in", path)
+    pins_q = _differential(names, data, "out_qp", "out_qn", path)
     try:
-        tank = phase.measure(time, tank_i, tank_q, min_cycles=MIN_CYCLES, source=f"{path} tanks")
+        tank = phase.measure(time, _differential(names, data, "tank_ip", "tank_in", path),
+                             _differential(names, data, "tank_qp", "tank_qn", path),
+                             min_cycles=MIN_CYCLES, source=f"{path} tanks")
         pins = phase.measure(time, pins_i, pins_q, min_cycles=MIN_CYCLES, source=f"{path} pins")
-        shift_i = crossing.channel(time, pins_i, pins.freq_ghz * 1e9, f"{path} I", MIN_CYCLES)
-        shift_q = crossing.channel(time, pins_q, pins.freq_ghz * 1e9, f"{path} Q", MIN_CYCLES)
-    except (phase.PhaseError, crossing.CrossingError) as error:
+    except phase.PhaseError as error:
         raise ReadingError(str(error)) from None
     check_sequence(tank.phase_err_deg, path)
+    return time, pins_i, pins_q, tank, pins
+
+
+def core_run(path, detune, window=CORE_WINDOW):
+    time, pins_i, pins_q, tank, pins = quadrature(path, window)
+    try:
+        shift_i = crossing.channel(time, pins_i, pins.freq_ghz * 1e9, f"{path} I", MIN_CYCLES)
+        shift_q = crossing.channel(time, pins_q, pins.freq_ghz * 1e9, f"{path} Q", MIN_CYCLES)
+    except crossing.CrossingError as error:
+        raise ReadingError(str(error)) from None
     return model.CoreRun(detune=detune, tank_err_deg=tank.phase_err_deg, out_err_deg=pins.phase_err_deg,
                          unseen_deg=shift_q.shift_deg - shift_i.shift_deg)
 
@@ -107,7 +117,7 @@ def check_sequence(error_deg, source):
 
 
 def detector(path, segments=DETECTOR_SEGMENTS):
-    names, data = read_window(path, segments[0][0], segments[-1][1])
+    names, data = _read_window(path, segments[0][0], segments[-1][1])
     time = data[:, 0]
     try:
         difference_mv = 1e3 * (wrdata.column(names, data, "xdut.det_p", path) - wrdata.column(names, data, "xdut.det_n", path))
@@ -119,8 +129,8 @@ def detector(path, segments=DETECTOR_SEGMENTS):
         inside = time >= stop - LAG_WINDOW
         inside &= time <= stop
         try:
-            pins = phase.measure(time[inside], differential(names, data[inside], "out_ip", "out_in", path),
-                                 differential(names, data[inside], "out_qp", "out_qn", path),
+            pins = phase.measure(time[inside], _differential(names, data[inside], "out_ip", "out_in", path),
+                                 _differential(names, data[inside], "out_qp", "out_qn", path),
                                  min_cycles=MIN_CYCLES, source=f"{path} pins before {stop:g} s")
         except phase.PhaseError as error:
             raise ReadingError(str(error)) from None

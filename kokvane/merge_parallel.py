@@ -133,9 +133,8 @@ def merge(lines):
             words += [f"{k}={v}" for k, v in sorted(params.items())]
             words.append(f"m={count}")
         else:
-            _, model, top, bottom, fixed = value
-            params = dict(fixed)
-            params.update(items[0][2])
+            _, model, top, bottom, _ = value
+            params = dict(items[0][2])  # the units share every parameter but w
             if len(items) > 1:
                 width, length = same_area_and_perimeter(items)
                 params["w"], params["l"] = format_value(width), format_value(length)

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from kokvane import blocks, cal, model, phase
+from kokvane import blocks, cal, model
 
 HOLD_DECK = "benches/hold.inc"
 SLOPE_CODES = (24, 40)
@@ -17,17 +17,7 @@ def pin_error_deg(run, code):
 
 def held_error_deg(path):
     """Phase error at the output pins over the core window of a hold run's waveform."""
-    names, data = cal.read_window(path, *cal.CORE_WINDOW)
-    try:
-        tanks = phase.measure(data[:, 0], cal.differential(names, data, "tank_ip", "tank_in", path),
-                              cal.differential(names, data, "tank_qp", "tank_qn", path),
-                              min_cycles=cal.MIN_CYCLES, source=str(path))
-        pins = phase.measure(data[:, 0], cal.differential(names, data, "out_ip", "out_in", path),
-                             cal.differential(names, data, "out_qp", "out_qn", path),
-                             min_cycles=cal.MIN_CYCLES, source=str(path))
-    except phase.PhaseError as error:
-        raise cal.ReadingError(str(error)) from None
-    cal.check_sequence(tanks.phase_err_deg, path)
+    _, _, _, _, pins = cal.quadrature(path)
     return pins.phase_err_deg
 
 

@@ -29,8 +29,10 @@ opposite senses.
 
 The figures below come from the CI run (`bash .ci/run`) of commit 176d9be on a clean clone with an
 empty HOME, bench by bench; it ended SIGNOFF OPEN for kokvane and SIGNOFF PASS for qvco_core. The
-commits after it change the documents, the plots and one check in the cal bench's detector fit,
-which gives the same figures on every detector run of that run (127 runs read again). The QVCO
+commits after it change the documents, the plots, one check in the cal bench's detector fit, and
+the code of the cal readers and the MIM merge without changing what they read or write. The CI run
+of fa78f8b gave every figure again, and the readers and merge after it read the same phases from
+its 254 core and 9 hold waveforms and write the same merged netlist. The QVCO
 core with both trim banks is simulated as extracted from its drawn layout (capacitance only, with
 its parallel devices merged, plus an estimated 0.1 Ohm a tank route); the buffers, detector,
 comparator, bias and coils are schematic. signoff labels every row "on the schematic" for that
