@@ -254,3 +254,9 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Swing and start-up overshoot cut together with the base shift.
      - outputs bench vce_peak_v over all points: 1.255 V tt, 1.276 slow, 1.216 fast on the extracted core
        (CI run of 176d9be), met.
+   * - R36
+     - Fast supply ramps with en low take thin-oxide terminals past 1.2 V (1.66 V at 1 ns and
+       1.21 V at 16 ns, fast).
+     - lv stress
+     - The datasheet requires ramps of at least 20 ns.
+     - supply_ramp_stress on the ramp bench: 1.190 V at fast.

@@ -167,3 +167,25 @@ def test_common_mode_at_operating_point(tmp_path):
 def test_common_mode_missing_side_fails(tmp_path):
     with pytest.raises(SpiceFailure):
         run("common_mode.sp", tmp_path, {"vcm_n cm_n": "", "rcm_n cm_n": ""})
+
+
+# SUPPLY RAMP
+
+@pytest.mark.parametrize("rise", [4, 2])
+def test_supply_ramp_follows_each_source(tmp_path, rise):
+    values = run("supply_ramp.sp", tmp_path, {"set rise": f"set rise = {rise}"})
+    assert figure(values, "vddo_start") == pytest.approx(0.0, abs=1e-6)
+    assert figure(values, "vddo_mid") == pytest.approx(0.75, abs=1e-3)
+    assert figure(values, "vddo_end") == pytest.approx(1.5, abs=1e-3)
+    assert figure(values, "vdd_mid") == pytest.approx(0.6, abs=1e-3)
+    # 100 uA into 1 kOhm, so half of 0.1 V at mid-ramp
+    assert figure(values, "ibias_mid") == pytest.approx(0.05, abs=1e-4)
+    assert figure(values, "ibias_end") == pytest.approx(0.1, abs=1e-4)
+    assert figure(values, "code5_mid") == pytest.approx(0.6, abs=1e-3)
+    assert figure(values, "code4_end") == pytest.approx(0.0, abs=1e-6)
+    assert figure(values, "round_end") == pytest.approx(1.2, abs=1e-3)
+
+
+def test_supply_ramp_missing_source_fails(tmp_path):
+    with pytest.raises(SpiceFailure):
+        run("supply_ramp.sp", tmp_path, {"v_round round": "", "r_round round": ""})
