@@ -92,7 +92,8 @@ at 1.26 V, 1.575 V and 105 C.
      - 4.632, 5.129
      - 4.538, 5.003
      - 4.759, 5.269
-     - tune bench, extracted core
+     - tune bench 9 to 14 ns after enable, extracted core (at slow, seen below 5.0 GHz at vtune 1.1 V
+       once the oscillator has settled)
    * - Output swing, peak differential, lowest point (mV)
      - 393
      - 421
@@ -108,6 +109,11 @@ at 1.26 V, 1.575 V and 105 C.
      - 1.276, 1.118
      - 1.216, 1.147
      - outputs bench from enable on, extracted core
+   * - Peak thin-oxide stress, supplies ramped in 20 and 25 ns with en low (V)
+     - 1.186
+     - 1.183
+     - 1.190
+     - ramp bench, extracted core (``signoff sim``, design notes, Supply ramp)
    * - Supply current while oscillating (mA)
      - 12.91
      - 12.83
@@ -189,7 +195,7 @@ ends on the code nearest quadrature.
      - 1.23, 0.36
      - 1.40, 0.37
      - 1.07, 0.32
-     - cal bench, model (limit 1.5)
+     - cal bench, model (limit 1.5), at vtune 0.6 V only; seen to exceed 1.5 inside the band
    * - Calibration time, enable to done (us)
      - 0.76
      - 0.76
@@ -202,7 +208,13 @@ ends on the code nearest quadrature.
      - cal bench, model
 
 With the model's code held on the whole circuit (extracted core, five seeds at tt) the phase
-error at the pins read 0.08 to 0.67 degree (codecheck bench). The model's slope between codes 24
+error at the pins read 0.08 to 0.67 degree (codecheck bench).
+
+The cal and codecheck benches calibrate and hold the code at vtune 0.6 V alone, which at tt and
+fast puts the output above the band of 4.8 to 5.0 GHz (tuning plot above). Their figures hold
+there only. In whole-circuit runs of one mismatch sample, outside the project's benches, a code
+found at vtune 0.6 V was seen to leave more than 1.5 degrees once vtune moved the output into
+the band, so phase_error_calibrated and phase_error_model_code stand in ``signoff/pending``. The model's slope between codes 24
 and 40 read -0.310 degree a code against the transistors' -0.294, 5.7 % apart (agree bench, tt).
 What is left after calibration comes mostly from the detector's offset (1.16 mV sigma over 10
 seeds at tt, about 0.2 degree, and 1.3 to 1.8 mV over the 40 seeds of each corner) and from the shift of the pins' zero crossings that the detector,
@@ -250,11 +262,17 @@ Integration notes
 -----------------
 
 - en may rise only after both supplies are in range. With en low the bias legs carry no current
-  and the core and buffers are off.
+  and the core and buffers are off. Both supplies must take at least 20 ns to ramp, with vtune
+  driven through 1 kOhm as in the benches. Faster ramps take the varactors' vtune node past 1.2 V
+  at vtune 1.1 V (1.21 V at 16 ns and 1.27 V at 10 ns at the fast corner), and ramps of 4 ns or
+  less take a buffer input gate past it as well (1.38 V at 1 ns). These figures are from the
+  ramp bench run over ramps of 1 to 25 ns (design notes, Supply ramp).
 - The coils are not part of the IP. Each tank pair takes a 2.0 nH differential coil with its
   centre tap on vddo, placed as close to the pins as the floor plan allows.
-- Calibration runs at vtune 0.6 V. With the code held, the phase error moves by up to 0.16
-  degree over vtune and by 0.17 degree between the corners (above).
+- Calibration runs at vtune 0.6 V. At code 32 and without mismatch, the phase error moves by up
+  to 0.16 degree over vtune and by 0.17 degree between the corners (above). Under mismatch, a
+  code held while vtune or temperature moves was seen to leave more than 1.5 degrees, in
+  whole-circuit runs outside the project's benches (Phase error and calibration).
 - sar_cal (rtl/sar_cal.sv) runs from the 100 MHz calibration clock. It waits 16 clocks after en,
   then decides one bit every 10 clocks, and raises done 76 clocks after en. A result of 0 or 63
   restarts the search once, and done stays low if it repeats.

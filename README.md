@@ -44,14 +44,15 @@ are listed, with their reasons, in `signoff/pending`.
 | row | bench figure | limit | tt | slow | fast | source | margin | status |
 |---|---|---|---|---|---|---|---|---|
 | tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.632 | 4.538 | 4.759 | extracted core | 0.041 GHz | met |
-| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.129 | 5.003 | 5.269 | extracted core | 0.003 GHz | met |
-| phase_error_calibrated | cal.err_after_deg, worst of 40 seeds | at most 1.5 deg | 1.233 | 1.404 | 1.071 | model, parameters from the extracted core | 0.096 deg | met |
-| phase_error_model_code | codecheck.err_deg, worst of 5 seeds | at most 2.0 deg | 0.670 | | | extracted core | 1.33 deg | met |
+| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.129 | 5.003 | 5.269 | extracted core | 0.003 GHz | met by the bench's reading 9 to 14 ns after enable, but seen to miss at slow once the oscillator has settled, pending |
+| phase_error_calibrated | cal.err_after_deg, worst of 40 seeds | at most 1.5 deg | 1.233 | 1.404 | 1.071 | model, parameters from the extracted core | 0.096 deg | met at vtune 0.6 V only, which is above the band at tt and fast, and seen to fail inside the band, pending |
+| phase_error_model_code | codecheck.err_deg, worst of 5 seeds | at most 2.0 deg | 0.670 | | | extracted core | 1.33 deg | met at vtune 0.6 V only, which is above the band at tt, and seen to fail inside the band, pending |
 | model_agreement | agree.slope_err_pct | at most 20 % | 5.69 | | | model against extracted core | 14.3 % | met |
 | output_swing | outputs.swing_min_mv | at least 300 mV | 392.7 | 421.0 | 389.0 | extracted core | 89 mV | met |
 | iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.249 | 0.441 | 0.197 | extracted core | 0.059 dB | met |
 | vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.255 | 1.276 | 1.216 | extracted core | 0.224 V | met |
 | lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.135 | 1.118 | 1.147 | extracted core | 0.053 V | met |
+| supply_ramp_stress | ramp.lv_vmax_v, supplies ramped in 20 and 25 ns | at most 1.2 V | 1.186 | 1.183 | 1.190 | extracted core | 0.010 V | met, from `signoff sim` of the ramp bench at each corner (design notes, Supply ramp) |
 | supply_current | outputs.idd_ma | at most 14 mA at tt | 12.91 | (12.83) | (13.52) | extracted core | 1.09 mA | met |
 | startup | startup.t90_ns | at most 15 ns at slow | | 7.92 | | extracted core | 7.1 ns | met |
 | startup_loop_gain | loopgain.gm_r (lowest/3 or 5/highest) | 3 to 5 | 3.34 | 3.11 | 3.18 | extracted core | 0.11 | met |
