@@ -92,8 +92,8 @@ at 1.26 V, 1.575 V and 105 C.
      - 4.632, 5.129
      - 4.538, 5.003
      - 4.759, 5.269
-     - tune bench 9 to 14 ns after enable, extracted core (at slow, seen below 5.0 GHz at vtune 1.1 V
-       once the oscillator has settled)
+     - tune bench 9 to 14 ns after enable, extracted core (at slow, seen below 5.0 GHz at
+       vtune 1.1 V once the oscillator has settled)
    * - Output swing, peak differential, lowest point (mV)
      - 393
      - 421
@@ -208,17 +208,17 @@ ends on the code nearest quadrature.
      - cal bench, model
 
 With the model's code held on the whole circuit (extracted core, five seeds at tt) the phase
-error at the pins read 0.08 to 0.67 degree (codecheck bench).
+error at the pins read 0.08 to 0.67 degree (codecheck bench). The model's slope between codes 24
+and 40 read -0.310 degree a code against the transistors' -0.294, 5.7 % apart (agree bench, tt).
+What is left after calibration comes mostly from the detector's offset (1.16 mV sigma over 10
+seeds at tt, about 0.2 degree, and 1.3 to 1.8 mV over the 40 seeds of each corner) and from the shift of the pins' zero crossings that the detector,
+which mixes their fundamentals, does not see (up to 0.57 degree in one seed at slow).
 
 The cal and codecheck benches calibrate and hold the code at vtune 0.6 V alone, which at tt and
 fast puts the output above the band of 4.8 to 5.0 GHz (tuning plot above). Their figures hold
 there only. In whole-circuit runs of one mismatch sample, outside the project's benches, a code
 found at vtune 0.6 V was seen to leave more than 1.5 degrees once vtune moved the output into
-the band, so phase_error_calibrated and phase_error_model_code stand in ``signoff/pending``. The model's slope between codes 24
-and 40 read -0.310 degree a code against the transistors' -0.294, 5.7 % apart (agree bench, tt).
-What is left after calibration comes mostly from the detector's offset (1.16 mV sigma over 10
-seeds at tt, about 0.2 degree, and 1.3 to 1.8 mV over the 40 seeds of each corner) and from the shift of the pins' zero crossings that the detector,
-which mixes their fundamentals, does not see (up to 0.57 degree in one seed at slow).
+the band, so phase_error_calibrated and phase_error_model_code stand in ``signoff/pending``.
 
 .. image:: phase_vs_code.png
 
