@@ -892,43 +892,44 @@ Integration limits
 
 Supply ramp
    With en low, a fast ramp of both supplies takes a buffer input gate past 1.2 V against vss,
-   because the tank's step reaches the gate through the 0.6 pF input capacitor faster than the
-   5 kOhm gate resistor can pull it back (about 3 ns). The ramp bench
-   (benches/ramp.sp) ramps vddo, vdd, the bias current and the code drivers together from 1 ns,
-   with en low and code 32 as sar_cal holds it, and reads the thin-oxide stress of the outputs
-   bench over the whole run. We ran it through ``signoff sim`` at fast over ramps of 1 to 20 ns
-   at vtune 0.1 and 1.1 V, and at every corner over 10 to 25 ns at vtune 0.1, 0.6 and 1.1 V, on
-   the tree of commit 6f7bbf6 with the bench added.
+   because the tank's step reaches the gate through the 0.6 pF input capacitor faster than the 5
+   kOhm gate resistor can pull it back (about 3 ns). The ramp bench (benches/ramp.sp) ramps vddo,
+   vdd, the bias current and the code drivers together from 1 ns, with en low and code 32 as
+   sar_cal holds it, and reads the thin-oxide stress of the outputs bench over the whole run. We
+   ran it through ``signoff sim`` at fast over ramps of 1 to 20 ns at vtune 0.1 and 1.1 V, and at
+   every corner over 10 to 25 ns at vtune 0.1, 0.6 and 1.1 V, on the tree of commit 6f7bbf6 with
+   the bench added.
 
    The buffer gate read 1.385 V at 1 ns, 1.243 V at 3 ns, 1.208 V at 4 ns and 1.181 V at 5 ns at
    fast. At vtune 1.1 V a second node goes over for much slower ramps. The tank's rise reaches
-   vtune through the series MIMs and the varactors, and the 1 kOhm of the loop filter lets it
-   rise above its 1.1 V (source and drain of the varactors against their bulk). It read 1.656 V
-   at 1 ns, 1.271 V at 10 ns, 1.212 V at 16 ns, 1.200 V at 18 ns and 1.190 V at 20 ns at fast,
-   and 1.206 V at tt and 1.203 V at slow at 16 ns. 20 ns is the shortest ramp of these that holds
-   at every corner, so the datasheet now requires ramps of at least 20 ns, and the row
-   supply_ramp_stress holds ramps of 20 and 25 ns at vtune 0.1, 0.6 and 1.1 V at every corner
-   (1.186, 1.183 and 1.190 V at tt, slow and fast). The bench's six runs take about 50 s a
-   corner. The circuit was not changed.
+   vtune through the series MIMs and the varactors, and the 1 kOhm of the loop filter lets it rise
+   above its 1.1 V (source and drain of the varactors against their bulk). It read 1.656 V at 1 ns,
+   1.271 V at 10 ns, 1.212 V at 16 ns, 1.200 V at 18 ns and 1.190 V at 20 ns at fast, and 1.206 V
+   at tt and 1.203 V at slow at 16 ns. 20 ns is the shortest ramp of these that holds at every
+   corner, so the datasheet now requires ramps of at least 20 ns, and the row supply_ramp_stress
+   holds ramps of 20 and 25 ns at vtune 0.1, 0.6 and 1.1 V at every corner (1.186, 1.183 and 1.190
+   V at tt, slow and fast). The bench's six runs take about 50 s a corner. The circuit was not
+   changed.
 
 Calibrated code inside the band (open)
    The cal, codecheck and agree benches calibrate and hold the code at vtune 0.6 V, where the
    output runs above the band at tt and fast (about 5.10 and 5.18 GHz on the tuning plot). In
-   whole-circuit runs of one mismatch sample outside the project's benches, the code that was
-   best at vtune 0.6 V was seen to leave 1.6 to 2.7 degrees at tuning voltages of 0.3 to 0.4 V,
-   inside the band. We have not repeated those runs. Below 0.6 V the
-   varactors' C-V curve is steep, so their mismatch detunes the tanks more, while a code step
-   weighs less. The README and the datasheet now say that the calibrated figures hold at vtune
-   0.6 V only, and phase_error_calibrated and phase_error_model_code stand in signoff/pending
-   until calibration and its benches run inside the band.
+   whole-circuit runs of one mismatch sample outside the project's benches, the code that was best
+   at vtune 0.6 V was seen to leave 1.6 to 2.7 degrees at tuning voltages of 0.3 to 0.4 V, inside
+   the band. We have not repeated those runs. Below 0.6 V the varactors' C-V curve is steep, so
+   their mismatch detunes the tanks more, while a code step weighs less. The README and the
+   datasheet now say that the calibrated figures hold at vtune 0.6 V only, and
+   phase_error_calibrated and phase_error_model_code stand in signoff/pending until calibration and
+   its benches run inside the band.
 
 Tuning read before the core settled (open)
-   The tune bench reads the frequency 9 to 14 ns after enable. At slow, code 32 and vtune 1.1 V
-   it reads 5.003 GHz, but the same deck run to 40 ns, outside CI, was seen to read 4.998 GHz at
-   20 to 25 ns and 4.996 GHz at 33 to 38 ns, since the frequency falls by about 5 MHz as the core
-   settles (start-up to 90 % takes about 8 ns at slow). We have not repeated that run. The README and the datasheet now say that tuning_high was seen to
-   miss at slow once the oscillator settles, and the row stands in signoff/pending until the
-   bench reads the settled frequency and the tuning is re-centred.
+   The tune bench reads the frequency 9 to 14 ns after enable. At slow, code 32 and vtune 1.1 V it
+   reads 5.003 GHz, but the same deck run to 40 ns, outside CI, was seen to read 4.998 GHz at 20 to
+   25 ns and 4.996 GHz at 33 to 38 ns, since the frequency falls by about 5 MHz as the core settles
+   (start-up to 90 % takes about 8 ns at slow). We have not repeated that run. The README and the
+   datasheet now say that tuning_high was seen to miss at slow once the oscillator settles, and the
+   row stands in signoff/pending until the bench reads the settled frequency and the tuning is
+   re-centred.
 
 CI time
 -------
