@@ -113,7 +113,7 @@ at 1.26 V, 1.575 V and 105 C.
      - 1.186
      - 1.183
      - 1.190
-     - ramp bench, extracted core (``signoff sim``, design notes, Supply ramp)
+     - ramp bench, extracted core (CI run of commit beece71)
    * - Supply current while oscillating (mA)
      - 12.91
      - 12.83

@@ -1042,3 +1042,7 @@ Run table with the model's benches (R33)
    sweeps, the seeds and the extracted core. The detector_offset bench (21 core-minutes) is gone:
    its row now reads the cal bench's detector runs of the first 10 seeds at tt, which signoff
    runs once for both rows.
+
+   The CI run of commit beece71, with the ramp bench added (three runs of 54 to 60 s), took
+   1,677 s of wall time on a clean clone with an empty HOME, of which the spec check of
+   signoff/kokvane.toml took 1,523 s, against the 30 minutes of the budget.

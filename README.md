@@ -32,7 +32,9 @@ empty HOME, bench by bench; it ended SIGNOFF OPEN for kokvane and SIGNOFF PASS f
 commits after it change the documents, the plots, one check in the cal bench's detector fit, and
 the code of the cal readers and the MIM merge without changing what they read or write. The CI run
 of fa78f8b gave every figure again, and the readers and merge after it read the same phases from
-its 254 core and 9 hold waveforms and write the same merged netlist. The QVCO
+its 254 core and 9 hold waveforms and write the same merged netlist. The CI run of beece71, which
+added the ramp bench, gave the same worst figure for every row of the table and the figures of
+supply_ramp_stress (1,677 s of wall time, SIGNOFF OPEN and SIGNOFF PASS again). The QVCO
 core with both trim banks is simulated as extracted from its drawn layout (capacitance only, with
 its parallel devices merged, plus an estimated 0.1 Ohm a tank route); the buffers, detector,
 comparator, bias and coils are schematic. signoff labels every row "on the schematic" for that
@@ -52,7 +54,7 @@ are listed, with their reasons, in `signoff/pending`.
 | iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.249 | 0.441 | 0.197 | extracted core | 0.059 dB | met |
 | vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.255 | 1.276 | 1.216 | extracted core | 0.224 V | met |
 | lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.135 | 1.118 | 1.147 | extracted core | 0.053 V | met |
-| supply_ramp_stress | ramp.lv_vmax_v, supplies ramped in 20 and 25 ns | at most 1.2 V | 1.186 | 1.183 | 1.190 | extracted core | 0.010 V | met, from `signoff sim` of the ramp bench at each corner (design notes, Supply ramp) |
+| supply_ramp_stress | ramp.lv_vmax_v, supplies ramped in 20 and 25 ns | at most 1.2 V | 1.186 | 1.183 | 1.190 | extracted core | 0.010 V | met, from the CI run of beece71 (design notes, Supply ramp) |
 | supply_current | outputs.idd_ma | at most 14 mA at tt | 12.91 | (12.83) | (13.52) | extracted core | 1.09 mA | met |
 | startup | startup.t90_ns | at most 15 ns at slow | | 7.92 | | extracted core | 7.1 ns | met |
 | startup_loop_gain | loopgain.gm_r (lowest/3 or 5/highest) | 3 to 5 | 3.34 | 3.11 | 3.18 | extracted core | 0.11 | met |
