@@ -5,6 +5,7 @@ Kokvane thin-oxide stress while both supplies ramp up with en low
 
 * sar_cal holds code 32 while en is low
 .param vtune_v=0.1 code=32 round_on=0 kick=0 t_en=1 t_strobe=1 en_dc=0
+* The transient ends with the stress window of lv_measure.inc, 1 to 32 ns.
 .tran 10p 32n 0 20p
 
 .control
