@@ -14,7 +14,8 @@ r_bias vdd ibias 1meg
 c_bias vdd ibias 100f
 
 * ENABLE
-v_en en_drive 0 dc {vdd*en_dc} pulse(0 {vdd} {t_en} 50p 50p 1 2)
+* en_dc=1 starts the bench enabled and keeps it so; en_dc=0 raises en at t_en.
+v_en en_drive 0 dc {vdd*en_dc} pulse({vdd*en_dc} {vdd} {t_en} 50p 50p 1 2)
 r_en en_drive en 50
 
 * TUNING VOLTAGE

@@ -3,10 +3,14 @@ Kokvane tuning range at mid code
 .include ../blocks/kokvane.sp
 .include rig.inc
 
-.param vtune_v=0.1 code=32 round_on=0 kick=1 t_en=1n t_strobe=1 en_dc=0
+* Enabled from the operating point, so the bias and the base currents start settled and only the
+* swing has to grow. The frequency is read from 15 ns and must have stopped moving (one 0.5 MHz
+* check over 25 periods).
+.param vtune_v=0.1 code=32 round_on=0 kick=1 t_en=0 t_strobe=1 en_dc=1
 * The step is capped at 1 ps. A 3 ps cap read the frequency 0.22 to 0.29% low against 0.5 ps at
 * tt, 1 ps within 0.03%. A free step can also end in a failed HBT solution at tstop.
-.tran 2p 16n 0 1p
+* 50 periods from 15 ns need 11.1 ns at 4.5 GHz.
+.tran 2p 27n 0 1p
 
 .control
 save v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn)
@@ -14,10 +18,10 @@ foreach level 0.1 1.1
   alterparam vtune_v = $level
   reset
   run
-  let sequence_from = 10n
+  let sequence_from = 15n
   .include sequence.inc
-  meas tran t_last when vi=0 rise=26 td=10n
-  let freq_ghz = 25e-9/(t_last - t_first)
+  let settle_from = 15n
+  .include settled_frequency.inc
   if $level < 0.5
     let f_vlo_ghz = freq_ghz
     print f_vlo_ghz lag_deg

@@ -189,3 +189,25 @@ def test_supply_ramp_follows_each_source(tmp_path, rise):
 def test_supply_ramp_missing_source_fails(tmp_path):
     with pytest.raises(SpiceFailure):
         run("supply_ramp.sp", tmp_path, {"v_round round": "", "r_round round": ""})
+
+
+# SETTLED FREQUENCY
+
+@pytest.mark.parametrize("early, late", [(5.0, 5.0003), (5.0003, 5.0), (5.0, 4.9996), (4.9996, 5.0)])
+def test_settled_frequency_reads_second_run(tmp_path, early, late):
+    values = run("settled_frequency.sp", tmp_path, {".param f_early": f".param f_early={early}e9 f_late={late}e9"})
+    assert figure(values, "freq_early_ghz") == pytest.approx(early, abs=5e-6)
+    assert figure(values, "freq_ghz") == pytest.approx(late, abs=5e-6)
+    assert figure(values, "drift_mhz") == pytest.approx(1e3*(late - early), abs=0.01)
+
+
+@pytest.mark.parametrize("early, late", [(5.0, 5.0006), (5.0006, 5.0)])
+def test_settled_frequency_still_moving_fails(tmp_path, early, late):
+    with pytest.raises(SpiceFailure, match="not settled"):
+        run("settled_frequency.sp", tmp_path, {".param f_early": f".param f_early={early}e9 f_late={late}e9"})
+
+
+def test_settled_frequency_too_few_periods_fails(tmp_path):
+    # the 51st rise after 3.05 ns comes at 13.2 ns
+    with pytest.raises(SpiceFailure):
+        run("settled_frequency.sp", tmp_path, {"tran 0.5p": "tran 0.5p 13n 0 0.5p"})

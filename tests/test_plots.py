@@ -23,9 +23,9 @@ def test_frequency_case_deck(tmp_path):
 
 
 def test_frequency_too_few_periods_fails(tmp_path):
-    # 26 rises at 4.6 GHz from 3 ns need more than 8 ns
+    # 51 rises at 4.6 GHz from 3 ns need more than 14 ns
     with pytest.raises(SpiceFailure):
-        output("tune_curve.sp", tmp_path, {"tran 1p": "  tran 1p 7n 0 1p"})
+        output("tune_curve.sp", tmp_path, {"tran 1p": "  tran 1p 13n 0 1p"})
 
 
 @pytest.mark.parametrize("lines", [TUNE_LINES, TUNE_LINES[::-1]])
