@@ -61,10 +61,10 @@ xrb_qn gate_qn base_bias vss rppd w=0.5u l=20u
 * A 0.25 um channel keeps their Q far above the coil's, so the loop gain barely moves with vtune.
 * The series MIM is about the varactor's peak, which halves the gate swing at the low end and keeps
 * every terminal pair under 1.2 V with the gates biased at 0.61 vdd.
-xcv_ip tank_ip var_ip cap_cmim w=30u l=30u    ; 1.35 pF
-xcv_in tank_in var_in cap_cmim w=30u l=30u
-xcv_qp tank_qp var_qp cap_cmim w=30u l=30u
-xcv_qn tank_qn var_qn cap_cmim w=30u l=30u
+xcv_ip tank_ip var_ip cap_cmim w=30.15u l=30.15u    ; 1.36 pF, sized with cf so the settled band covers 4.8 to 5.0 GHz at every corner and crossing
+xcv_in tank_in var_in cap_cmim w=30.15u l=30.15u
+xcv_qp tank_qp var_qp cap_cmim w=30.15u l=30.15u
+xcv_qn tank_qn var_qn cap_cmim w=30.15u l=30.15u
 xv_ip vtune var_ip vtune vss sg13_lv_nmos w=480u l=0.25u ng=120 as=70p ad=70p ps=520u pd=520u   ; 4 um fingers, 1.5 pF inverted, 0.45 pF depleted
 xv_in vtune var_in vtune vss sg13_lv_nmos w=480u l=0.25u ng=120 as=70p ad=70p ps=520u pd=520u
 xv_qp vtune var_qp vtune vss sg13_lv_nmos w=480u l=0.25u ng=120 as=70p ad=70p ps=520u pd=520u
@@ -84,8 +84,8 @@ xrq_i tank_ip tank_in vss rppd w=2u l=15.2u   ; 2.0 kOhm
 xrq_q tank_qp tank_qn vss rppd w=2u l=15.2u
 
 * FIXED TANK CAPACITANCE
-xcf_i tank_ip tank_in cap_cmim w=9.15u l=9.15u  ; centres the extracted tuning range over the corners and crossings
-xcf_q tank_qp tank_qn cap_cmim w=9.15u l=9.15u
+xcf_i tank_ip tank_in cap_cmim w=9.05u l=9.05u  ; centres the extracted, settled tuning range over the corners and crossings
+xcf_q tank_qp tank_qn cap_cmim w=9.05u l=9.05u
 
 * TRIM BANKS
 * Bank I adds capacitance with the code, bank Q with its inverse. The round unit
