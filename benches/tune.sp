@@ -3,9 +3,9 @@ Kokvane tuning range at mid code
 .include ../blocks/kokvane.sp
 .include rig.inc
 
-* Enabled from the operating point, so the bias and the base currents start settled and only the
-* swing has to grow. The frequency is read from 15 ns and must have stopped moving (one 0.5 MHz
-* check over 25 periods).
+* Enabled from the operating point, so the bias starts settled and only the swing, with the bias
+* shift it brings, has to settle. Read from 15 ns, the figure sat within 1 MHz of runs enabled at
+* 1 ns and run to 80 ns, mostly below (design notes, Tuning read before the core settled).
 .param vtune_v=0.1 code=32 round_on=0 kick=1 t_en=0 t_strobe=1 en_dc=1
 * The step is capped at 1 ps. A 3 ps cap read the frequency 0.22 to 0.29% low against 0.5 ps at
 * tt, 1 ps within 0.03%. A free step can also end in a failed HBT solution at tstop.

@@ -8,11 +8,13 @@ quadrature the trim code lies, and the code detunes the two tanks against each o
 
 All figures in this sheet are from ngspice simulations with the PDK's models, run through
 ``signoff run signoff/kokvane.toml`` in the CI run of commit 176d9be, unless a figure names
-another run. The QVCO core with both trim banks is simulated as extracted from its drawn layout
-(capacitance only); the buffers, detector, comparator and bias are schematic. The calibrated
-phase error comes from the error model, whose parameters are block simulations at the same corner
-and mismatch seed. Each figure names its source. The README's results table gives each row's
-limit and margin.
+another run. After that run the series MIMs cv and the fixed MIMs cf were re-sized (30.15 and 9.05
+um from 30 and 9.15), which moved the band by 1 to 10 MHz (under 0.2 %); the tuning figures and
+plot are of the re-sized core, and the rest of the sheet is of the core before it. The QVCO core
+with both trim banks is simulated as extracted from its drawn layout (capacitance only); the
+buffers, detector, comparator and bias are schematic. The calibrated phase error comes from the
+error model, whose parameters are block simulations at the same corner and mismatch seed. Each
+figure names its source. The README's results table gives each row's limit and margin.
 
 Pins
 ----
@@ -89,11 +91,10 @@ at 1.26 V, 1.575 V and 105 C.
      - fast
      - Source
    * - Frequency at vtune 0.1 and 1.1 V, code 32 (GHz)
-     - 4.632, 5.129
-     - 4.538, 5.003
-     - 4.759, 5.269
-     - tune bench 9 to 14 ns after enable, extracted core (at slow, seen below 5.0 GHz at
-       vtune 1.1 V once the oscillator has settled)
+     - 4.629, 5.133
+     - 4.532, 5.005
+     - 4.757, 5.274
+     - tune bench, settled frequency, extracted core (``signoff sim`` on commit 84e22f0)
    * - Output swing, peak differential, lowest point (mV)
      - 393
      - 421
@@ -161,9 +162,9 @@ The current at tt and vtune 0.6 V, code 32, is 5.47 mA from vddo (the cores) and
 
 .. image:: tuning.png
 
-Frequency against vtune at code 32 (tune_curve bench in datasheet/datasheet.toml on the
-extracted core, run by ``make datasheet`` on the design of commit 176d9be). The curve is steep
-below 0.6 V and flat above it, where the varactors have left their transition.
+Frequency against vtune at code 32, settled (tune_curve bench in datasheet/datasheet.toml on the
+extracted core, run through ``signoff sim`` as ``make datasheet`` runs it on commit 84e22f0). The
+curve is steep below 0.6 V and flat above it, where the varactors have left their transition.
 
 .. image:: startup.png
 

@@ -490,8 +490,9 @@ every crossing. The misses, before cf went to 9.15 um:
        slow devices keep the varactors' range, so the whole band sits high. Met since cf went to
        9.15 um (4.799 GHz, tune bench, item "Tuning re-centred on the extracted core").
 
-lv_stress at fast_cold_high now reads 1.164 V, met. fast_hot_low's detector gain reads 5.08
-mV/deg, met.
+The tune bench's settled readings at the crossings, on commit 84e22f0, are under Integration limits,
+Tuning read before the core settled. lv_stress at fast_cold_high now reads 1.164 V, met.
+fast_hot_low's detector gain reads 5.08 mV/deg, met.
 
 Drawing the core
 ----------------
@@ -566,7 +567,9 @@ Tuning re-centred on the extracted core (R17)
    5.257 (fast_hot_low), 4.741 to 5.258 (fast_cold_high), 4.799 to 5.259 (slow devices, fast
    passives) and 4.490 to 5.009 (fast devices, slow passives). Every end is met, with 1.4 MHz to
    spare at the low end with fast passives and 3.2 MHz at the high end at slow. The two ends pull
-   against each other by that much, so the band has no more room than this.
+   against each other by that much, so the band has no more room than this. These readings were
+   taken before the core had settled; the band was widened and re-centred on the settled frequency
+   later (Integration limits, Tuning read before the core settled).
 
 Code step on the extracted core (R19), attempts on the layout
    On the schematic the codestep bench read 0.233 to 0.235 degree at fast and 0.482 to 0.486 at
@@ -913,7 +916,7 @@ Supply ramp
 
 Calibrated code inside the band (open)
    The cal, codecheck and agree benches calibrate and hold the code at vtune 0.6 V, where the
-   output runs above the band at tt and fast (about 5.10 and 5.18 GHz on the tuning plot). In
+   output runs above the band at tt and fast (about 5.11 and 5.18 GHz on the tuning plot). In
    whole-circuit runs of one mismatch sample outside the project's benches, the code that was best
    at vtune 0.6 V was seen to leave 1.6 to 2.7 degrees at tuning voltages of 0.3 to 0.4 V, inside
    the band. We have not repeated those runs. Below 0.6 V the varactors' C-V curve is steep, so
@@ -922,14 +925,52 @@ Calibrated code inside the band (open)
    phase_error_calibrated and phase_error_model_code stand in signoff/pending until calibration and
    its benches run inside the band.
 
-Tuning read before the core settled (open)
-   The tune bench reads the frequency 9 to 14 ns after enable. At slow, code 32 and vtune 1.1 V it
-   reads 5.003 GHz, but the same deck run to 40 ns, outside CI, was seen to read 4.998 GHz at 20 to
-   25 ns and 4.996 GHz at 33 to 38 ns, since the frequency falls by about 5 MHz as the core settles
-   (start-up to 90 % takes about 8 ns at slow). We have not repeated that run. The README and the
-   datasheet now say that tuning_high was seen to miss at slow once the oscillator settles, and the
-   row stands in signoff/pending until the bench reads the settled frequency and the tuning is
-   re-centred.
+Tuning read before the core settled (R37)
+   The tune bench read the frequency 9 to 14 ns after enable, while the bases, the coupling gates
+   and the tails were still moving after the bias came on. At slow, code 32 and vtune 1.1 V the
+   deck enabled at 1 ns and run to 80 ns read 5.0033 GHz at 10 to 15 ns, 4.9982 at 20 to 25 and
+   4.9956 to 4.9957 from 45 ns on (plain ngspice on the run folder that ``signoff sim`` wrote for
+   the tune bench, tree of commit 296100b). The tuning had been centred on the early reading with
+   3 MHz to spare, so the settled frequency missed tuning_high by 4.3 MHz.
+
+   Bench. The tune and tune_curve benches now start enabled from the operating point, so the bias
+   starts settled and only the swing, with the bias shift it brings, has to settle. The rig's
+   enable source starts at its DC value, so en_dc=1 keeps a bench enabled through the transient.
+   benches/settled_frequency.inc reads two runs of 25 periods from 15 ns; the second is the figure,
+   and a run whose two readings differ by more than 0.5 MHz fails. In runs started this way (the
+   kick 1 ns later than in the bench, tree of 296100b) and read as the bench reads from 15 ns, the
+   frequency crept up towards the settled value: 0.5 to 0.8 MHz below the runs enabled at 1 ns and
+   run to 70 or 80 ns, at slow and tt at vtune 1.1 V and at fast at 0.1 and 1.1 V, with 0.07 to
+   0.33 MHz between the two readings. On commit 84e22f0 the bench read 0.5 and 0.6 MHz below such
+   runs at the two binding ends (below), and at slow_hot its readings came from above (-0.05 to
+   -0.10 MHz apart). A low reading errs safe for tuning_high and by under 1 MHz the other way for
+   tuning_low. In the tune_curve runs on commit 84e22f0 the point at tt and vtune 0.35 V, inside
+   the varactors' transition, moved by -0.49 MHz between the readings, near the bound; the other 14
+   points moved by 0.01 to 0.30 MHz. The 27 ns runs took 248 to 310 s a corner with other runs
+   sharing the cores, against 163 s on average for the 16 ns ones in the CI run of 176d9be. With
+   the bench changed, the tune bench read 4.5285 to 4.9952 GHz at slow (``signoff sim``), so
+   tuning_high failed and stood in signoff/pending.
+
+   Re-centring. The top at slow had to rise by at least 5 MHz while the low end at the crossing of
+   slow devices with fast passives, 4.7925 GHz on the settled reading, stayed below 4.8 GHz.
+   Lowering cf alone lifts that low end by about 0.73 of the top's rise, which left a few MHz at
+   each end. A larger series MIM cv gives the varactors more of the tank and widens the band. On
+   the extracted netlist with the MIM sizes edited, cf from 9.15 to 8.9 um moved the slow top by
+   +37 MHz and that low end by +27 MHz, and cv from 30 to 30.5 um by -15 and -26 MHz. cv is now
+   30.15 um and cf 9.05 um, drawn and extracted. On commit 84e22f0 the tune bench read 4.629 to
+   5.133 GHz at tt, 4.532 to 5.005 at slow and 4.757 to 5.274 at fast, and at the crossings 4.535
+   to 5.010 (slow_hot), 4.757 to 5.262 (fast_hot_low), 4.740 to 5.264 (fast_cold_high), 4.795 to
+   5.262 (slow devices, fast passives) and 4.489 to 5.014 (fast devices, slow passives), every end
+   met (``signoff sim``). Runs enabled at 1 ns and run to 80 ns settle at 5.0054 GHz at slow,
+   vtune 1.1 V, and 4.7952 GHz at slow devices with fast passives, vtune 0.1 V, 0.5 and 0.6 MHz
+   above the bench's readings. Under the old reading that low end would have read 4.801 GHz at
+   10 to 15 ns.
+
+   The listed misses on the same tree (``signoff sim``): code_step_max 0.844 degree at slow (0.833
+   in the CI run of 176d9be), code_step_min 0.117 at fast (0.121), crossing_shift 0.500 at tt
+   (0.597), phase noise -107.34 dBc/Hz at slow (-107.37), and at the crossings startup_loop_gain
+   2.447 at slow_hot (2.46) and detector_gain 4.978 mV/deg at fast_cold_high (4.98). None moved
+   the wrong way by a tenth. Why crossing_shift read lower was not looked into.
 
 CI time
 -------

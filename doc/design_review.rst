@@ -138,8 +138,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - tuning_high at slow kept 25 MHz, less than the layout wiring would take, and the 3 ps step read 0.25% low.
      - tuning rows
      - Tank wire estimate raised from 10 to 25 fF a node, tuning recentred between slow and fast, step converged at 1 ps.
-     - tune bench at every corner on the extracted core, with the wire estimates taken out and cf re-
-       centred to 9.15 um (CI run of 176d9be): 4.538 to 5.003 GHz at slow and 4.759 to 5.269 at fast, met
+     - tune bench at every corner on the extracted core, settled reading, cv 30.15 um and cf 9.05 um
+       (R37; signoff sim of 84e22f0): 4.532 to 5.005 GHz at slow and 4.757 to 5.274 at fast, met
        with 3.2 and 41 MHz, and 1.4 MHz at the low end with slow devices and fast passives (design
        notes, Tuning re-centred on the extracted core); step converged at 1 ps on the schematic.
    * - R18
@@ -260,3 +260,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - lv stress
      - The datasheet requires ramps of at least 20 ns.
      - supply_ramp_stress on the ramp bench: 1.190 V at fast.
+   * - R37
+     - Tune bench read 9 to 14 ns after enable; settled, the slow top was 4.996 GHz.
+     - tuning_high
+     - Settled reading from 15 ns, 0.5 MHz check; cv 30.15 um, cf 9.05 um.
+     - tune bench, signoff sim of 84e22f0: 5.005 GHz at slow, met.

@@ -29,24 +29,28 @@ opposite senses.
 
 The figures below come from the CI run (`bash .ci/run`) of commit 176d9be on a clean clone with an
 empty HOME, bench by bench; it ended SIGNOFF OPEN for kokvane and SIGNOFF PASS for qvco_core. The
-commits after it change the documents, the plots, one check in the cal bench's detector fit, and
-the code of the cal readers and the MIM merge without changing what they read or write. The CI run
-of fa78f8b gave every figure again, and the readers and merge after it read the same phases from
-its 254 core and 9 hold waveforms and write the same merged netlist. The CI run of beece71, which
-added the ramp bench, gave the same worst figure for every row of the table and the figures of
-supply_ramp_stress (1,677 s of wall time, SIGNOFF OPEN and SIGNOFF PASS again). The QVCO
-core with both trim banks is simulated as extracted from its drawn layout (capacitance only, with
-its parallel devices merged, plus an estimated 0.1 Ohm a tank route); the buffers, detector,
-comparator, bias and coils are schematic. signoff labels every row "on the schematic" for that
-reason. Each figure is the worst over the operating points its bench runs: vtune 0.1, 0.6 and 1.1
-V, and codes 0, 32 and 63 where the bank matters, and the worst seed where a row has samples. The
-margin is the worst corner's distance to the limit, negative where it is missed. Rows that miss
-are listed, with their reasons, in `signoff/pending`.
+commits after it change the documents, the plots, one check in the cal bench's detector fit, and the
+code of the cal readers and the MIM merge without changing what they read or write. The CI run of
+fa78f8b gave every figure again, and the readers and merge after it read the same phases from its
+254 core and 9 hold waveforms and write the same merged netlist. The CI run of beece71, which added
+the ramp bench, gave the same worst figure for every row of the table and the figures of
+supply_ramp_stress (1,677 s of wall time, SIGNOFF OPEN and SIGNOFF PASS again). The tuning rows are
+newer: the tune bench now reads the settled frequency, and cv and cf were re-sized to 30.15 and 9.05
+um (from 30 and 9.15) to re-centre the band on it. Their figures are from `signoff sim` of the tune
+bench at each corner on commit 84e22f0; the other rows' figures are from the core before that
+re-size, which moved the band by 1 to 10 MHz (under 0.2 %). The QVCO core with both trim banks is
+simulated as extracted from its drawn layout (capacitance only, with its parallel devices merged,
+plus an estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and coils are
+schematic. signoff labels every row "on the schematic" for that reason. Each figure is the worst
+over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes 0, 32 and 63 where the
+bank matters, and the worst seed where a row has samples. The margin is the worst corner's distance
+to the limit, negative where it is missed. Rows that miss are listed, with their reasons, in
+`signoff/pending`.
 
 | row | bench figure | limit | tt | slow | fast | source | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | tune.f_vlo_ghz | at most 4.8 GHz | 4.632 | 4.538 | 4.759 | extracted core | 0.041 GHz | met |
-| tuning_high | tune.f_vhi_ghz | at least 5.0 GHz | 5.129 | 5.003 | 5.269 | extracted core | 0.003 GHz | met by the bench's reading 9 to 14 ns after enable, but seen to miss at slow once the oscillator has settled, pending |
+| tuning_low | tune.f_vlo_ghz, settled | at most 4.8 GHz | 4.629 | 4.532 | 4.757 | extracted core | 0.043 GHz | met |
+| tuning_high | tune.f_vhi_ghz, settled | at least 5.0 GHz | 5.133 | 5.005 | 5.274 | extracted core | 0.005 GHz | met |
 | phase_error_calibrated | cal.err_after_deg, worst of 40 seeds | at most 1.5 deg | 1.233 | 1.404 | 1.071 | model, parameters from the extracted core | 0.096 deg | met at vtune 0.6 V only, which is above the band at tt and fast, and seen to fail inside the band, pending |
 | phase_error_model_code | codecheck.err_deg, worst of 5 seeds | at most 2.0 deg | 0.670 | | | extracted core | 1.33 deg | met at vtune 0.6 V only, which is above the band at tt, and seen to fail inside the band, pending |
 | model_agreement | agree.slope_err_pct | at most 20 % | 5.69 | | | model against extracted core | 14.3 % | met |
@@ -79,12 +83,13 @@ are listed, with their reasons, in `signoff/pending`.
 | phase_error_pretrim (stretch) | pretrim.out_err_abs_deg, 8 seeds | stated | 1.81 | | | extracted core | | stated |
 | planted faults | faults | each caught | | | | | | 3 of 3 caught: strobe_not_reset fails logic_reset, assist_pair_oversized fails buffer_stability, diff_switch_off fails model_agreement; qvco_core's dropped_gate_via fails its lvs |
 
-The drawn core alone (signoff/qvco_core.toml, same run): drc clean, lvs matched, area 94,027 um2,
-and core_tune at code 32 and vtune 0.6 V, with the coil model, read 5.180 GHz at tt, 5.066 at
-slow and 5.242 at fast (limit 4.6 to 5.4 GHz). The search logic, routed by the stock flow, takes
-2,751 um2 of cells and 0.27 mW at the fast corner from the flow's power report (0.23 mA at
-1.2 V, with the flow's default switching activity), beside the 12.91 mA of the analog blocks at
-tt (5.47 mA from vddo and 7.44 mA from vdd at vtune 0.6 V and code 32).
+The drawn core alone (`signoff run signoff/qvco_core.toml` on the tree of commit 84e22f0, SIGNOFF
+PASS): drc clean, lvs matched, area 94,027 um2, and core_tune at code 32 and vtune 0.6 V, with the
+coil model, read 5.189 GHz at tt, 5.076 at slow and 5.248 at fast (limit 4.6 to 5.4 GHz). In the CI
+run of 176d9be the search logic, routed by the stock flow, took 2,751 um2 of cells and 0.27 mW at
+the fast corner from the flow's power report (0.23 mA at 1.2 V, with the flow's default switching
+activity), beside the 12.91 mA that the analog blocks drew at tt (5.47 mA from vddo and 7.44 mA from
+vdd at vtune 0.6 V and code 32).
 
 ## Layout of the repository
 
