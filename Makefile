@@ -55,6 +55,15 @@ test: pytest signoff pending
 lvstress:
 	python3 -m kokvane.lvstress --start 1n --stop 32n
 
+# BAND EDGES
+# The tuning voltages of the band's edges at tt, slow and fast, from the band_edges bench on the
+# extracted core, written to benches/band_edges.toml, which the cal, codecheck and agree benches
+# read. Outside CI; run it again after any change that moves the tuning.
+.PHONY: band
+band: build/extracted/qvco_core_merged.spice
+	signoff sim datasheet/datasheet.toml band_edges --corner tt,slow,fast -j 3 --out build/band
+	python3 -m kokvane.band build/band benches/band_edges.toml --source "signoff sim on $$(git describe --always --dirty)"
+
 # CROSSINGS
 # Each block's shortest bench once at every corner of crossings/crossings.toml, outside CI. The
 # results go to build/crossings/, one log a run, and the summary lists every row judged there.

@@ -16,11 +16,11 @@ c_bias vdd ibias 100f
 r_bias_off ibias 0 1e12
 
 * ENABLE, TUNING VOLTAGE, CODE AND ROUND
-* Held levels, the code from held_code, and any of them set by alter between the runs.
-* Calibration runs at vtune 0.6 V.
+* Held levels, vtune from tune_v and the code from held_code, which the deck sets, and any of them
+* set by alter between the runs.
 v_en en_drive 0 {vdd}
 r_en en_drive en 50
-v_tune tune_drive 0 0.6
+v_tune tune_drive 0 {tune_v}
 r_tune tune_drive vtune 1k
 .param bit5='floor(held_code/32)' bit4='floor(held_code/16)-2*floor(held_code/32)'
 .param bit3='floor(held_code/8)-2*floor(held_code/16)' bit2='floor(held_code/4)-2*floor(held_code/8)'

@@ -1,3 +1,4 @@
+* The deck sets .param held_code and tune_v before this file.
 .include cal_rig.inc
 
 * The whole circuit from its operating point with en high and the code held, kicked hard so that it

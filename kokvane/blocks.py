@@ -19,6 +19,7 @@ class Run:
             self.folder = Path(environment["SIGNOFF_DIR"])
             self.header = Path(environment["SIGNOFF_HEADER"])
             self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.corner = environment["SIGNOFF_CORNER"]
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set; run this through signoff") from None
         self.root = Path.cwd()

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from kokvane import blocks, crossing, model, phase, settle, wrdata
+from kokvane import band, blocks, crossing, model, phase, settle, wrdata
 
 BLOCKS_DECK = "benches/cal.inc"
+CAL_VTUNE = 0.6  # where the search runs
+BAND_CHECK_MHZ = 30.0
 MIXED_STATE, DETUNED_I, DETUNED_Q = 107, 200, 300
 TANK_STATES = (0, 8, 16, 32, MIXED_STATE, DETUNED_I, DETUNED_Q)
 
@@ -28,24 +30,48 @@ class ReadingError(ValueError):
 
 # LOG LINES
 
-def tank_resonances(log):
+def tank_resonances(log, index=1):
+    """The tank resonances of the level with this index in cal_levels."""
     found = {}
     for line in log.splitlines():
         if not line.startswith("cal_tank"):
             continue
-        match = re.fullmatch(rf"cal_tank (\d+) ({NUMBER}) ({NUMBER})", line.strip())
+        match = re.fullmatch(rf"cal_tank (\d+) (\d+) ({NUMBER}) ({NUMBER})", line.strip())
         if not match:
             raise ReadingError(f"garbled tank line: {line.strip()!r}")
-        state = int(match[1])
+        if int(match[1]) != index:
+            continue
+        state = int(match[2])
         if state in found:
-            raise ReadingError(f"tank state {state} read twice")
+            raise ReadingError(f"level {index}: tank state {state} read twice")
         try:
-            found[state] = model.Resonance(float(match[2]) * 1e-9, float(match[3]) * 1e-9)
+            found[state] = model.Resonance(float(match[3]) * 1e-9, float(match[4]) * 1e-9)
         except model.ModelError as error:
-            raise ReadingError(f"tank state {state}: {error}") from None
+            raise ReadingError(f"level {index}, tank state {state}: {error}") from None
     if missing := [state for state in TANK_STATES if state not in found]:
-        raise ReadingError(f"no tank resonance for states {missing}")
+        raise ReadingError(f"level {index}: no tank resonance for states {missing}")
     return found
+
+
+def levels_read(log):
+    """The tuning voltages that the block deck reports, in order, from its cal_level lines."""
+    levels = []
+    for line in log.splitlines():
+        if not line.startswith("cal_level"):
+            continue
+        match = re.fullmatch(rf"cal_level (\d+) ({NUMBER})", line.strip())
+        if not match or int(match[1]) != len(levels) + 1:
+            raise ReadingError(f"garbled or out-of-order level line: {line.strip()!r}")
+        levels.append(float(match[2]))
+    return levels
+
+
+def core_frequency_ghz(log, index):
+    """The frequency that the core run of this level read over its window, for the band check."""
+    values = re.findall(rf"(?m)^cal_core_hz {index} (\S+)\s*$", log)
+    if len(values) != 1 or not re.fullmatch(NUMBER, values[0]):
+        raise ReadingError(f"level {index}: core frequency printed {len(values)} times, expected one number")
+    return float(values[0]) * 1e-9
 
 
 def logged_value(log, name):
@@ -160,19 +186,33 @@ def comparator(log):
 
 # THE MODEL AT THIS CORNER AND SEED
 
-def read_model(folder, log):
-    resonances = tank_resonances(log)
-    core = model.Core.from_runs(core_run(folder / "cal_core_i.txt", resonances[DETUNED_I].detune),
-                                core_run(folder / "cal_core_q.txt", resonances[DETUNED_Q].detune))
-    return model.Model(tanks=tanks(resonances), core=core, detector=detector(folder / "cal_detector.txt"),
+def read_model(folder, log, index=1):
+    """The model of the level with this index in cal_levels."""
+    resonances = tank_resonances(log, index)
+    core = model.Core.from_runs(core_run(folder / f"cal_core_i_{index}.txt", resonances[DETUNED_I].detune),
+                                core_run(folder / f"cal_core_q_{index}.txt", resonances[DETUNED_Q].detune))
+    return model.Model(tanks=tanks(resonances), core=core, detector=detector(folder / f"cal_detector_{index}.txt"),
                        comparator=comparator(log))
 
 
-def simulate_blocks(run):
-    return run.simulate("cal_blocks", "Kokvane calibration model's block benches", blocks.include(run.root, BLOCKS_DECK))
+def block_deck(root, levels):
+    """The block benches with the tanks, the core and the detector read at each tuning voltage."""
+    if not levels:
+        raise ReadingError("the block benches need at least one tuning voltage")
+    listed = " ".join(f"{level:.4f}" for level in levels)
+    return (f".param tune_v={levels[0]:.4f}\n.control\nset cal_levels = ( {listed} )\n.endc\n"
+            + blocks.include(root, BLOCKS_DECK))
 
 
-def print_parameters(calibrated):
+def simulate_blocks(run, levels):
+    log = run.simulate("cal_blocks", "Kokvane calibration model's block benches", block_deck(run.root, levels))
+    read = levels_read(log)
+    if len(read) != len(levels) or any(abs(got - want) > 5e-5 for got, want in zip(read, levels)):
+        raise ReadingError(f"the block deck read levels {read}, expected {list(levels)}")
+    return log
+
+
+def print_parameters(calibrated, suffix=""):
     mid = calibrated.tanks.detune(model.MID_CODE)
     parameters = {
         "k_deg": calibrated.core.tanks.slope_deg,
@@ -187,25 +227,49 @@ def print_parameters(calibrated):
         "comp_trip_mv": calibrated.comparator.trip_mv,
     }
     for name, value in parameters.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name}{suffix} = {value:.4f}")
+
+
+# THE BAND
+
+def check_band(log, edges, first_index):
+    """Each edge's core run must oscillate near the edge's frequency, or the table of edges is stale."""
+    for index, edge in enumerate(edges, first_index):
+        read = core_frequency_ghz(log, index)
+        if abs(read - edge.target_ghz) * 1e3 > BAND_CHECK_MHZ:
+            raise ReadingError(f"the core ran at {read:.4f} GHz at vtune {edge.vtune_v} V, more than {BAND_CHECK_MHZ} MHz "
+                               f"from the {edge.target_ghz} GHz edge; run make band")
+    return True
 
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m kokvane.cal").parse_args(argv)
     try:
         run = blocks.Run()
-        log = simulate_blocks(run)
-        calibrated = read_model(run.folder, log)
+        edges = band.edges_at(run.corner)
+        log = simulate_blocks(run, (CAL_VTUNE,) + tuple(edge.vtune_v for edge in edges))
+        check_band(log, edges, 2)
+        calibrated = read_model(run.folder, log, 1)
+        at_edges = [read_model(run.folder, log, index) for index in (2, 3)]
         outcome = model.calibrate(calibrated)
-    except (blocks.SimulationError, ReadingError, model.ModelError) as error:
+        before = [abs(edge_model.pin_error_deg(model.MID_CODE)) for edge_model in at_edges]
+        after = [abs(edge_model.pin_error_deg(outcome.calibration.code)) for edge_model in at_edges]
+    except (blocks.SimulationError, band.BandError, ReadingError, model.ModelError) as error:
         print(f"kokvane.cal: {error}", file=sys.stderr)
         return 1
 
     print_parameters(calibrated)
+    for name, edge_model in zip(("low", "high"), at_edges):
+        print_parameters(edge_model, f"_{name}")
     print(f"code = {outcome.calibration.code}")
     print(f"done = {int(outcome.calibration.done)}")
-    print(f"err_before_deg = {outcome.err_before_abs_deg:.4f}")
-    print(f"err_after_deg = {outcome.err_after_abs_deg:.4f}")
+    print(f"err_cal_vtune_deg = {outcome.err_after_abs_deg:.4f}")
+    print(f"err_before_low_deg = {before[0]:.4f}")
+    print(f"err_before_high_deg = {before[1]:.4f}")
+    print(f"err_before_deg = {max(before):.4f}")
+    print(f"err_after_low_deg = {after[0]:.4f}")
+    print(f"err_after_high_deg = {after[1]:.4f}")
+    print(f"err_after_deg = {max(after):.4f}")
     print(f"t_cal_us = {outcome.calibration.time_us:.3f}")
     return 0
 

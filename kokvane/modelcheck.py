@@ -1,17 +1,18 @@
 import argparse
 import sys
 
-from kokvane import blocks, cal, model
+from kokvane import band, blocks, cal, model
 
 HOLD_DECK = "benches/hold.inc"
 SLOPE_CODES = (24, 40)
 
 
-def pin_error_deg(run, code):
-    """Phase error at the output pins of the whole circuit with CODE held and round low."""
-    name = f"hold_{code}"
-    body = f".param held_code={code}\n" + blocks.include(run.root, HOLD_DECK).replace("hold.txt", f"{name}.txt")
-    run.simulate(name, f"Kokvane whole circuit at code {code}", body)
+def pin_error_deg(run, code, vtune, label):
+    """Phase error at the output pins of the whole circuit with CODE held, round low and vtune set."""
+    name = f"hold_{code}_{label}"
+    body = (f".param held_code={code} tune_v={vtune:.4f}\n"
+            + blocks.include(run.root, HOLD_DECK).replace("hold.txt", f"{name}.txt"))
+    run.simulate(name, f"Kokvane whole circuit at code {code}, vtune {vtune:.4f} V", body)
     return held_error_deg(run.folder / f"{name}.txt")
 
 
@@ -28,23 +29,27 @@ def slope_error_pct(model_slope, transistor_slope):
     return abs(100 * (model_slope / transistor_slope - 1))
 
 
-def calibrated_model(run):
-    return cal.read_model(run.folder, cal.simulate_blocks(run))
-
-
 def code_check(run):
-    calibrated = calibrated_model(run)
-    outcome = model.calibrate(calibrated)
-    error = pin_error_deg(run, outcome.calibration.code)
-    return {"code": outcome.calibration.code, "model_err_deg": outcome.err_after_deg, "err_signed_deg": error,
-            "err_deg": abs(error)}
+    """The model's code from its search at the calibration voltage, held at each band edge."""
+    edges = band.edges_at(run.corner)
+    log = cal.simulate_blocks(run, (cal.CAL_VTUNE,) + tuple(edge.vtune_v for edge in edges))
+    cal.check_band(log, edges, 2)
+    outcome = model.calibrate(cal.read_model(run.folder, log, 1))
+    code = outcome.calibration.code
+    figures = {"code": code, "model_err_cal_vtune_deg": outcome.err_after_deg}
+    for index, (label, edge) in enumerate(zip(("low", "high"), edges), 2):
+        figures[f"model_err_{label}_deg"] = cal.read_model(run.folder, log, index).pin_error_deg(code)
+        figures[f"err_{label}_deg"] = pin_error_deg(run, code, edge.vtune_v, label)
+    figures["err_deg"] = max(abs(figures["err_low_deg"]), abs(figures["err_high_deg"]))
+    return figures
 
 
 def slope_check(run, codes=SLOPE_CODES):
-    calibrated = calibrated_model(run)
+    log = cal.simulate_blocks(run, (cal.CAL_VTUNE,))
+    calibrated = cal.read_model(run.folder, log, 1)
     low, high = codes
     model_slope = calibrated.slope_deg(low, high)
-    transistor_slope = (pin_error_deg(run, high) - pin_error_deg(run, low)) / (high - low)
+    transistor_slope = (pin_error_deg(run, high, cal.CAL_VTUNE, "cal") - pin_error_deg(run, low, cal.CAL_VTUNE, "cal")) / (high - low)
     return {"model_slope_deg": model_slope, "transistor_slope_deg": transistor_slope,
             "slope_err_pct": slope_error_pct(model_slope, transistor_slope)}
 
@@ -56,7 +61,7 @@ def main(argv=None):
     try:
         run = blocks.Run()
         figures = code_check(run) if arguments.check == "code" else slope_check(run)
-    except (blocks.SimulationError, cal.ReadingError, model.ModelError) as error:
+    except (blocks.SimulationError, band.BandError, cal.ReadingError, model.ModelError) as error:
         print(f"kokvane.modelcheck: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -231,16 +231,16 @@ def sample_folder(root, corner):
 
 # PHASE ERROR AGAINST CODE
 
-def held_errors(folder):
-    return {code: modelcheck.held_error_deg(Path(folder) / f"hold_{code}.txt") for code in modelcheck.SLOPE_CODES}
+def held_errors(folder, label="cal"):
+    return {code: modelcheck.held_error_deg(Path(folder) / f"hold_{code}_{label}.txt") for code in modelcheck.SLOPE_CODES}
 
 
-def agree_model(folder):
+def agree_model(folder, index=1):
     try:
         log = (Path(folder) / "cal_blocks.log").read_text()
     except OSError as error:
         raise PlotError(f"{folder}/cal_blocks.log: cannot read ({error.strerror})") from None
-    return cal.read_model(Path(folder), log)
+    return cal.read_model(Path(folder), log, index)
 
 
 # DRAWING

@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from ngspice_case import SpiceFailure, figure, run
+from ngspice_case import SpiceFailure, figure, output, run
 
 
 # I/Q SEQUENCE
@@ -211,3 +213,53 @@ def test_settled_frequency_too_few_periods_fails(tmp_path):
     # the 51st rise after 3.05 ns comes at 13.2 ns
     with pytest.raises(SpiceFailure):
         run("settled_frequency.sp", tmp_path, {"tran 0.5p": "tran 0.5p 13n 0 0.5p"})
+
+
+# BAND EDGE SEARCH
+
+def band_edge_v(target, f_low, span, knee):
+    return 0.1 - knee * math.log(1 - (target - f_low) * (1 - math.exp(-1 / knee)) / span)
+
+
+def band_lines(text):
+    return [line.split() for line in text.splitlines() if line.startswith(("band_point", "band_edge"))]
+
+
+@pytest.mark.parametrize("f_low, span, knee", [(4.6, 0.5, 0.15), (4.75, 0.3, 0.4), (4.52, 0.49, 0.08), (4.7, 0.4, 5.0)])
+def test_band_search_finds_known_edges(tmp_path, f_low, span, knee):
+    text = output("band_search.sp", tmp_path, {"let f_low": f"let f_low = {f_low}", "let span": f"let span = {span}",
+                                               "let knee": f"let knee = {knee}"})
+    edges = [line for line in band_lines(text) if line[0] == "band_edge"]
+    assert [float(line[1]) for line in edges] == [4.8, 5.0]
+    for line in edges:
+        target, vtune, freq = (float(value) for value in line[1:])
+        assert abs(freq - target) < 0.5e-3
+        # within 0.5 MHz of the target, vtune is as close as the curve's slope allows
+        slope = span * math.exp(-(vtune - 0.1) / knee) / knee / (1 - math.exp(-1 / knee))
+        assert vtune == pytest.approx(band_edge_v(target, f_low, span, knee), abs=0.5e-3 / slope + 1e-5)
+    points = [line for line in band_lines(text) if line[0] == "band_point"]
+    assert [float(line[1]) for line in points[:2]] == [0.1, 1.1]
+    assert len(points) <= 2 + 2 * 12
+
+
+def test_band_search_second_edge_starts_from_first_readings(tmp_path):
+    # a straight line: the first falsi step lands on the 4.8 GHz edge, and the 5.0 GHz edge then needs
+    # one reading more, since its bracket already holds the 4.8 GHz reading and the end at 1.1 V
+    text = output("band_search.sp", tmp_path, {"let knee": "let knee = 1e6"})
+    points = [line for line in band_lines(text) if line[0] == "band_point"]
+    assert len(points) == 4
+    assert float(points[2][1]) == pytest.approx(0.5, abs=1e-4)
+    assert float(points[3][1]) == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("f_low, span", [(4.81, 0.4), (4.5, 0.45)])
+def test_band_search_edge_outside_range_fails(tmp_path, f_low, span):
+    with pytest.raises(SpiceFailure, match="not inside"):
+        output("band_search.sp", tmp_path, {"let f_low": f"let f_low = {f_low}", "let span": f"let span = {span}"})
+
+
+def test_band_search_without_a_hit_fails(tmp_path):
+    # the frequency jumps from 4.79 to 4.81 GHz at 0.3 V, so no vtune is within 0.5 MHz of 4.8
+    jump = "let f = 4.79 + 0.1 * ($next_v - 0.3) + ($next_v gt 0.3) * (0.02 + 0.2 * ($next_v - 0.3))"
+    with pytest.raises(SpiceFailure, match="after 12 readings"):
+        output("band_search.sp", tmp_path, {"let f =": jump})

@@ -3,17 +3,17 @@ import math
 import numpy as np
 import pytest
 
-from kokvane import cal, model, settle
+from kokvane import band, cal, model, settle
 from test_phase import ngspice_times, write_wrdata
 
 CORE_NAMES = ["v(tank_ip)", "v(tank_in)", "v(tank_qp)", "v(tank_qn)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 DETECTOR_NAMES = ["v(xdut.det_p)", "v(xdut.det_n)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)"]
 
 
-def tank_log(states=cal.TANK_STATES, extra=""):
+def tank_log(states=cal.TANK_STATES, extra="", index=1, shift_hz=0.0):
     lines = ["some ngspice chatter", "f_i = 5.0e9"]
     for state in states:
-        lines.append(f"cal_tank {state} {5.0e9 + 1e6 * state:.6E} {4.99e9 - 1e6 * state:.6E}")
+        lines.append(f"cal_tank {index} {state} {5.0e9 + 1e6 * state + shift_hz:.6E} {4.99e9 - 1e6 * state + shift_hz:.6E}")
     return "\n".join(lines) + "\n" + extra
 
 
@@ -36,17 +36,69 @@ def test_missing_tank_state_fails():
 
 def test_garbled_tank_line_fails():
     with pytest.raises(cal.ReadingError, match="garbled"):
-        cal.tank_resonances(tank_log(extra="cal_tank 4 5.0E+09 nan-ish\n"))
+        cal.tank_resonances(tank_log(extra="cal_tank 1 4 5.0E+09 nan-ish\n"))
+    with pytest.raises(cal.ReadingError, match="garbled"):
+        cal.tank_resonances(tank_log(extra="cal_tank 4 5.0E+09 5.0E+09\n"))
 
 
 def test_tank_state_read_twice_fails():
     with pytest.raises(cal.ReadingError, match="twice"):
-        cal.tank_resonances(tank_log(extra="cal_tank 8 5.0E+09 5.0E+09\n"))
+        cal.tank_resonances(tank_log(extra="cal_tank 1 8 5.0E+09 5.0E+09\n"))
 
 
 def test_negative_resonance_fails():
     with pytest.raises(cal.ReadingError):
-        cal.tank_resonances(tank_log().replace("cal_tank 8 ", "cal_tank 8 -"))
+        cal.tank_resonances(tank_log().replace("cal_tank 1 8 ", "cal_tank 1 8 -"))
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 40e6), (40e6, 0.0)])
+def test_tank_lines_kept_apart_by_level(first, second):
+    log = tank_log(index=1, shift_hz=first) + tank_log(index=2, shift_hz=second)
+    assert cal.tank_resonances(log, 1)[0].f_i_ghz == pytest.approx(5.0 + first * 1e-9)
+    assert cal.tank_resonances(log, 2)[0].f_i_ghz == pytest.approx(5.0 + second * 1e-9)
+    with pytest.raises(cal.ReadingError, match="level 3"):
+        cal.tank_resonances(log, 3)
+
+
+def test_levels_read_in_order():
+    assert cal.levels_read("x\ncal_level 1 0.2843\ny\ncal_level 2 0.4512\n") == [0.2843, 0.4512]
+    assert cal.levels_read("nothing here\n") == []
+    with pytest.raises(cal.ReadingError, match="out-of-order"):
+        cal.levels_read("cal_level 2 0.45\ncal_level 1 0.28\n")
+    with pytest.raises(cal.ReadingError, match="garbled"):
+        cal.levels_read("cal_level 1 vtune\n")
+
+
+def test_block_deck_lists_the_levels(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "cal.inc").write_text('.include cal_rig.inc\n')
+    deck = cal.block_deck(tmp_path, (0.2843, 0.45))
+    assert deck.startswith(".param tune_v=0.2843\n.control\nset cal_levels = ( 0.2843 0.4500 )\n.endc\n")
+    assert f'.include "{tmp_path / "benches" / "cal_rig.inc"}"' in deck
+    with pytest.raises(cal.ReadingError, match="at least one"):
+        cal.block_deck(tmp_path, ())
+
+
+def test_core_frequency_by_level():
+    log = "cal_core_hz 1 4.78123E+09\ncal_core_hz 2 5.00512E+09\n"
+    assert cal.core_frequency_ghz(log, 1) == pytest.approx(4.78123)
+    assert cal.core_frequency_ghz(log, 2) == pytest.approx(5.00512)
+    with pytest.raises(cal.ReadingError, match="level 3"):
+        cal.core_frequency_ghz(log, 3)
+    with pytest.raises(cal.ReadingError, match="2 times"):
+        cal.core_frequency_ghz(log + "cal_core_hz 2 5.0E+09\n", 2)
+
+
+@pytest.mark.parametrize("low_hz, high_hz, stale", [("4.79E+09", "4.99E+09", None), ("4.74E+09", "4.99E+09", "4.8 GHz"),
+                                                    ("4.79E+09", "5.04E+09", "5.0 GHz")])
+def test_check_band(low_hz, high_hz, stale):
+    edges = (band.Edge(4.8, 0.28, 4.8), band.Edge(5.0, 0.45, 5.0))
+    log = f"cal_core_hz 1 {low_hz}\ncal_core_hz 2 {high_hz}\n"
+    if stale is None:
+        assert cal.check_band(log, edges, 1)
+    else:
+        with pytest.raises(cal.ReadingError, match=stale):
+            cal.check_band(log, edges, 1)
 
 
 def test_logged_value():
@@ -193,10 +245,10 @@ def test_settle_too_short_fails():
 # THE MODEL FROM A RUN FOLDER
 
 def test_read_model(tmp_path):
-    core_file(tmp_path / "cal_core_i.txt", 88.0, 88.3)
-    core_file(tmp_path / "cal_core_q.txt", 92.0, 92.5)
-    detector_file(tmp_path / "cal_detector.txt", 1.0, 6.0)
-    calibrated = cal.read_model(tmp_path, tank_log(extra="cal_trip_mv 0.25\n"))
+    core_file(tmp_path / "cal_core_i_1.txt", 88.0, 88.3)
+    core_file(tmp_path / "cal_core_q_1.txt", 92.0, 92.5)
+    detector_file(tmp_path / "cal_detector_1.txt", 1.0, 6.0)
+    calibrated = cal.read_model(tmp_path, tank_log(extra="cal_trip_mv 0.25\n"), 1)
     # tank log: state 200 and 300 sit at d = 2 (f_i - f_q) / (f_i + f_q)
     d_i = 2 * (5.2 - 4.79) / 9.99
     d_q = 2 * (5.3 - 4.69) / 9.99

@@ -277,13 +277,13 @@ def test_cal_limit_missing_or_garbled_fails(tmp_path, rows):
 
 @pytest.mark.parametrize("pin_lag", [91.5, 88.2])
 def test_held_error_known(tmp_path, pin_lag):
-    path = core_file(tmp_path / "hold_24.txt", tank_lag=93.0, pin_lag=pin_lag, stop=5e-9)
+    path = core_file(tmp_path / "hold_24_cal.txt", tank_lag=93.0, pin_lag=pin_lag, stop=5e-9)
     assert modelcheck.held_error_deg(path) == pytest.approx(pin_lag - 90.0, abs=0.03)
 
 
 def test_held_errors_by_code(tmp_path):
-    core_file(tmp_path / "hold_24.txt", 90.0, 91.0, stop=5e-9)
-    core_file(tmp_path / "hold_40.txt", 90.0, 86.5, stop=5e-9)
+    core_file(tmp_path / "hold_24_cal.txt", 90.0, 91.0, stop=5e-9)
+    core_file(tmp_path / "hold_40_cal.txt", 90.0, 86.5, stop=5e-9)
     held = plots.held_errors(tmp_path)
     assert list(held) == [24, 40]
     assert held[24] == pytest.approx(1.0, abs=0.03)
@@ -291,11 +291,11 @@ def test_held_errors_by_code(tmp_path):
 
 
 def test_held_error_missing_or_short_fails(tmp_path):
-    core_file(tmp_path / "hold_24.txt", 90.0, 91.0, stop=5e-9)
-    with pytest.raises(cal.ReadingError, match="hold_40"):
+    core_file(tmp_path / "hold_24_cal.txt", 90.0, 91.0, stop=5e-9)
+    with pytest.raises(cal.ReadingError, match="hold_40_cal"):
         plots.held_errors(tmp_path)
     with pytest.raises(cal.ReadingError, match="ends at"):
-        modelcheck.held_error_deg(core_file(tmp_path / "hold_40.txt", 90.0, 91.0, stop=4e-9))
+        modelcheck.held_error_deg(core_file(tmp_path / "hold_40_cal.txt", 90.0, 91.0, stop=4e-9))
 
 
 def test_agree_model_without_log_fails(tmp_path):
@@ -314,12 +314,12 @@ def signoff_folder(root):
         (folder / "cells.spice").write_text(CELLS)
     agree = root / "spec" / "agree" / "tt"
     agree.mkdir(parents=True)
-    core_file(agree / "cal_core_i.txt", 88.0, 88.3)
-    core_file(agree / "cal_core_q.txt", 92.0, 92.5)
-    detector_file(agree / "cal_detector.txt", 1.0, 6.0)
+    core_file(agree / "cal_core_i_1.txt", 88.0, 88.3)
+    core_file(agree / "cal_core_q_1.txt", 92.0, 92.5)
+    detector_file(agree / "cal_detector_1.txt", 1.0, 6.0)
     (agree / "cal_blocks.log").write_text(tank_log(extra="cal_trip_mv 0.25\n"))
-    core_file(agree / "hold_24.txt", 90.0, 91.0, stop=5e-9)
-    core_file(agree / "hold_40.txt", 90.0, 86.5, stop=5e-9)
+    core_file(agree / "hold_24_cal.txt", 90.0, 91.0, stop=5e-9)
+    core_file(agree / "hold_40_cal.txt", 90.0, 86.5, stop=5e-9)
     (agree / "cells.spice").write_text(CELLS)
     return root
 
