@@ -1,6 +1,6 @@
 * The model's block benches. Before this file the deck sets .param tune_v, and in a .control block
-* of its own the list cal_levels: the tuning voltages at which the tanks, the core and the detector
-* are read, one model each. The comparator is read once.
+* of its own the list cal_levels: the tuning voltages at which the tanks and the core are read, one
+* model each. The detector and the comparator are read once.
 .param held_code=0
 .include cal_rig.inc
 
@@ -149,6 +149,10 @@ foreach level $cal_levels
   set amp_drive = "$&amp_drive"
   set freq_drive = "$&freq_drive"
   echo "cal_core_hz $index $freq_drive"
+  if $index = 1
+    set det_amp = $amp_drive
+    set det_freq = $freq_drive
+  end
   destroy all
 
   alter c_detune_i = 1e-20
@@ -157,36 +161,35 @@ foreach level $cal_levels
   wrdata cal_core_q_{$index}.txt v(tank_ip) v(tank_in) v(tank_qp) v(tank_qn) v(out_ip) v(out_in) v(out_qp) v(out_qn)
   destroy all
   alter c_detune_q = 1e-20
-
-  * DETECTOR
-  * Core and buffers off, the pins driven at the core's own swing and frequency (1.15 V behind
-  * 240 Ohm gave 0.45 V), with Q lagging by 90 degrees, then by 92 from 5.5 ns. The kick is taken
-  * away here and in the comparator's trials, since a ringing tank held those to short steps.
-  alter i_bias dc = 0
-  alter r_bias = 1e12
-  alter r_bias_off = 1meg
-  alter @i_kick[pulse] = [ 0 0 50p 5p 5p 15p 1 ]
-  alter v_amp dc = $amp_drive
-  alter v_freq dc = $freq_drive
-  alter rs_ip = 240
-  alter rs_in = 240
-  alter rs_qp = 240
-  alter rs_qn = 240
-  tran 5p 11n
-  wrdata cal_detector_{$index}.txt v(xdut.det_p) v(xdut.det_n) v(out_ip) v(out_in) v(out_qp) v(out_qn)
-  destroy all
 end
+
+* DETECTOR
+* Core and buffers off, the pins driven at the swing and frequency of the first level's core
+* (1.15 V behind 240 Ohm gave 0.45 V), with Q lagging by 90 degrees, then by 92 from 5.5 ns. The
+* detector is read once for all levels: read at each of three levels (vtune 0.6 V and both band
+* edges) in 40 seeds at each corner (cal runs on the tree of 4325548), its offset moved by
+* 0.11 mV at most and its gain by under 6 %. The kick is taken away here and in the comparator's
+* trials, since a ringing tank held those to short steps.
+alter i_bias dc = 0
+alter r_bias = 1e12
+alter r_bias_off = 1meg
+alter @i_kick[pulse] = [ 0 0 50p 5p 5p 15p 1 ]
+alter v_amp dc = $det_amp
+alter v_freq dc = $det_freq
+alter rs_ip = 240
+alter rs_in = 240
+alter rs_qp = 240
+alter rs_qn = 240
+tran 5p 11n
+wrdata cal_detector.txt v(xdut.det_p) v(xdut.det_n) v(out_ip) v(out_in) v(out_qp) v(out_qn)
+destroy all
 
 * COMPARATOR
 * Bisection on det_p - det_n around the detector's resting level, as in the comparator bench. The
 * preamplifiers take about 10 ns to follow a step, so each trial starts from its own operating
 * point, strobes at 0.1 ns for 4.95 ns and reads comp at 5.3 ns, once the latch is back in reset
 * and the SR latch holds the decision. comp is high while the difference is below the trip level.
-* Core and buffers off as in the detector's runs, the pins free.
-alter i_bias dc = 0
-alter r_bias = 1e12
-alter r_bias_off = 1meg
-alter @i_kick[pulse] = [ 0 0 50p 5p 5p 15p 1 ]
+* Core and buffers still off from the detector's run, the pins free.
 alter rs_ip = 1e12
 alter rs_in = 1e12
 alter rs_qp = 1e12

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 EDGES_GHZ = (4.8, 5.0)
+LABELS = ("low", "high")  # the edges' names in figures and file names
 CORNERS = ("tt", "slow", "fast")
 TABLE = Path(__file__).resolve().parent.parent / "benches" / "band_edges.toml"
 HIT_MHZ = 0.5  # the bench's own tolerance on each edge's frequency
@@ -89,7 +90,7 @@ def render(edges_by_corner, source):
              f"# (benches/band_edges.sp) at mid code on the extracted core, {source}. Do not edit.",
              "# vtune_v is where the settled output is at the edge, freq_ghz what the bench read there."]
     for corner in CORNERS:
-        for name, edge in zip(("low", "high"), edges_by_corner[corner]):
+        for name, edge in zip(LABELS, edges_by_corner[corner]):
             lines += ["", f"[{corner}.{name}]", f"target_ghz = {edge.target_ghz}", f"vtune_v = {edge.vtune_v:.4f}",
                       f"freq_ghz = {edge.freq_ghz:.5f}"]
     return "\n".join(lines) + "\n"
@@ -104,7 +105,7 @@ def load(path=TABLE):
     edges = {}
     for corner in CORNERS:
         pair = []
-        for name, target in zip(("low", "high"), EDGES_GHZ):
+        for name, target in zip(LABELS, EDGES_GHZ):
             try:
                 entry = table[corner][name]
                 edge = Edge(float(entry["target_ghz"]), float(entry["vtune_v"]), float(entry["freq_ghz"]))

@@ -1,6 +1,7 @@
 import argparse
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +9,10 @@ import numpy as np
 from kokvane import band, blocks, crossing, model, phase, settle, wrdata
 
 BLOCKS_DECK = "benches/cal.inc"
-CAL_VTUNE = 0.6  # where the search runs
-BAND_CHECK_MHZ = 30.0
+# The core runs read 3 to 4.5 ns after their kick, from 29 MHz below an edge to 6 MHz above it
+# over 40 seeds at each corner (cal runs on the tree of 4325548); a larger miss means that the
+# table of edges is stale.
+BAND_CHECK_MHZ = 45.0
 MIXED_STATE, DETUNED_I, DETUNED_Q = 107, 200, 300
 TANK_STATES = (0, 8, 16, 32, MIXED_STATE, DETUNED_I, DETUNED_Q)
 
@@ -186,13 +189,17 @@ def comparator(log):
 
 # THE MODEL AT THIS CORNER AND SEED
 
-def read_model(folder, log, index=1):
-    """The model of the level with this index in cal_levels."""
-    resonances = tank_resonances(log, index)
-    core = model.Core.from_runs(core_run(folder / f"cal_core_i_{index}.txt", resonances[DETUNED_I].detune),
-                                core_run(folder / f"cal_core_q_{index}.txt", resonances[DETUNED_Q].detune))
-    return model.Model(tanks=tanks(resonances), core=core, detector=detector(folder / f"cal_detector_{index}.txt"),
-                       comparator=comparator(log))
+def read_models(folder, log, count):
+    """The model at each of the first count levels of cal_levels, with the detector and the
+    comparator that the deck reads once."""
+    shared_detector, shared_comparator = detector(folder / "cal_detector.txt"), comparator(log)
+    models = []
+    for index in range(1, count + 1):
+        resonances = tank_resonances(log, index)
+        core = model.Core.from_runs(core_run(folder / f"cal_core_i_{index}.txt", resonances[DETUNED_I].detune),
+                                    core_run(folder / f"cal_core_q_{index}.txt", resonances[DETUNED_Q].detune))
+        models.append(model.Model(tanks=tanks(resonances), core=core, detector=shared_detector, comparator=shared_comparator))
+    return models
 
 
 def block_deck(root, levels):
@@ -212,22 +219,24 @@ def simulate_blocks(run, levels):
     return log
 
 
-def print_parameters(calibrated, suffix=""):
-    mid = calibrated.tanks.detune(model.MID_CODE)
-    parameters = {
-        "k_deg": calibrated.core.tanks.slope_deg,
-        "k_pins_deg": calibrated.core.pins.slope_deg,
-        "phi0_deg": calibrated.core.tanks.offset_deg,
-        "skew_mid_deg": calibrated.core.pins.at(mid) - calibrated.core.tanks.at(mid),
-        "unseen_mid_deg": calibrated.core.unseen.at(mid),
-        "d_mid_pct": 100 * mid,
-        "step_deg": calibrated.slope_deg(),
-        "det_gain_mv_deg": calibrated.detector.gain_mv_deg,
-        "det_offset_mv": calibrated.detector.offset_mv,
-        "comp_trip_mv": calibrated.comparator.trip_mv,
-    }
-    for name, value in parameters.items():
-        print(f"{name}{suffix} = {value:.4f}")
+def print_parameters(models):
+    """The model's parameters at each band edge, and the detector's and comparator's once."""
+    for label, calibrated in zip(band.LABELS, models):
+        mid = calibrated.tanks.detune(model.MID_CODE)
+        parameters = {
+            "k_deg": calibrated.core.tanks.slope_deg,
+            "k_pins_deg": calibrated.core.pins.slope_deg,
+            "phi0_deg": calibrated.core.tanks.offset_deg,
+            "skew_mid_deg": calibrated.core.pins.at(mid) - calibrated.core.tanks.at(mid),
+            "unseen_mid_deg": calibrated.core.unseen.at(mid),
+            "d_mid_pct": 100 * mid,
+            "step_deg": calibrated.slope_deg(),
+        }
+        for name, value in parameters.items():
+            print(f"{name}_{label} = {value:.4f}")
+    print(f"det_gain_mv_deg = {models[0].detector.gain_mv_deg:.4f}")
+    print(f"det_offset_mv = {models[0].detector.offset_mv:.4f}")
+    print(f"comp_trip_mv = {models[0].comparator.trip_mv:.4f}")
 
 
 # THE BAND
@@ -242,35 +251,57 @@ def check_band(log, edges, first_index):
     return True
 
 
+@dataclass(frozen=True)
+class BandOutcome:
+    """The search at each band edge on that edge's model, and each code held at the other edge."""
+
+    outcomes: tuple  # model.Outcome at each edge, low first
+    held_other_deg: tuple  # the low edge's code at the high edge, and the high edge's at the low
+
+    @property
+    def err_after_deg(self):
+        return max(outcome.err_after_abs_deg for outcome in self.outcomes)
+
+    @property
+    def err_before_deg(self):
+        return max(outcome.err_before_abs_deg for outcome in self.outcomes)
+
+    @property
+    def err_held_other_deg(self):
+        return max(abs(error) for error in self.held_other_deg)
+
+
+def calibrate_band(models):
+    low, high = models
+    outcomes = (model.calibrate(low), model.calibrate(high))
+    held = (high.pin_error_deg(outcomes[0].calibration.code), low.pin_error_deg(outcomes[1].calibration.code))
+    return BandOutcome(outcomes, held)
+
+
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m kokvane.cal").parse_args(argv)
     try:
         run = blocks.Run()
         edges = band.edges_at(run.corner)
-        log = simulate_blocks(run, (CAL_VTUNE,) + tuple(edge.vtune_v for edge in edges))
-        check_band(log, edges, 2)
-        calibrated = read_model(run.folder, log, 1)
-        at_edges = [read_model(run.folder, log, index) for index in (2, 3)]
-        outcome = model.calibrate(calibrated)
-        before = [abs(edge_model.pin_error_deg(model.MID_CODE)) for edge_model in at_edges]
-        after = [abs(edge_model.pin_error_deg(outcome.calibration.code)) for edge_model in at_edges]
+        log = simulate_blocks(run, tuple(edge.vtune_v for edge in edges))
+        check_band(log, edges, 1)
+        models = read_models(run.folder, log, len(edges))
+        result = calibrate_band(models)
     except (blocks.SimulationError, band.BandError, ReadingError, model.ModelError) as error:
         print(f"kokvane.cal: {error}", file=sys.stderr)
         return 1
 
-    print_parameters(calibrated)
-    for name, edge_model in zip(("low", "high"), at_edges):
-        print_parameters(edge_model, f"_{name}")
-    print(f"code = {outcome.calibration.code}")
-    print(f"done = {int(outcome.calibration.done)}")
-    print(f"err_cal_vtune_deg = {outcome.err_after_abs_deg:.4f}")
-    print(f"err_before_low_deg = {before[0]:.4f}")
-    print(f"err_before_high_deg = {before[1]:.4f}")
-    print(f"err_before_deg = {max(before):.4f}")
-    print(f"err_after_low_deg = {after[0]:.4f}")
-    print(f"err_after_high_deg = {after[1]:.4f}")
-    print(f"err_after_deg = {max(after):.4f}")
-    print(f"t_cal_us = {outcome.calibration.time_us:.3f}")
+    print_parameters(models)
+    for label, outcome in zip(band.LABELS, result.outcomes):
+        print(f"code_{label} = {outcome.calibration.code}")
+        print(f"done_{label} = {int(outcome.calibration.done)}")
+        print(f"err_before_{label}_deg = {outcome.err_before_abs_deg:.4f}")
+        print(f"err_after_{label}_deg = {outcome.err_after_abs_deg:.4f}")
+    print(f"done = {int(all(outcome.calibration.done for outcome in result.outcomes))}")
+    print(f"err_before_deg = {result.err_before_deg:.4f}")
+    print(f"err_after_deg = {result.err_after_deg:.4f}")
+    print(f"err_held_other_deg = {result.err_held_other_deg:.4f}")
+    print(f"t_cal_us = {max(outcome.calibration.time_us for outcome in result.outcomes):.3f}")
     return 0
 
 

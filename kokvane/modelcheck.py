@@ -29,29 +29,41 @@ def slope_error_pct(model_slope, transistor_slope):
     return abs(100 * (model_slope / transistor_slope - 1))
 
 
-def code_check(run):
-    """The model's code from its search at the calibration voltage, held at each band edge."""
+def band_models(run):
+    """The band's edges at this corner and the model at each, from one run of the block benches."""
     edges = band.edges_at(run.corner)
-    log = cal.simulate_blocks(run, (cal.CAL_VTUNE,) + tuple(edge.vtune_v for edge in edges))
-    cal.check_band(log, edges, 2)
-    outcome = model.calibrate(cal.read_model(run.folder, log, 1))
-    code = outcome.calibration.code
-    figures = {"code": code, "model_err_cal_vtune_deg": outcome.err_after_deg}
-    for index, (label, edge) in enumerate(zip(("low", "high"), edges), 2):
-        figures[f"model_err_{label}_deg"] = cal.read_model(run.folder, log, index).pin_error_deg(code)
-        figures[f"err_{label}_deg"] = pin_error_deg(run, code, edge.vtune_v, label)
-    figures["err_deg"] = max(abs(figures["err_low_deg"]), abs(figures["err_high_deg"]))
+    log = cal.simulate_blocks(run, tuple(edge.vtune_v for edge in edges))
+    cal.check_band(log, edges, 1)
+    return edges, cal.read_models(run.folder, log, len(edges))
+
+
+def code_check(run):
+    """At each band edge, the code from the model's search there, held on the whole circuit."""
+    edges, models = band_models(run)
+    figures = {}
+    for label, edge, calibrated in zip(band.LABELS, edges, models):
+        outcome = model.calibrate(calibrated)
+        figures[f"code_{label}"] = outcome.calibration.code
+        figures[f"model_err_{label}_deg"] = outcome.err_after_deg
+        figures[f"err_{label}_deg"] = pin_error_deg(run, outcome.calibration.code, edge.vtune_v, label)
+    figures["err_deg"] = max(abs(figures[f"err_{label}_deg"]) for label in band.LABELS)
     return figures
 
 
 def slope_check(run, codes=SLOPE_CODES):
-    log = cal.simulate_blocks(run, (cal.CAL_VTUNE,))
-    calibrated = cal.read_model(run.folder, log, 1)
+    """At each band edge, the model's slope between the codes against the whole circuit's."""
+    edges, models = band_models(run)
     low, high = codes
-    model_slope = calibrated.slope_deg(low, high)
-    transistor_slope = (pin_error_deg(run, high, cal.CAL_VTUNE, "cal") - pin_error_deg(run, low, cal.CAL_VTUNE, "cal")) / (high - low)
-    return {"model_slope_deg": model_slope, "transistor_slope_deg": transistor_slope,
-            "slope_err_pct": slope_error_pct(model_slope, transistor_slope)}
+    figures, errors = {}, []
+    for label, edge, calibrated in zip(band.LABELS, edges, models):
+        model_slope = calibrated.slope_deg(low, high)
+        transistor_slope = (pin_error_deg(run, high, edge.vtune_v, label) - pin_error_deg(run, low, edge.vtune_v, label)) / (high - low)
+        figures[f"model_slope_{label}_deg"] = model_slope
+        figures[f"transistor_slope_{label}_deg"] = transistor_slope
+        errors.append(slope_error_pct(model_slope, transistor_slope))
+        figures[f"slope_err_{label}_pct"] = errors[-1]
+    figures["slope_err_pct"] = max(errors)
+    return figures
 
 
 def main(argv=None):

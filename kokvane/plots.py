@@ -9,7 +9,7 @@ import numpy as np
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
-from kokvane import cal, model, modelcheck, phase
+from kokvane import band, cal, model, modelcheck, phase
 
 CORNERS = ("tt", "slow", "fast")
 NUMBER = cal.NUMBER
@@ -231,16 +231,17 @@ def sample_folder(root, corner):
 
 # PHASE ERROR AGAINST CODE
 
-def held_errors(folder, label="cal"):
+def held_errors(folder, label):
     return {code: modelcheck.held_error_deg(Path(folder) / f"hold_{code}_{label}.txt") for code in modelcheck.SLOPE_CODES}
 
 
-def agree_model(folder, index=1):
+def agree_models(folder):
+    """The agree run's model at each band edge, low first."""
     try:
         log = (Path(folder) / "cal_blocks.log").read_text()
     except OSError as error:
         raise PlotError(f"{folder}/cal_blocks.log: cannot read ({error.strerror})") from None
-    return cal.read_model(Path(folder), log, index)
+    return cal.read_models(Path(folder), log, len(band.LABELS))
 
 
 # DRAWING
@@ -271,12 +272,16 @@ def draw_tuning(curves, source, run, path):
     save(drawing, run, path)
 
 
-def draw_phase_vs_code(calibrated, held, source, run, path):
+def draw_phase_vs_code(models, held, source, run, path):
+    """models and held by band edge: the model's curve and the whole circuit's held codes."""
     drawing = figure(f"Output phase error at tt, no mismatch, model and transistors, {source}, {run}")
     axes = drawing.subplots()
     codes = np.arange(model.TOP_CODE + 1)
-    axes.plot(codes, [calibrated.pin_error_deg(int(code)) for code in codes], marker=".", label="model")
-    axes.plot(list(held), list(held.values()), linestyle="none", marker="s", label=f"transistors, {source}")
+    for edge, calibrated in models.items():
+        line, = axes.plot(codes, [calibrated.pin_error_deg(int(code)) for code in codes], marker=".",
+                          label=f"model, {edge} band edge")
+        axes.plot(list(held[edge]), list(held[edge].values()), linestyle="none", marker="s", color=line.get_color(),
+                  label=f"transistors, {edge} band edge")
     axes.axhline(0.0, color="black", linewidth=0.5)
     label(axes, "code (round low)", "phase error, Q lag less 90 (deg)")
     save(drawing, run, path)
@@ -323,7 +328,9 @@ def make(name, signoff, datasheet, out):
         draw_tuning(tuning_curves(root), core_source(run_folder(root, "tune_curve", "tt")), "tune_curve runs", target)
     elif name == "phase_vs_code":
         folder = run_folder(signoff, "agree", "tt")
-        draw_phase_vs_code(agree_model(folder), held_errors(folder), core_source(folder), "agree run", target)
+        models = dict(zip(band.LABELS, agree_models(folder)))
+        held = {label: held_errors(folder, label) for label in band.LABELS}
+        draw_phase_vs_code(models, held, core_source(folder), "agree run", target)
     elif name == "startup":
         folder = run_folder(Path(datasheet) / "startup_wave", "startup_wave", STARTUP_CORNER)
         draw_startup(read_startup(folder / "startup_wave.txt"), core_source(folder), "startup_wave run", target)

@@ -89,8 +89,8 @@ def test_core_frequency_by_level():
         cal.core_frequency_ghz(log + "cal_core_hz 2 5.0E+09\n", 2)
 
 
-@pytest.mark.parametrize("low_hz, high_hz, stale", [("4.79E+09", "4.99E+09", None), ("4.74E+09", "4.99E+09", "4.8 GHz"),
-                                                    ("4.79E+09", "5.04E+09", "5.0 GHz")])
+@pytest.mark.parametrize("low_hz, high_hz, stale", [("4.79E+09", "4.96E+09", None), ("4.74E+09", "4.99E+09", "4.8 GHz"),
+                                                    ("4.79E+09", "5.05E+09", "5.0 GHz")])
 def test_check_band(low_hz, high_hz, stale):
     edges = (band.Edge(4.8, 0.28, 4.8), band.Edge(5.0, 0.45, 5.0))
     log = f"cal_core_hz 1 {low_hz}\ncal_core_hz 2 {high_hz}\n"
@@ -244,22 +244,60 @@ def test_settle_too_short_fails():
 
 # THE MODEL FROM A RUN FOLDER
 
-def test_read_model(tmp_path):
+def test_read_models(tmp_path):
     core_file(tmp_path / "cal_core_i_1.txt", 88.0, 88.3)
     core_file(tmp_path / "cal_core_q_1.txt", 92.0, 92.5)
-    detector_file(tmp_path / "cal_detector_1.txt", 1.0, 6.0)
-    calibrated = cal.read_model(tmp_path, tank_log(extra="cal_trip_mv 0.25\n"), 1)
+    core_file(tmp_path / "cal_core_i_2.txt", 87.0, 87.5)
+    core_file(tmp_path / "cal_core_q_2.txt", 93.0, 93.5)
+    detector_file(tmp_path / "cal_detector.txt", 1.0, 6.0)
+    log = tank_log(index=1) + tank_log(index=2, shift_hz=30e6, extra="cal_trip_mv 0.25\n")
+    first, second = cal.read_models(tmp_path, log, 2)
     # tank log: state 200 and 300 sit at d = 2 (f_i - f_q) / (f_i + f_q)
     d_i = 2 * (5.2 - 4.79) / 9.99
     d_q = 2 * (5.3 - 4.69) / 9.99
-    assert calibrated.core.tanks.slope_deg == pytest.approx(-4.0 / (d_i - d_q), rel=0.01)
-    assert calibrated.core.pins.slope_deg == pytest.approx(-4.2 / (d_i - d_q), rel=0.01)
-    skew = calibrated.core.pins.at(d_i) - calibrated.core.tanks.at(d_i)
+    assert first.core.tanks.slope_deg == pytest.approx(-4.0 / (d_i - d_q), rel=0.01)
+    assert first.core.pins.slope_deg == pytest.approx(-4.2 / (d_i - d_q), rel=0.01)
+    skew = first.core.pins.at(d_i) - first.core.tanks.at(d_i)
     assert skew == pytest.approx(0.3, abs=0.03)
-    assert calibrated.comparator.trip_mv == pytest.approx(0.25)
+    assert second.core.tanks.slope_deg == pytest.approx(-6.0 / (d_i - d_q), rel=0.02)
+    assert second.tanks.base.f_i_ghz == pytest.approx(5.03)
+    for calibrated in (first, second):
+        assert calibrated.comparator.trip_mv == pytest.approx(0.25)
+        assert calibrated.detector.offset_mv == pytest.approx(1.0, abs=0.05)
+        assert isinstance(model.calibrate(calibrated), model.Outcome)
+    with pytest.raises(cal.ReadingError, match="level 3"):
+        cal.read_models(tmp_path, log, 3)
 
-    assert calibrated.detector.offset_mv == pytest.approx(1.0, abs=0.05)
-    assert isinstance(model.calibrate(calibrated), model.Outcome)
+
+def line_model(offset_deg, slope_deg=-0.3):
+    """A model whose pin error is offset_deg + slope_deg (code - 32), with the tanks' detune
+    taken as linear in the code."""
+    base = model.Resonance(5.0, 5.0)
+    unit = 1e-4
+    bits = tuple(model.Resonance(5.0 * (1 - unit * (1 << bit) / 2), 5.0 * (1 + unit * (1 << bit) / 2)) for bit in (3, 4, 5))
+    mixed = model.Resonance(5.0 * (1 - unit * 7 / 2), 5.0 * (1 + unit * 8 / 2))
+    tanks = model.Tanks(base=base, bits=bits, mixed=mixed)
+    d_mid = tanks.detune(32)
+    k = slope_deg / (tanks.detune(33) - d_mid)
+    line = model.Line(k, offset_deg - k * d_mid)
+    core = model.Core(tanks=line, pins=line, unseen=model.Line(0.0, 0.0))
+    return model.Model(tanks, core, model.Detector(5.0, 0.0), model.Comparator(0.0))
+
+
+@pytest.mark.parametrize("low_offset, high_offset", [(2.1, -0.9), (-0.9, 2.1)])
+def test_calibrate_band_worst_of_edges(low_offset, high_offset):
+    low, high = line_model(low_offset), line_model(high_offset)
+    result = cal.calibrate_band((low, high))
+    assert [outcome.calibration.code for outcome in result.outcomes] == [
+        model.calibrate(low).calibration.code, model.calibrate(high).calibration.code]
+    assert result.err_before_deg == pytest.approx(2.1, abs=1e-6)
+    assert result.err_after_deg == pytest.approx(max(abs(o.err_after_deg) for o in result.outcomes))
+    # each code held at the other edge: 3 degrees apart, less what the search took
+    low_code, high_code = (outcome.calibration.code for outcome in result.outcomes)
+    assert result.held_other_deg[0] == pytest.approx(high.pin_error_deg(low_code))
+    assert result.held_other_deg[1] == pytest.approx(low.pin_error_deg(high_code))
+    assert result.err_held_other_deg == pytest.approx(max(abs(error) for error in result.held_other_deg))
+    assert result.err_held_other_deg > 2.5
 
 
 def test_trip_at_the_range_end_fails():

@@ -277,30 +277,30 @@ def test_cal_limit_missing_or_garbled_fails(tmp_path, rows):
 
 @pytest.mark.parametrize("pin_lag", [91.5, 88.2])
 def test_held_error_known(tmp_path, pin_lag):
-    path = core_file(tmp_path / "hold_24_cal.txt", tank_lag=93.0, pin_lag=pin_lag, stop=5e-9)
+    path = core_file(tmp_path / "hold_24_low.txt", tank_lag=93.0, pin_lag=pin_lag, stop=5e-9)
     assert modelcheck.held_error_deg(path) == pytest.approx(pin_lag - 90.0, abs=0.03)
 
 
 def test_held_errors_by_code(tmp_path):
-    core_file(tmp_path / "hold_24_cal.txt", 90.0, 91.0, stop=5e-9)
-    core_file(tmp_path / "hold_40_cal.txt", 90.0, 86.5, stop=5e-9)
-    held = plots.held_errors(tmp_path)
+    core_file(tmp_path / "hold_24_low.txt", 90.0, 91.0, stop=5e-9)
+    core_file(tmp_path / "hold_40_low.txt", 90.0, 86.5, stop=5e-9)
+    held = plots.held_errors(tmp_path, "low")
     assert list(held) == [24, 40]
     assert held[24] == pytest.approx(1.0, abs=0.03)
     assert held[40] == pytest.approx(-3.5, abs=0.03)
 
 
 def test_held_error_missing_or_short_fails(tmp_path):
-    core_file(tmp_path / "hold_24_cal.txt", 90.0, 91.0, stop=5e-9)
-    with pytest.raises(cal.ReadingError, match="hold_40_cal"):
-        plots.held_errors(tmp_path)
+    core_file(tmp_path / "hold_24_low.txt", 90.0, 91.0, stop=5e-9)
+    with pytest.raises(cal.ReadingError, match="hold_40_low"):
+        plots.held_errors(tmp_path, "low")
     with pytest.raises(cal.ReadingError, match="ends at"):
-        modelcheck.held_error_deg(core_file(tmp_path / "hold_40_cal.txt", 90.0, 91.0, stop=4e-9))
+        modelcheck.held_error_deg(core_file(tmp_path / "hold_40_low.txt", 90.0, 91.0, stop=4e-9))
 
 
 def test_agree_model_without_log_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="cal_blocks.log"):
-        plots.agree_model(tmp_path)
+        plots.agree_models(tmp_path)
 
 
 # WHOLE SCRIPT
@@ -314,12 +314,13 @@ def signoff_folder(root):
         (folder / "cells.spice").write_text(CELLS)
     agree = root / "spec" / "agree" / "tt"
     agree.mkdir(parents=True)
-    core_file(agree / "cal_core_i_1.txt", 88.0, 88.3)
-    core_file(agree / "cal_core_q_1.txt", 92.0, 92.5)
-    detector_file(agree / "cal_detector_1.txt", 1.0, 6.0)
-    (agree / "cal_blocks.log").write_text(tank_log(extra="cal_trip_mv 0.25\n"))
-    core_file(agree / "hold_24_cal.txt", 90.0, 91.0, stop=5e-9)
-    core_file(agree / "hold_40_cal.txt", 90.0, 86.5, stop=5e-9)
+    for index, label in enumerate(("low", "high"), 1):
+        core_file(agree / f"cal_core_i_{index}.txt", 88.0, 88.3)
+        core_file(agree / f"cal_core_q_{index}.txt", 92.0, 92.5)
+        core_file(agree / f"hold_24_{label}.txt", 90.0, 91.0, stop=5e-9)
+        core_file(agree / f"hold_40_{label}.txt", 90.0, 86.5 + index, stop=5e-9)
+    detector_file(agree / "cal_detector.txt", 1.0, 6.0)
+    (agree / "cal_blocks.log").write_text(tank_log(index=1) + tank_log(index=2, shift_hz=20e6, extra="cal_trip_mv 0.25\n"))
     (agree / "cells.spice").write_text(CELLS)
     return root
 
