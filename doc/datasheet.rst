@@ -10,7 +10,9 @@ All figures in this sheet are from ngspice simulations with the PDK's models, ru
 ``signoff run signoff/kokvane.toml`` in the CI run of commit 176d9be, unless a figure names
 another run. After that run the series MIMs cv and the fixed MIMs cf were re-sized (30.15 and 9.05
 um from 30 and 9.15), which moved the band by 1 to 10 MHz (under 0.2 %); the tuning figures and
-plot are of the re-sized core, and the rest of the sheet is of the core before it. The QVCO core
+plot are of the re-sized core, and so are the band edges (``make band`` on the tree of bc97da7)
+and the calibration figures (``signoff sim`` on commit 24ae5f0); the rest of the sheet is of the
+core before it. The QVCO core
 with both trim banks is simulated as extracted from its drawn layout (capacitance only); the
 buffers, detector, comparator and bias are schematic. The calibrated phase error comes from the
 error model, whose parameters are block simulations at the same corner and mismatch seed. Each
@@ -95,6 +97,11 @@ at 1.26 V, 1.575 V and 105 C.
      - 4.532, 5.005
      - 4.757, 5.274
      - tune bench, settled frequency, extracted core (``signoff sim`` on commit 84e22f0)
+   * - vtune of the band edges, 4.8 and 5.0 GHz at code 32 (V)
+     - 0.301, 0.436
+     - 0.288, 0.978
+     - 0.264, 0.456
+     - band_edges bench, settled frequency, extracted core (``make band`` on the tree of bc97da7)
    * - Output swing, peak differential, lowest point (mV)
      - 393
      - 421
@@ -134,12 +141,12 @@ at 1.26 V, 1.575 V and 105 C.
      - 0.191, 0.669
      - 0.231, 0.833
      - 0.121, 0.442
-     - codestep bench, extracted core (smallest missed at tt and fast, largest at tt and slow)
+     - codestep bench at vtune 0.6 V, extracted core (smallest missed at tt and fast, largest at tt and slow)
    * - Trim span over codes 0 to 63 (degrees)
      - 17.0
      - 20.7
      - 11.0
-     - codestep bench, extracted core
+     - codestep bench at vtune 0.6 V, extracted core
    * - Detector gain (mV a degree)
      - 5.77
      - 6.88
@@ -177,7 +184,9 @@ Phase error and calibration
 The phase error is the lag of Q behind I at the output pins, less 90 degrees. A higher code adds
 capacitance to tank I and takes it from tank Q, which lowers the phase error. The search sets
 each bit from the top, keeps it while comp is low, and holds round high until done, so that it
-ends on the code nearest quadrature.
+ends on the code nearest quadrature. Calibration runs where the link runs (integration notes):
+the figures below are at the tuning voltages of the band's two edges at each corner, with the
+search run at each edge, and each is the worse of the two edges.
 
 .. list-table::
    :header-rows: 1
@@ -188,48 +197,60 @@ ends on the code nearest quadrature.
      - fast
      - Source
    * - Phase error at code 32 before trim, worst and mean (degrees)
-     - 3.15, 1.01
-     - 3.74, 1.10
-     - 2.54, 0.80
+     - 3.85, 1.51
+     - 3.95, 1.31
+     - 3.15, 1.14
      - cal bench, model
    * - Phase error after calibration, worst and mean (degrees)
-     - 1.23, 0.36
-     - 1.40, 0.37
-     - 1.07, 0.32
-     - cal bench, model (limit 1.5), at vtune 0.6 V only; seen to exceed 1.5 inside the band
+     - 1.18, 0.37
+     - 1.67, 0.45
+     - 1.00, 0.34
+     - cal bench, model (limit 1.5, missed at slow in one seed)
+   * - Code found at one band edge and held at the other, worst and mean (degrees)
+     - 4.22, 1.63
+     - 3.14, 1.19
+     - 2.14, 0.78
+     - cal bench, model, stated
    * - Calibration time, enable to done (us)
      - 0.76
      - 0.76
-     - 0.76
+     - 0.76 (1.52 in one seed)
      - cal bench, sar_cal's clock counts at 100 MHz
-   * - Final codes
-     - 20 to 39
-     - 22 to 37
-     - 19 to 41
+   * - Final codes at the 4.8 and 5.0 GHz edges
+     - 8 to 45, 20 to 39
+     - 19 to 39, 22 to 38
+     - 0 to 52, 9 to 45
      - cal bench, model
+   * - Mean step at the 4.8 and 5.0 GHz edges (degree a code)
+     - 0.19 to 0.22, 0.26 to 0.31
+     - 0.28 to 0.35, 0.36 to 0.44
+     - 0.12 to 0.14, 0.16 to 0.18
+     - cal bench, model, codes 24 to 40
 
-With the model's code held on the whole circuit (extracted core, five seeds at tt) the phase
-error at the pins read 0.08 to 0.67 degree (codecheck bench). The model's slope between codes 24
-and 40 read -0.310 degree a code against the transistors' -0.294, 5.7 % apart (agree bench, tt).
-What is left after calibration comes mostly from the detector's offset (1.16 mV sigma over 10
-seeds at tt, about 0.2 degree, and 1.3 to 1.8 mV over the 40 seeds of each corner) and from the shift of the pins' zero crossings that the detector,
-which mixes their fundamentals, does not see (up to 0.57 degree in one seed at slow).
-
-The cal and codecheck benches calibrate and hold the code at vtune 0.6 V alone, which at tt and
-fast puts the output above the band of 4.8 to 5.0 GHz (tuning plot above). Their figures hold
-there only. In whole-circuit runs of one mismatch sample, outside the project's benches, a code
-found at vtune 0.6 V was seen to leave more than 1.5 degrees once vtune moved the output into
-the band, so phase_error_calibrated and phase_error_model_code stand in ``signoff/pending``.
+At slow, seed 15 reads 1.67 degrees at the 4.8 GHz edge: its detector offset, -0.94 degree, and
+the carry into bit 3, 0.79 degree in its model there, leave the search one code short of
+quadrature. At fast, seed 25's search at the 4.8 GHz edge ends at code 0 twice and leaves done
+low: the bank's span there, 7.4 to 8.7 degrees, keeps too little margin beyond that seed's
+pre-trim error of 3.15 degrees and its detector offset. Both stand in ``signoff/pending``. With
+each edge's code held on the whole circuit at that edge (extracted core, five seeds at tt) the
+phase error at the pins read 0.10 to 0.77 degree (codecheck bench). The model's slope between
+codes 24 and 40 read -0.201 degree a code at the 4.8 GHz edge and -0.276 at the 5.0 GHz edge,
+against the transistors' -0.236 at both, 14.6 and 17.3 % apart (agree bench, tt, limit 20 %).
+What is left after calibration comes mostly from the detector's offset (1.14 mV sigma over 10
+seeds at tt, about 0.2 degree, and 1.3 to 1.8 mV over the 40 seeds of each corner), from the
+carries into bit 3, and from the shift of the pins' zero crossings that the detector, which
+mixes their fundamentals, does not see.
 
 .. image:: phase_vs_code.png
 
-Output phase error against code at tt without mismatch: the model (agree bench's block runs) and
-the whole circuit at codes 24 and 40 (agree bench, extracted core, CI run of 176d9be).
+Output phase error against code at tt without mismatch, at the 4.8 and 5.0 GHz edges: the model
+(agree bench's block runs) and the whole circuit at codes 24 and 40 (agree bench, extracted core,
+``signoff sim`` on commit 24ae5f0).
 
 .. image:: cal_histogram.png
 
-Phase error over the 40 seeds of each corner, before trim at code 32 and at the search's code
-(cal bench, model, CI run of 176d9be).
+Phase error over the 40 seeds of each corner, worse band edge, before trim at code 32 and at the
+search's code (cal bench, model, ``signoff sim`` on commit 24ae5f0).
 
 With the code held at 32, the phase error at the pins moves by 0.16 degree at most between vtune
 0.1 and 1.1 V (-0.24 to -0.39 degree at tt, -0.31 to -0.46 at slow, -0.19 to -0.32 at fast,
@@ -270,10 +291,15 @@ Integration notes
   ramp bench run over ramps of 1 to 25 ns (design notes, Supply ramp).
 - The coils are not part of the IP. Each tank pair takes a 2.0 nH differential coil with its
   centre tap on vddo, placed as close to the pins as the floor plan allows.
-- Calibration runs at vtune 0.6 V. At code 32 and without mismatch, the phase error moves by up
-  to 0.16 degree over vtune and by 0.17 degree between the corners (above). Under mismatch, a
-  code held while vtune or temperature moves was seen to leave more than 1.5 degrees, in
-  whole-circuit runs outside the project's benches (Phase error and calibration).
+- Calibrate where the link runs. sar_cal searches from en, so vtune must already sit at the value
+  that puts the output at the link's frequency when en rises: once the loop has locked,
+  hold the loop filter (charge pump off), take en low and high again, and close the loop after
+  done; or drive vtune from a preset. The calibrated figures hold at the band's edges with the
+  search run there (Phase error and calibration). Under mismatch a code found at one edge and held
+  at the other reads up to 4.2 degrees, so calibrate again when the operating frequency moves
+  across the band. At code 32 and without mismatch the phase error moves by up to 0.16 degree
+  over vtune and by 0.17 degree between the corners (above). How the calibrated error drifts with
+  temperature was not simulated.
 - sar_cal (rtl/sar_cal.sv) runs from the 100 MHz calibration clock. It waits 16 clocks after en,
   then decides one bit every 10 clocks, and raises done 76 clocks after en. A result of 0 or 63
   restarts the search once, and done stays low if it repeats.

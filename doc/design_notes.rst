@@ -755,7 +755,9 @@ Error model and calibration
 ---------------------------
 
 The model (kokvane/model.py) takes every parameter from block runs at the same corner and seed,
-all in one ngspice run (benches/cal.inc) that expands the whole top first:
+all in one ngspice run (benches/cal.inc) that expands the whole top first. The tanks and the core
+are read at the tuning voltage of each band edge at the corner, one model an edge (item
+Calibration inside the band below); the detector and the comparator are read once:
 
 - The tanks' small-signal resonances with the bias current at 1 uA (tank readings item below), at
   code 0, bits 3 to 5 alone, the bank's mixed row (code 7 with round high, split by unit count),
@@ -766,13 +768,16 @@ all in one ngspice run (benches/cal.inc) that expands the whole top first:
   kick so the tanks begin near their final swing. Their phase errors at the tanks and at the pins
   give K (degrees per unit of relative detune d), the cores' own offset at zero detune, the pins'
   line and the shift of the pins' crossings that the detector cannot see.
-- The detector with the core and buffers off, its pins driven by sines at the core's own swing
-  and frequency, with Q lagging by 90 and then 92 degrees, which gives its gain and offset.
+- The detector with the core and buffers off, its pins driven by sines at the swing and frequency
+  of the core at the 4.8 GHz edge, with Q lagging by 90 and then 92 degrees, which gives its gain
+  and offset.
 - The comparator's trip level, by bisection with det_p and det_n held through 10 Ohm.
 
-The search is sar_cal's own, with round high until done, and the 0/63 restart. The cal bench
-prints err_before_deg at code 32 and err_after_deg at the search's code, both magnitudes of the
-signed errors, and t_cal_us from the logic's clock counts (76 clocks, 0.76 us, with no restart).
+The search is sar_cal's own, with round high until done, and the 0/63 restart, run on each edge's
+model. The cal bench prints, at each edge and as the worse of the two, err_before_deg at code 32
+and err_after_deg at the search's code, both magnitudes of the signed errors, err_held_other_deg
+with each edge's code held at the other edge, and t_cal_us from the logic's clock counts (76
+clocks, 0.76 us, with no restart).
 
 Buffer skew moves with the detune
    The first model added a constant skew from the tanks to the pins. In the nominal run at tt
@@ -859,12 +864,70 @@ Calibrated error after the merge change and the shared tail gate
      1.404 at slow and 1.071 at fast (first 15 seeds each), seed 15 the worst at each corner. This
      is the design now. The CI run of commit 176d9be read the same figures over all 40 seeds at
      each corner, seed 15 the worst at each, with means of 0.36, 0.37 and 0.32 degree; the row is
-     met with 0.096 degree to spare at slow. The detector's offset over the 40 seeds had a sigma of
+     met at vtune 0.6 V with 0.096 degree to spare at slow (inside the band it is not: item
+     Calibration inside the band). The detector's offset over the 40 seeds had a sigma of
      1.60, 1.78 and 1.31 mV at tt, slow and fast, and the unseen crossing shift reached 0.50, 0.57
      and 0.42 degree (seed 24 at each corner).
    - The bit-sized unit MIMs of the code-step item's attempt 3, with the shared gate, read 1.111 at
      tt, 1.201 at slow (40 seeds) and 0.961 at fast (first 22 seeds), since every carry is then one
      step. They were not kept, because iq_imbalance at slow misses with them (0.658 dB).
+
+Calibration inside the band (R38)
+   The calibrated rows bind over the band of 4.8 to 5.0 GHz, and the cal, codecheck and agree
+   benches calibrated and held the code at vtune 0.6 V, where the core runs read 5.08 to 5.10 GHz
+   at tt and 5.15 to 5.17 at fast, above the band. Below 0.6 V the varactors' C-V curve is steep,
+   so their mismatch detunes the tanks differently there, and the model's mean step falls: 0.19
+   to 0.22 degree a code at the 4.8 GHz edge and 0.26 to 0.31 at the 5.0 GHz edge at tt, against
+   0.29 to 0.35 at 0.6 V (40 seeds).
+
+   Band edges. The band_edges bench (benches/band_edges.sp with benches/band_search.inc) takes the
+   tune bench's settled reading at code 32 and finds each edge's vtune by regula falsi with the
+   Illinois step, to within 0.5 MHz, and ``make band`` writes benches/band_edges.toml. On the tree
+   of bc97da7 (``signoff sim``, 9 to 11 readings a corner of about 2.5 minutes each) the edges
+   are at 0.3009 and 0.4355 V at tt, 0.2883 and 0.9779 V at slow and 0.2639 and 0.4562 V at fast.
+   One bracket reading at slow (0.25 V) moved by 0.56 MHz between its two runs and failed the
+   settled check; the generator takes an edge only from a settled reading of its own, and both
+   were. The table has to be made again after any change that moves the tuning. The cal bench's
+   core runs, read 3 to 4.5 ns after the kick, sat 29 MHz below to 6 MHz above the edges over 40
+   seeds at each corner, so a run more than 45 MHz off fails as a stale table.
+
+   The miss shown (commit 4325548). The model was built at vtune 0.6 V and at both edges, the
+   search ran at 0.6 V, and its code was read at the edges: phase_error_calibrated 2.910 degrees
+   at tt (seed 17), 2.168 at slow (seed 34) and 2.238 at fast (seed 17), with 10, 3 and 4 of the
+   40 seeds over 1.5. Held on the whole circuit at both edges, the same codes read 0.999 to 1.562
+   degrees over codecheck's five seeds at tt, within its 2.0. Read at each of the three levels,
+   the detector's offset moved by 0.11 mV at most and its gain by under 6 %, so the bench now
+   reads it once.
+
+   Attempt 1 in the band: calibrate where the link runs (commit 24ae5f0). The search runs on each
+   edge's model and each row takes the worse edge. ``signoff sim`` of the cal bench on that commit
+   read 1.176 degrees at tt, 1.674 at slow and 1.003 at fast (seed 15 the worst at each; means
+   0.37, 0.45 and 0.34), so the row misses at slow in one seed. That seed's detector offset is
+   -0.94 degree and its unseen crossing shift 0.23 degree, and at the slow 4.8 GHz edge the search
+   stops at code 23, before the carry into bit 3, which is 0.79 degree in its model there, 2.6
+   mean steps (code-step item under Drawing the core). The carry and the offset set the worst
+   seed at 0.6 V as well (items above). At fast, seed 25's search at the 4.8 GHz edge ended at
+   code 0 twice and left done low, in 1.52 us: 63 steps of 0.118 to 0.137 degree span 7.4 to 8.7
+   degrees there, and the pre-trim error of that seed reached 3.15 degrees, so the detector's
+   offset put the point the search aims at past the bank's end. The bank hangs on the varactor
+   side of the series MIMs, and its share of the tank falls where the varactors are inverted.
+   A code found at one edge and held at the other read up to 4.22 degrees at tt, 3.14 at slow and
+   2.14 at fast (phase_error_held_across_band, stated). codecheck read 0.103 to 0.765 degree at tt
+   with each edge's code held at that edge.
+
+   Model against transistors at the edges. agree read 14.6 % at the 4.8 GHz edge and 17.3 % at
+   the 5.0 GHz edge (model -0.201 and -0.276 degree a code, transistors -0.2356 and -0.2355),
+   against 5.7 % at 0.6 V, within the row's 20 %. The transistors' slope did not move between the
+   edges while the model's moved by 37 %. The model reads the tanks small-signal with the bias at
+   1 uA, where each varactor sits at its DC point, while in the oscillating core they swing across
+   their C-V curve; whether that is the cause was not looked into. With the planted fault the same
+   bench read 63.9 % at the 5.0 GHz edge (signoff sim on the tree of 24ae5f0 with the patch).
+
+   Not moved: the decision, codestep and pretrim benches still run at vtune 0.6 V, and their
+   figures at the band edges were not run. What is left for the row is the carry into bit 3 and
+   the detector's offset (code_step_max and detector_offset, both pending after three attempts;
+   bit-sized unit MIMs, which even the carries, read 1.201 degrees at slow at 0.6 V), and bank range
+   at the low edge at fast, which the bank's place behind the series MIMs limits.
 
 Planted fault against model_agreement (R34)
    A slip that the model's benches and the transistors' slope see alike moves both slopes and
@@ -913,17 +976,6 @@ Supply ramp
    holds ramps of 20 and 25 ns at vtune 0.1, 0.6 and 1.1 V at every corner (1.186, 1.183 and 1.190
    V at tt, slow and fast). The bench's six runs take about 50 s a corner. The circuit was not
    changed.
-
-Calibrated code inside the band (open)
-   The cal, codecheck and agree benches calibrate and hold the code at vtune 0.6 V, where the
-   output runs above the band at tt and fast (about 5.11 and 5.18 GHz on the tuning plot). In
-   whole-circuit runs of one mismatch sample outside the project's benches, the code that was best
-   at vtune 0.6 V was seen to leave 1.6 to 2.7 degrees at tuning voltages of 0.3 to 0.4 V, inside
-   the band. We have not repeated those runs. Below 0.6 V the varactors' C-V curve is steep, so
-   their mismatch detunes the tanks more, while a code step weighs less. The README and the
-   datasheet now say that the calibrated figures hold at vtune 0.6 V only, and
-   phase_error_calibrated and phase_error_model_code stand in signoff/pending until calibration and
-   its benches run inside the band.
 
 Tuning read before the core settled (R37)
    The tune bench read the frequency 9 to 14 ns after enable, while the bases, the coupling gates
@@ -1087,3 +1139,12 @@ Run table with the model's benches (R33)
    The CI run of commit beece71, with the ramp bench added (three runs of 54 to 60 s), took
    1,677 s of wall time on a clean clone with an empty HOME, of which the spec check of
    signoff/kokvane.toml took 1,523 s, against the 30 minutes of the budget.
+
+   The CI run of commit bc97da7, with the tune bench's 27 ns runs, took 1,682 s. The search at
+   both band edges (Calibration inside the band) reads the tanks and the core twice a sample:
+   in ``signoff sim`` of the cal bench on commit 24ae5f0, six runs at a time, a sample took 72.9
+   s on average (98.5 s the longest), against 44.6 s in the CI run of 176d9be, and codecheck and
+   agree each run four hold decks instead of two. From those times the whole of .ci/run should
+   take about 33 to 36 minutes on this machine, over the 30 minutes of the budget; the landing's
+   CI run gives the measured figure. The detector is read once a sample, not at each edge, which
+   saves about 10 s a sample.

@@ -31,17 +31,18 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Unit of two minimum cap_cmim in series, one extra unit on bank Q switched by round
        during the search.
      - Logic bench cases with fractional quadrature codes in both directions: pass. cal bench,
-       40 seeds at every corner (CI run of 176d9be): worst calibrated error 1.23, 1.40 and 1.07
-       degrees at tt, slow and fast, met.
+       40 seeds at every corner and both band edges (signoff sim of 24ae5f0): worst calibrated
+       error 1.176, 1.674 and 1.003 degrees at tt, slow and fast; slow missed at the carry into
+       bit 3 (R38), pending.
    * - R3
      - The model's K needs the large-signal coupling ratio, which a bias-point bench does not give.
      - model agreement
      - m from a describing function or a short core transient with a capacitor detune, never
        from the code-step slope.
      - K comes from two core transients at code 32 with a 2 fF bench capacitor on tank I and then
-       on tank Q, never from a code step. agree (CI run of 176d9be): model -0.310, transistors
-       -0.294 degree a code, 5.7 %, met; codecheck, 5 seeds at tt: 0.08 to 0.67 degree, met.
-       Closed.
+       on tank Q, never from a code step. agree at the band edges (signoff sim of 24ae5f0): 14.6
+       and 17.3 %, met (5.7 % at vtune 0.6 V in the CI run of 176d9be); codecheck, 5 seeds at tt:
+       0.10 to 0.77 degree, met. Closed.
    * - R4
      - A silent, symmetric transient starts from round-off and may pick either sequence, which
        flips the detector's sign.
@@ -148,7 +149,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Buffer outputs AC-coupled to the pins.
      - buffer bench (10 seeds) 0.259 degree, met; pretrim bench (8 seeds, whole circuit, extracted core)
        0.597 degree against 0.3 (seed 2), pending (CI run of 176d9be), after three recorded attempts. The model carries the shift per seed
-       (a line in the detune from its two core transients), and the calibrated error is met with it.
+       (a line in the detune from its two core transients), and the calibrated error includes it (missed at slow, R38).
    * - R19
      - The code step was 0.28 to 0.56 degree at the outputs with an unexplained code-dependent skew.
      - quantisation, model agreement
@@ -218,9 +219,10 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Detector offset sigma about 1.9 mV against 0.75 mV.
      - calibrated error
      - Sizing cannot reach it without losing the gain row; a chopped search is the remaining fix, not built.
-     - row detector_offset from the cal bench's detector run, 10 seeds at tt: 1.16 mV sigma after the
-       switches were doubled in area (1.73 before), pending after three recorded attempts; the
-       calibrated error, which carries it per seed, is met at every corner (CI run of 176d9be).
+     - row detector_offset from the cal bench's detector run, 10 seeds at tt: 1.142 mV sigma after
+       the switches were doubled in area (1.73 before), pending after three recorded attempts
+       (signoff sim of 24ae5f0); the calibrated error, which carries it per seed, misses at slow
+       (R38).
    * - R31
      - Printing only the lowest loop gain let a 6 at one end pass, and the window is a product of spreads.
      - startup_loop_gain
@@ -244,10 +246,10 @@ whose cover is not built yet stands in ``signoff/pending``.
      - planted fault
      - Planted diff_switch_off: the differential switches of bits 3 to 5 gated by vss, in the
        schematic and the layout alike. The model reads the cells' lower small-signal contrast, and
-       the transistors' slope falls further.
-     - signoff's faults check (CI run of 176d9be): agree on the patched, re-extracted core read 31.0 % at
-       tt, the model -0.188 degree a code against the transistors' -0.144, so model_agreement
-       fails. Without the slip 5.7 %.
+       the two slopes fall by different amounts.
+     - agree on the patched, re-extracted core at the band edges (signoff sim on the tree of
+       24ae5f0 with the patch): 63.9 % at tt, the model -0.168 degree a code against the
+       transistors' -0.102 at the 5.0 GHz edge, so model_agreement fails. Without the slip 17.3 %.
    * - R35
      - Lowering the bases raises Vce by the same amount.
      - vce_peak
@@ -265,3 +267,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - tuning_high
      - Settled reading from 15 ns, 0.5 MHz check; cv 30.15 um, cf 9.05 um.
      - tune bench, signoff sim of 84e22f0: 5.005 GHz at slow, met.
+   * - R38
+     - Calibration at vtune 0.6 V, above the band; the code held in band left 2.9 degrees.
+     - phase_error_calibrated
+     - Search at each band edge's vtune.
+     - cal bench, signoff sim of 24ae5f0: 1.674 degrees at slow, pending.

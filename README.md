@@ -37,13 +37,19 @@ the ramp bench, gave the same worst figure for every row of the table and the fi
 supply_ramp_stress (1,677 s of wall time, SIGNOFF OPEN and SIGNOFF PASS again). The tuning rows are
 newer: the tune bench now reads the settled frequency, and cv and cf were re-sized to 30.15 and 9.05
 um (from 30 and 9.15) to re-centre the band on it. Their figures are from `signoff sim` of the tune
-bench at each corner on commit 84e22f0; the other rows' figures are from the core before that
-re-size, which moved the band by 1 to 10 MHz (under 0.2 %). The QVCO core with both trim banks is
+bench at each corner on commit 84e22f0. The calibration rows are newer still: the cal, codecheck
+and agree benches now build the model and run the search at the tuning voltages of the band's
+two edges at each corner (benches/band_edges.toml, written by `make band`), and their figures
+(phase_error_calibrated, phase_error_model_code, model_agreement, detector_offset and the cal
+bench's stretch rows) are from `signoff sim` of those benches on commit 24ae5f0. The other rows'
+figures are from the core before the re-size, which moved the band by 1 to 10 MHz (under 0.2 %).
+The QVCO core with both trim banks is
 simulated as extracted from its drawn layout (capacitance only, with its parallel devices merged,
 plus an estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and coils are
 schematic. signoff labels every row "on the schematic" for that reason. Each figure is the worst
 over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes 0, 32 and 63 where the
-bank matters, and the worst seed where a row has samples. The margin is the worst corner's distance
+bank matters, the band's two edges for the calibration rows, and the worst seed where a row has
+samples. The margin is the worst corner's distance
 to the limit, negative where it is missed. Rows that miss are listed, with their reasons, in
 `signoff/pending`.
 
@@ -51,9 +57,9 @@ to the limit, negative where it is missed. Rows that miss are listed, with their
 |---|---|---|---|---|---|---|---|---|
 | tuning_low | tune.f_vlo_ghz, settled | at most 4.8 GHz | 4.629 | 4.532 | 4.757 | extracted core | 0.043 GHz | met |
 | tuning_high | tune.f_vhi_ghz, settled | at least 5.0 GHz | 5.133 | 5.005 | 5.274 | extracted core | 0.005 GHz | met |
-| phase_error_calibrated | cal.err_after_deg, worst of 40 seeds | at most 1.5 deg | 1.233 | 1.404 | 1.071 | model, parameters from the extracted core | 0.096 deg | met at vtune 0.6 V only, which is above the band at tt and fast, and seen to fail inside the band, pending |
-| phase_error_model_code | codecheck.err_deg, worst of 5 seeds | at most 2.0 deg | 0.670 | | | extracted core | 1.33 deg | met at vtune 0.6 V only, which is above the band at tt, and seen to fail inside the band, pending |
-| model_agreement | agree.slope_err_pct | at most 20 % | 5.69 | | | model against extracted core | 14.3 % | met |
+| phase_error_calibrated | cal.err_after_deg, worst of 40 seeds and of both band edges | at most 1.5 deg | 1.176 | 1.674 | 1.003 | model, parameters from the extracted core | -0.174 deg | missed at slow (seed 15, 4.8 GHz edge), pending |
+| phase_error_model_code | codecheck.err_deg, worst of 5 seeds and of both band edges | at most 2.0 deg | 0.765 | | | extracted core | 1.24 deg | met |
+| model_agreement | agree.slope_err_pct, worse band edge | at most 20 % | 17.34 | | | model against extracted core | 2.7 % | met (14.6 % at the 4.8 GHz edge) |
 | output_swing | outputs.swing_min_mv | at least 300 mV | 392.7 | 421.0 | 389.0 | extracted core | 89 mV | met |
 | iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.249 | 0.441 | 0.197 | extracted core | 0.059 dB | met |
 | vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.255 | 1.276 | 1.216 | extracted core | 0.224 V | met |
@@ -76,10 +82,11 @@ to the limit, negative where it is missed. Rows that miss are listed, with their
 | buffer_stability | stability.g_min_ms | at least 0.1 mS | 1.163 | 0.886 | 1.311 | schematic | 0.79 mS | met |
 | buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.259 | | | schematic | 0.041 deg | met |
 | crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.597 | | | extracted core | -0.297 deg | missed, pending |
-| detector_offset | cal.det_offset_mv, sigma of 10 seeds | at most 0.75 mV | 1.16 | | | schematic (core idle) | -0.41 mV | missed, pending |
+| detector_offset | cal.det_offset_mv, sigma of 10 seeds | at most 0.75 mV | 1.142 | | | schematic (core idle) | -0.39 mV | missed, pending |
 | phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.71 | -107.37 | -107.89 | extracted core | -0.63 dB | missed, gates nothing |
-| calibration_time (stretch) | cal.t_cal_us, 40 seeds | at most 2 us | 0.76 | 0.76 | 0.76 | model of sar_cal | 1.24 us | met |
-| phase_error_before_trim (stretch) | cal.err_before_deg, 40 seeds | stated | 3.15 | 3.74 | 2.54 | model | | stated |
+| calibration_time (stretch) | cal.t_cal_us, 40 seeds | at most 2 us | 0.76 | 0.76 | 1.52 | model of sar_cal | 0.48 us | met; 1.52 us where fast seed 25 restarts and ends with done low, pending |
+| phase_error_before_trim (stretch) | cal.err_before_deg, 40 seeds, worse band edge | stated | 3.85 | 3.95 | 3.15 | model | | stated |
+| phase_error_held_across_band (stretch) | cal.err_held_other_deg, 40 seeds | stated | 4.22 | 3.14 | 2.14 | model | | stated: a code found at one band edge, held at the other |
 | phase_error_pretrim (stretch) | pretrim.out_err_abs_deg, 8 seeds | stated | 1.81 | | | extracted core | | stated |
 | planted faults | faults | each caught | | | | | | 3 of 3 caught: strobe_not_reset fails logic_reset, assist_pair_oversized fails buffer_stability, diff_switch_off fails model_agreement; qvco_core's dropped_gate_via fails its lvs |
 
@@ -138,6 +145,12 @@ build/flow):
 
     make reset
     make flow
+
+Find the tuning voltages of the band's edges at tt, slow and fast, which the cal, codecheck and
+agree benches read from benches/band_edges.toml (outside CI, about 25 minutes on three cores; run
+it again after any change that moves the tuning):
+
+    make band
 
 Run each block's shortest bench at the specification's corner crossings, outside CI (results in
 build/crossings/summary.txt):
