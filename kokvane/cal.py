@@ -203,7 +203,7 @@ def read_models(folder, log, count):
 
 
 def block_deck(root, levels):
-    """The block benches with the tanks, the core and the detector read at each tuning voltage."""
+    """The block benches with the tanks and the core read at each tuning voltage."""
     if not levels:
         raise ReadingError("the block benches need at least one tuning voltage")
     listed = " ".join(f"{level:.4f}" for level in levels)
