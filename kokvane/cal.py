@@ -241,9 +241,9 @@ def print_parameters(models):
 
 # THE BAND
 
-def check_band(log, edges, first_index):
+def check_band(log, edges):
     """Each edge's core run must oscillate near the edge's frequency, or the table of edges is stale."""
-    for index, edge in enumerate(edges, first_index):
+    for index, edge in enumerate(edges, 1):
         read = core_frequency_ghz(log, index)
         if abs(read - edge.target_ghz) * 1e3 > BAND_CHECK_MHZ:
             raise ReadingError(f"the core ran at {read:.4f} GHz at vtune {edge.vtune_v} V, more than {BAND_CHECK_MHZ} MHz "
@@ -271,6 +271,14 @@ class BandOutcome:
         return max(abs(error) for error in self.held_other_deg)
 
 
+def band_models(run):
+    """The band's edges at this corner and the model at each, from one run of the block benches."""
+    edges = band.edges_at(run.corner)
+    log = simulate_blocks(run, tuple(edge.vtune_v for edge in edges))
+    check_band(log, edges)
+    return edges, read_models(run.folder, log, len(edges))
+
+
 def calibrate_band(models):
     low, high = models
     outcomes = (model.calibrate(low), model.calibrate(high))
@@ -282,10 +290,7 @@ def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m kokvane.cal").parse_args(argv)
     try:
         run = blocks.Run()
-        edges = band.edges_at(run.corner)
-        log = simulate_blocks(run, tuple(edge.vtune_v for edge in edges))
-        check_band(log, edges, 1)
-        models = read_models(run.folder, log, len(edges))
+        _, models = band_models(run)
         result = calibrate_band(models)
     except (blocks.SimulationError, band.BandError, ReadingError, model.ModelError) as error:
         print(f"kokvane.cal: {error}", file=sys.stderr)

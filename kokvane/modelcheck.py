@@ -29,17 +29,9 @@ def slope_error_pct(model_slope, transistor_slope):
     return abs(100 * (model_slope / transistor_slope - 1))
 
 
-def band_models(run):
-    """The band's edges at this corner and the model at each, from one run of the block benches."""
-    edges = band.edges_at(run.corner)
-    log = cal.simulate_blocks(run, tuple(edge.vtune_v for edge in edges))
-    cal.check_band(log, edges, 1)
-    return edges, cal.read_models(run.folder, log, len(edges))
-
-
 def code_check(run):
     """At each band edge, the code from the model's search there, held on the whole circuit."""
-    edges, models = band_models(run)
+    edges, models = cal.band_models(run)
     figures = {}
     for label, edge, calibrated in zip(band.LABELS, edges, models):
         outcome = model.calibrate(calibrated)
@@ -52,7 +44,7 @@ def code_check(run):
 
 def slope_check(run, codes=SLOPE_CODES):
     """At each band edge, the model's slope between the codes against the whole circuit's."""
-    edges, models = band_models(run)
+    edges, models = cal.band_models(run)
     low, high = codes
     figures, errors = {}, []
     for label, edge, calibrated in zip(band.LABELS, edges, models):

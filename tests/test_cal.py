@@ -95,10 +95,10 @@ def test_check_band(low_hz, high_hz, stale):
     edges = (band.Edge(4.8, 0.28, 4.8), band.Edge(5.0, 0.45, 5.0))
     log = f"cal_core_hz 1 {low_hz}\ncal_core_hz 2 {high_hz}\n"
     if stale is None:
-        assert cal.check_band(log, edges, 1)
+        assert cal.check_band(log, edges)
     else:
         with pytest.raises(cal.ReadingError, match=stale):
-            cal.check_band(log, edges, 1)
+            cal.check_band(log, edges)
 
 
 def test_logged_value():
