@@ -51,9 +51,10 @@ pending:
 test: pytest signoff pending
 
 # GENERATED BENCH FILES
-# The stress window runs from enable to the end of the outputs bench's transient.
+# The stress window runs from 1 ns, where the outputs bench enables and the ramp bench starts its
+# ramps, to 120 ns, past the end of the ramp bench's longest start run; each run is read to its end.
 lvstress:
-	python3 -m kokvane.lvstress --start 1n --stop 32n
+	python3 -m kokvane.lvstress --start 1n --stop 120n
 
 # BAND EDGES
 # The tuning voltages of the band's edges at tt, slow and fast, from the band_edges bench on the

@@ -177,7 +177,7 @@ def generate(root, folder, start, stop):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m kokvane.lvstress")
     parser.add_argument("--start", required=True, help="start of the stress window, as ngspice writes a time (1n)")
-    parser.add_argument("--stop", required=True, help="end of the stress window, within the bench's transient")
+    parser.add_argument("--stop", required=True, help="end of the stress window; a run that ends sooner is read to its end")
     parser.add_argument("--root", default=".", help="project root")
     arguments = parser.parse_args(argv)
     try:

@@ -193,6 +193,36 @@ def test_supply_ramp_missing_source_fails(tmp_path):
         run("supply_ramp.sp", tmp_path, {"v_round round": "", "r_round round": ""})
 
 
+# START TIME AFTER THE RAMP
+
+@pytest.mark.parametrize("vdd, vddo, rise, wait, en_at", [
+    # vddo enters its range later (1.425/1.5 against 1.14/1.26 of the ramp): 1 + 19 + 15 ns
+    (1.26, 1.5, 20, 15, 35.0e-9),
+    # vdd enters later (1.14/1.2 against 1.425/1.575): 1 + 19 + 15 ns
+    (1.2, 1.575, 20, 15, 35.0e-9),
+    # both at their lower ends: in range only at the ramp's end, 1 + 10 + 4 ns
+    (1.14, 1.425, 10, 4, 15.0e-9),
+    # both high: 1 + 20*1.14/1.26 + 50 ns
+    (1.26, 1.575, 20, 50, (51 + 20 * 1.14 / 1.26) * 1e-9),
+])
+def test_start_time_after_later_supply(tmp_path, vdd, vddo, rise, wait, en_at):
+    replace = {"v_vdd vdd": f"v_vdd vdd 0 {vdd}", "v_vddo vddo": f"v_vddo vddo 0 {vddo}",
+               "set rise": f"set rise = {rise}", "set wait_ns": f"set wait_ns = {wait}"}
+    values = run("start_time.sp", tmp_path, replace)
+    assert figure(values, "en_at") == pytest.approx(en_at, rel=1e-6)
+
+
+@pytest.mark.parametrize("vdd, vddo", [(1.1, 1.5), (1.2, 1.4)])
+def test_start_time_supply_below_range_fails(tmp_path, vdd, vddo):
+    with pytest.raises(SpiceFailure):
+        run("start_time.sp", tmp_path, {"v_vdd vdd": f"v_vdd vdd 0 {vdd}", "v_vddo vddo": f"v_vddo vddo 0 {vddo}"})
+
+
+def test_start_time_missing_supply_fails(tmp_path):
+    with pytest.raises(SpiceFailure):
+        run("start_time.sp", tmp_path, {"v_vddo vddo": "", "r_vddo vddo": ""})
+
+
 # SETTLED FREQUENCY
 
 @pytest.mark.parametrize("early, late", [(5.0, 5.0003), (5.0003, 5.0), (5.0, 4.9996), (4.9996, 5.0)])

@@ -158,6 +158,23 @@ def test_window_from_arguments(tmp_path):
     assert figure(values, "vce_peak_v") == pytest.approx(0.0, abs=1e-6)
 
 
+def test_run_shorter_than_window_read_to_its_end(tmp_path):
+    """The ramp bench's 32 ns runs take the window of its longer start runs: a run that ends before
+    the window's stop is read from the start to the run's end."""
+    project = small_project(tmp_path / "project")
+    lvstress.generate(project, project / "benches", "20n", "120n")
+    # 1.1 V inside the window on out_p, 2 V before it on mid; the run ends at 40 ns
+    driven = {"out_p": triangle(1.1, 35e-9), "xdut.mid": triangle(2.0, 10e-9)}
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    write_sources(run_folder / "sources.inc", saved_nodes(project / "benches"), driven)
+    replace = {".include ../../benches/lv_measure.inc": f".include {project}/benches/lv_measure.inc",
+               ".include ../../benches/hbt_measure.inc": f".include {project}/benches/hbt_measure.inc",
+               "tran 10p": "tran 10p 40n 0 10p"}
+    values = run("stress.sp", run_folder, replace=replace)
+    assert figure(values, "lv_vmax_v") == pytest.approx(1.1, abs=2e-3)
+
+
 @pytest.mark.parametrize("start, stop", [("30n", "20n"), ("1x", "3n"), ("", "3n")])
 def test_bad_window_fails(tmp_path, start, stop):
     project = small_project(tmp_path)
