@@ -117,11 +117,13 @@ at 1.26 V, 1.575 V and 105 C.
      - 1.276, 1.118
      - 1.216, 1.147
      - outputs bench from enable on, extracted core
-   * - Peak thin-oxide stress, supplies ramped in 20 and 25 ns with en low (V)
+   * - Peak thin-oxide stress, supplies ramped in 20 and 25 ns with en low, and en rising 15 and
+       50 ns after both supplies are in range (V)
      - 1.186
      - 1.183
-     - 1.190
-     - ramp bench, extracted core (CI run of commit beece71)
+     - 1.191
+     - ramp bench, extracted core (signoff sim on 5eec35e); 1.199 at ss and 1.192 at ff, both
+       at 0 C and high supply
    * - Supply current while oscillating (mA)
      - 12.91
      - 12.83
@@ -285,10 +287,14 @@ Integration notes
 
 - en may rise only after both supplies are in range. With en low the bias legs carry no current
   and the core and buffers are off. Both supplies must take at least 20 ns to ramp, with vtune
-  driven through 1 kOhm as in the benches. Faster ramps take the varactors' vtune node past 1.2 V
-  at vtune 1.1 V (1.21 V at 16 ns and 1.27 V at 10 ns at the fast corner), and ramps of 4 ns or
-  less take a buffer input gate past it as well (1.38 V at 1 ns). These figures are from the
-  ramp bench run over ramps of 1 to 25 ns (design notes, Supply ramp).
+  driven through 1 kOhm as in the benches, and en must rise at least 15 ns after both are in
+  range. A start sooner than that was seen to take a buffer input gate or a varactor gate past
+  1.2 V at the cold, high-supply corners (at ss, 0 C, 1.26 and 1.575 V: 1.284 V 1 ns after both
+  supplies were in range, and 1.2005 V at 14 ns). Faster ramps take the varactors' vtune node
+  past 1.2 V at vtune 1.1 V (1.21 V at 16 ns and 1.27 V at 10 ns at the fast corner), and ramps
+  of 4 ns or less take a buffer input gate past it as well (1.38 V at 1 ns). These figures are
+  from the ramp bench run over ramps of 1 to 25 ns and over waits of 1 to 50 ns after a 20 ns
+  ramp, on the extracted core (design notes, Supply ramp, and Start after the supply ramp).
 - The coils are not part of the IP. Each tank pair takes a 2.0 nH differential coil with its
   centre tap on vddo, placed as close to the pins as the floor plan allows.
 - Calibrate where the link runs. sar_cal searches from en, so vtune must already sit at the value

@@ -977,6 +977,103 @@ Supply ramp
    V at tt, slow and fast). The bench's six runs take about 50 s a corner. The circuit was not
    changed.
 
+Start after the supply ramp (R39)
+   The datasheet let en rise once both supplies were in range and did not say how long after.
+   While the supplies ramp, the tanks push charge onto the AC-coupled gates: the buffers' input
+   gates through their 0.6 pF couplings against 5 kOhm, and the varactor gates through the series
+   MIMs against 20 kOhm. These levels take from a few ns to some tens of ns to return once the
+   ramp ends, and a core started in that time adds its growing swing to a displaced level. The
+   ramp bench held en low through its whole run, and the outputs and startup benches enable the
+   core with settled supplies, so no bench started the core soon after a ramp.
+
+   The ramp bench now also ramps both supplies in 20 ns with en low at vtune 1.1 V and code 32,
+   raises en a wait after the later supply enters its range (vdd 1.14 V, vddo 1.425 V;
+   benches/start_time.inc), kicks the tank as the outputs bench does, and runs 20 ns past en. We
+   ran it through ``signoff sim`` at tt, slow and fast and, with ``--at temp=0 --at vdd=1.26 --at
+   vddo=1.575``, at ss and ff (the second is the fast_cold_high crossing), with waits of 1, 10,
+   20, 30 and 50 ns, on the tree of commit 31cadf2 with the bench change. Plain ngspice on the run
+   decks that it wrote, with the wait changed, ran 11 to 19 ns at ss and 2 to 8 ns at ff, both at
+   0 C and high supply. Each figure is the largest voltage across any two terminals of any sg13_lv
+   device over the whole run, ramp included; 1.1916 V at high supply and 0 C is the vtune node's
+   own peak during the ramp.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - wait from both supplies in range to en
+        - ss, 0 C, 1.26 and 1.575 V
+        - ff, 0 C, 1.26 and 1.575 V
+        - tt
+        - slow
+        - fast
+      * - 1 ns
+        - 1.2837 (buffer Q input gate)
+        - 1.2439 (buffer Q input gate)
+        - 1.1936
+        - 1.1829
+        - 1.2060
+      * - 2 ns
+        -
+        - 1.2236 (buffer I input gate)
+        -
+        -
+        -
+      * - 4 ns
+        -
+        - 1.1980
+        -
+        -
+        -
+      * - 6 and 8 ns
+        -
+        - 1.1916
+        -
+        -
+        -
+      * - 10 ns
+        - 1.2080 (varactor gate)
+        - 1.1916
+        - 1.1863
+        - 1.1829
+        - 1.1908
+      * - 11 to 14 ns
+        - 1.2061, 1.2042, 1.2023, 1.2005 (varactor gate)
+        -
+        -
+        -
+        -
+      * - 15 ns
+        - 1.1986 (varactor gate)
+        - 1.1916
+        - 1.1863
+        - 1.1829
+        - 1.1908
+      * - 16 to 19 ns
+        - 1.1969, 1.1951, 1.1934, 1.1916
+        -
+        -
+        -
+        -
+      * - 20, 30 and 50 ns
+        - 1.1916
+        - 1.1916
+        - 1.1863
+        - 1.1829
+        - 1.1908
+
+   At ss, 0 C and high supply the varactor gate falls by about 1.8 mV a ns of wait, and 15 ns is
+   the shortest wait in whole ns that holds, by 1.4 mV. With the step capped at 5 ps in place of 20 ps,
+   14 ns read 1.2002 V and 15 ns 1.1983 V. A run taken to 40 ns after en, in place of 20, read the
+   same 1.1986 V at 15 ns. The datasheet now requires en to rise at least 15 ns after both
+   supplies are in range. supply_ramp_stress holds the start runs at waits of 15 and 50 ns with
+   the ramp runs at tt, slow and fast, and the new row supply_ramp_stress_cold_high holds the same
+   bench at ss and ff at 0 C, 1.26 and 1.575 V. ``signoff sim`` of the ramp bench on commit
+   5eec35e, which committed it, read supply_ramp_stress at 1.1863, 1.1829 and 1.1908 V at tt, slow
+   and fast, and supply_ramp_stress_cold_high at 1.1986 V at ss and 1.1916 V at ff. Only ss at 0 C and high supply was swept finer
+   than 10 ns; a wait between the listed ones was not run elsewhere. The circuit was not changed.
+   The start runs add about 80 to 115 s a condition to the bench, which now runs at five
+   conditions.
+
 Tuning read before the core settled (R37)
    The tune bench read the frequency 9 to 14 ns after enable, while the bases, the coupling gates
    and the tails were still moving after the bias came on. At slow, code 32 and vtune 1.1 V the

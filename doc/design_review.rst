@@ -272,3 +272,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - phase_error_calibrated
      - Search at each band edge's vtune.
      - cal bench, signoff sim of 24ae5f0: 1.674 degrees at slow, pending.
+   * - R39
+     - en 1 ns after the ramp: 1.284 V on a buffer gate (ss, 0 C, high supply).
+     - lv stress
+     - en at least 15 ns after both supplies are in range.
+     - supply_ramp_stress_cold_high, signoff sim of 5eec35e: 1.199 V, met.

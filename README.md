@@ -43,6 +43,8 @@ two edges at each corner (benches/band_edges.toml, written by `make band`), and 
 (phase_error_calibrated, phase_error_model_code, model_agreement, detector_offset and the cal
 bench's stretch rows) are from `signoff sim` of those benches on commit 24ae5f0. The other rows'
 figures are from the core before the re-size, which moved the band by 1 to 10 MHz (under 0.2 %).
+The two ramp rows are from `signoff sim` of the ramp bench on commit 5eec35e, which added the
+start runs: en rising 15 and 50 ns after both supplies are in range after a 20 ns ramp.
 The QVCO core with both trim banks is
 simulated as extracted from its drawn layout (capacitance only, with its parallel devices merged,
 plus an estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and coils are
@@ -64,7 +66,8 @@ to the limit, negative where it is missed. Rows that miss are listed, with their
 | iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.249 | 0.441 | 0.197 | extracted core | 0.059 dB | met |
 | vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.255 | 1.276 | 1.216 | extracted core | 0.224 V | met |
 | lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.135 | 1.118 | 1.147 | extracted core | 0.053 V | met |
-| supply_ramp_stress | ramp.lv_vmax_v, supplies ramped in 20 and 25 ns | at most 1.2 V | 1.186 | 1.183 | 1.190 | extracted core | 0.010 V | met, from the CI run of beece71 (design notes, Supply ramp) |
+| supply_ramp_stress | ramp.lv_vmax_v, supplies ramped in 20 and 25 ns with en low, and en rising 15 and 50 ns after both supplies are in range after a 20 ns ramp | at most 1.2 V | 1.186 | 1.183 | 1.191 | extracted core | 0.009 V | met (design notes, Supply ramp, and Start after the supply ramp) |
+| supply_ramp_stress_cold_high | ramp.lv_vmax_v, the same runs at 0 C, 1.26 and 1.575 V | at most 1.2 V | | 1.199 (ss) | 1.192 (ff) | extracted core | 0.0014 V | met; 14 ns in place of 15 read 1.2005 V at ss |
 | supply_current | outputs.idd_ma | at most 14 mA at tt | 12.91 | (12.83) | (13.52) | extracted core | 1.09 mA | met |
 | startup | startup.t90_ns | at most 15 ns at slow | | 7.92 | | extracted core | 7.1 ns | met |
 | startup_loop_gain | loopgain.gm_r (lowest/3 or 5/highest) | 3 to 5 | 3.34 | 3.11 | 3.18 | extracted core | 0.11 | met |
