@@ -52,9 +52,10 @@ test: pytest signoff pending
 
 # GENERATED BENCH FILES
 # The stress window runs from 1 ns, where the outputs bench enables and the ramp bench starts its
-# ramps, to 120 ns, past the end of the ramp bench's longest start run; each run is read to its end.
+# ramps, to 32 ns, the end of those benches' transients; the long window, to 95 ns, serves the ramp
+# bench's start runs.
 lvstress:
-	python3 -m kokvane.lvstress --start 1n --stop 120n
+	python3 -m kokvane.lvstress --start 1n --stop 32n --long-stop 95n
 
 # BAND EDGES
 # The tuning voltages of the band's edges at tt, slow and fast, from the band_edges bench on the

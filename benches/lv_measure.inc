@@ -1,4 +1,4 @@
-* Written by python3 -m kokvane.lvstress --start 1n --stop 120n (make lvstress); do not edit
+* Written by python3 -m kokvane.lvstress --start 1n --stop 32n --long-stop 95n (make lvstress); do not edit
 * 80 thin-oxide devices, 219 distinct terminal pairs
 * xdut.xbias.xdiode_top
 let lv_1 = abs(0 - v(ibias))
@@ -438,12 +438,12 @@ let lv_217 = abs(v(xdut.xdetector.mb_n) - v(xdut.xdetector.sb_p))
 let lv_218 = abs(v(xdut.xdetector.mb_p) - v(xdut.xdetector.sb_n))
 * xdut.xdetector.xb4n
 let lv_219 = abs(v(xdut.xdetector.mb_p) - v(xdut.xdetector.sb_p))
-meas tran stress_peak max lv_1 from=1n to=120n
+meas tran stress_peak max lv_1 from=1n to=32n
 let lv_vmax_v = stress_peak
 let lv_vmax_v_at = 1
 let index = 2
 while index <= 219
-  meas tran stress_peak max lv_{$&index} from=1n to=120n
+  meas tran stress_peak max lv_{$&index} from=1n to=32n
   if stress_peak > lv_vmax_v
     let lv_vmax_v = stress_peak
     let lv_vmax_v_at = index

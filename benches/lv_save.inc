@@ -1,4 +1,4 @@
-* Written by python3 -m kokvane.lvstress --start 1n --stop 120n (make lvstress); do not edit
+* Written by python3 -m kokvane.lvstress --start 1n --stop 32n --long-stop 95n (make lvstress); do not edit
 save v(ibias) v(tank_in) v(tank_ip) v(tank_qn) v(tank_qp) v(vtune)
 save v(xdut.bias_buf) v(xdut.bias_core_i) v(xdut.bias_core_q) v(xdut.det_n) v(xdut.det_p) v(xdut.xbias.diode_mid)
 save v(xdut.xbias.gate_buf_i) v(xdut.xbias.gate_buf_q) v(xdut.xbias.gate_core_i) v(xdut.xbias.gate_core_q) v(xdut.xbias.mid_buf_i) v(xdut.xbias.mid_buf_q)

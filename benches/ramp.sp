@@ -5,7 +5,7 @@ Kokvane thin-oxide stress while both supplies ramp up, with en low and with en r
 
 * sar_cal holds code 32 while en is low
 .param vtune_v=0.1 code=32 round_on=0 kick=0 t_en=1 t_strobe=1 en_dc=0
-* The ramp runs take this transient; lv_measure.inc reads each run from 1 ns to its end.
+* The ramp runs take this transient, which ends with lv_measure.inc's stress window.
 .tran 10p 32n 0 20p
 
 .control
@@ -41,20 +41,23 @@ let ramp_lv_vmax_v = list_max
 * 5 kOhm, the varactor gates through the series MIMs against 20 kOhm), and a core started before
 * those levels return adds its growing swing to them. 15 ns is the wait that the datasheet sets,
 * the shortest that held at ss, 0 C and high supply (design notes, Start after the supply ramp), and
-* 50 ns stands for a later start. Each run goes on for 20 ns after en, past the core's 90%
-* amplitude at the slow corner.
+* 50 ns stands for a later start. Each run goes on to 95 ns, the end of lv_peak_long.inc's window
+* and at least 20 ns after en, past the core's 90% amplitude at the slow corner.
 set start_values = ( )
 foreach wait_ns 15 50
   alterparam vtune_v = 1.1
   alterparam kick = 1
   set rise = 20
   .include start_time.inc
-  let run_end = en_at + 20e-9
+  if en_at + 20e-9 > 95e-9
+    echo "Error: en at $&en_at s leaves less than 20 ns of the 95 ns run"
+  end
   alterparam t_en = $&en_at
   reset
   .include supply_ramp.inc
-  tran 10p $&run_end 0 20p
+  tran 10p 95n 0 20p
   .include lv_measure.inc
+  .include lv_peak_long.inc
   echo "start $wait_ns ns after both supplies in range, en at $&en_at s: lv $&lv_vmax_v V at pair $&lv_vmax_v_at"
   set start_values = ( $start_values $&lv_vmax_v )
   destroy all

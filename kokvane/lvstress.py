@@ -109,8 +109,9 @@ def seconds(text):
     return float(match[1]) * SCALE[match[2]]
 
 
-def command(start, stop):
-    return f"* Written by python3 -m kokvane.lvstress --start {start} --stop {stop} (make lvstress); do not edit"
+def command(start, stop, long_stop=None):
+    longer = f" --long-stop {long_stop}" if long_stop else ""
+    return f"* Written by python3 -m kokvane.lvstress --start {start} --stop {stop}{longer} (make lvstress); do not edit"
 
 
 def peak_loop(kind, count, figure, start, stop):
@@ -122,13 +123,17 @@ def peak_loop(kind, count, figure, start, stop):
             "  let index = index + 1", "end"]
 
 
-def write(devices, hbts, folder, start, stop):
-    """Write lv_save.inc, lv_measure.inc and hbt_measure.inc into folder."""
+def write(devices, hbts, folder, start, stop, long_stop=None):
+    """Write lv_save.inc, lv_measure.inc and hbt_measure.inc into folder, and with long_stop also
+    lv_peak_long.inc, which reads the thin-oxide pairs that lv_measure.inc defines over start to
+    long_stop, for runs that last that long."""
     if seconds(start) >= seconds(stop):
         raise ValueError(f"the window {start} to {stop} is empty")
+    if long_stop is not None and seconds(long_stop) <= seconds(stop):
+        raise ValueError(f"the long window's stop {long_stop} is not beyond {stop}")
     if not devices or not hbts:
         raise ValueError(f"{len(devices)} thin-oxide devices and {len(hbts)} HBTs found; both are needed")
-    header = command(start, stop)
+    header = command(start, stop, long_stop)
     pairs = terminal_pairs(devices)
     nodes = {node for pair, _ in pairs for node in pair}
     nodes |= {node for _, terminals in hbts for node in terminals[:3]}
@@ -151,42 +156,48 @@ def write(devices, hbts, folder, start, stop):
     hbt += peak_loop("vce", len(hbts), "vce_peak_v", start, stop)
     hbt += peak_loop("vbc", len(hbts), "vbc_fwd_v", start, stop)
 
+    files = [("lv_save.inc", save), ("lv_measure.inc", measure), ("hbt_measure.inc", hbt)]
+    if long_stop is not None:
+        files.append(("lv_peak_long.inc", [header, f"* after lv_measure.inc: the peak over its {len(pairs)} pairs from {start} to {long_stop}",
+                                           *peak_loop("lv", len(pairs), "lv_vmax_v", start, long_stop)]))
     folder = Path(folder)
-    for name, lines in (("lv_save.inc", save), ("lv_measure.inc", measure), ("hbt_measure.inc", hbt)):
+    for name, lines in files:
         (folder / name).write_text("\n".join(lines) + "\n")
     return len(devices), len(pairs), len(hbts)
 
 
 def window_of(path):
-    """The start and stop that a committed include was written with."""
+    """The start, stop and long stop (None if none) that a committed include was written with."""
     first = Path(path).read_text().split("\n", 1)[0]
-    match = re.fullmatch(r"\* Written by python3 -m kokvane\.lvstress --start (\S+) --stop (\S+) \(make lvstress\); do not edit", first)
+    match = re.fullmatch(r"\* Written by python3 -m kokvane\.lvstress --start (\S+) --stop (\S+)(?: --long-stop (\S+))? \(make lvstress\); do not edit", first)
     if not match:
         raise ValueError(f"{path}: first line is not the generator's header")
-    return match[1], match[2]
+    return match[1], match[2], match[3]
 
 
-def generate(root, folder, start, stop):
+def generate(root, folder, start, stop, long_stop=None):
     subcircuits = read_subcircuits(Path(root) / "blocks")
     instance, nodes = top_instance(Path(root) / "benches" / "rig.inc", "kokvane")
     devices = thin_oxide_devices(subcircuits, "kokvane", instance, nodes)
     hbts = hbt_devices(subcircuits, "kokvane", instance, nodes)
-    return write(devices, hbts, folder, start, stop)
+    return write(devices, hbts, folder, start, stop, long_stop)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m kokvane.lvstress")
     parser.add_argument("--start", required=True, help="start of the stress window, as ngspice writes a time (1n)")
-    parser.add_argument("--stop", required=True, help="end of the stress window; a run that ends sooner is read to its end")
+    parser.add_argument("--stop", required=True, help="end of the stress window, the end of the benches' transients")
+    parser.add_argument("--long-stop", help="end of lv_peak_long.inc's window, for longer runs")
     parser.add_argument("--root", default=".", help="project root")
     arguments = parser.parse_args(argv)
     try:
         root = Path(arguments.root)
-        count, pairs, hbts = generate(root, root / "benches", arguments.start, arguments.stop)
+        count, pairs, hbts = generate(root, root / "benches", arguments.start, arguments.stop, arguments.long_stop)
     except ValueError as error:
         print(f"kokvane.lvstress: {error}", file=sys.stderr)
         return 1
-    print(f"{count} thin-oxide devices, {pairs} terminal pairs, {hbts} HBTs, window {arguments.start} to {arguments.stop}")
+    longer = f", long window to {arguments.long_stop}" if arguments.long_stop else ""
+    print(f"{count} thin-oxide devices, {pairs} terminal pairs, {hbts} HBTs, window {arguments.start} to {arguments.stop}{longer}")
     return 0
 
 

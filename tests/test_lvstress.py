@@ -64,6 +64,7 @@ def test_finds_hbts(tmp_path):
 def test_committed_includes_are_current(tmp_path):
     window = lvstress.window_of(ROOT / "benches" / "lv_measure.inc")
     assert lvstress.window_of(ROOT / "benches" / "hbt_measure.inc") == window
+    assert lvstress.window_of(ROOT / "benches" / "lv_peak_long.inc") == window
     lvstress.generate(ROOT, tmp_path, *window)
-    for name in ("lv_save.inc", "lv_measure.inc", "hbt_measure.inc"):
+    for name in ("lv_save.inc", "lv_measure.inc", "hbt_measure.inc", "lv_peak_long.inc"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name

@@ -47,7 +47,7 @@ def lv_case(folder, worst_last):
     """Two nodes peak in the window, 1.0 V and 0.6 V, one early and one late in the pair list,
     and a 2 V spike before the window must be ignored."""
     pairs, _ = read_includes(folder)
-    start, stop = (lvstress.seconds(word) for word in lvstress.window_of(folder / "lv_measure.inc"))
+    start, stop = (lvstress.seconds(word) for word in lvstress.window_of(folder / "lv_measure.inc")[:2])
     firsts = {}
     for index in sorted(pairs):
         for node in pairs[index]:
@@ -148,7 +148,8 @@ def small_project(tmp_path):
 def test_window_from_arguments(tmp_path):
     project = small_project(tmp_path / "project")
     lvstress.generate(project, project / "benches", "20n", "30n")
-    assert lvstress.window_of(project / "benches" / "lv_measure.inc") == ("20n", "30n")
+    assert lvstress.window_of(project / "benches" / "lv_measure.inc") == ("20n", "30n", None)
+    assert not (project / "benches" / "lv_peak_long.inc").exists()
     # 1.1 V inside the window on out_p, 2 V before it on mid and after it on tank_ip
     driven = {"out_p": triangle(1.1, 25e-9), "xdut.mid": triangle(2.0, 10e-9), "tank_ip": triangle(2.0, 40e-9)}
     run_folder = tmp_path / "run"
@@ -158,21 +159,30 @@ def test_window_from_arguments(tmp_path):
     assert figure(values, "vce_peak_v") == pytest.approx(0.0, abs=1e-6)
 
 
-def test_run_shorter_than_window_read_to_its_end(tmp_path):
-    """The ramp bench's 32 ns runs take the window of its longer start runs: a run that ends before
-    the window's stop is read from the start to the run's end."""
+@pytest.mark.parametrize("late_worst", [True, False])
+def test_long_window_reads_past_the_short_one(tmp_path, late_worst):
+    """lv_peak_long.inc, after lv_measure.inc, reads the same pairs over the long window: a peak
+    after the short window's stop counts, and so does the larger one inside it."""
     project = small_project(tmp_path / "project")
-    lvstress.generate(project, project / "benches", "20n", "120n")
-    # 1.1 V inside the window on out_p, 2 V before it on mid; the run ends at 40 ns
-    driven = {"out_p": triangle(1.1, 35e-9), "xdut.mid": triangle(2.0, 10e-9)}
+    lvstress.generate(project, project / "benches", "20n", "30n", "60n")
+    assert lvstress.window_of(project / "benches" / "lv_peak_long.inc") == ("20n", "30n", "60n")
+    late, early = (1.1, 0.9) if late_worst else (0.9, 1.1)
+    # out_p peaks at 45 ns, between the two stops, and mid at 25 ns, inside both windows
+    driven = {"out_p": triangle(late, 45e-9), "xdut.mid": triangle(early, 25e-9)}
     run_folder = tmp_path / "run"
     run_folder.mkdir()
     write_sources(run_folder / "sources.inc", saved_nodes(project / "benches"), driven)
     replace = {".include ../../benches/lv_measure.inc": f".include {project}/benches/lv_measure.inc",
-               ".include ../../benches/hbt_measure.inc": f".include {project}/benches/hbt_measure.inc",
-               "tran 10p": "tran 10p 40n 0 10p"}
+               ".include ../../benches/hbt_measure.inc": f".include {project}/benches/lv_peak_long.inc",
+               "print": "print lv_vmax_v"}
     values = run("stress.sp", run_folder, replace=replace)
     assert figure(values, "lv_vmax_v") == pytest.approx(1.1, abs=2e-3)
+    # lv_measure.inc alone reads only the short window
+    short_folder = tmp_path / "short"
+    short_folder.mkdir()
+    write_sources(short_folder / "sources.inc", saved_nodes(project / "benches"), driven)
+    short = run("stress.sp", short_folder, replace={**replace, ".include ../../benches/hbt_measure.inc": ""})
+    assert figure(short, "lv_vmax_v") == pytest.approx(early, abs=2e-3)
 
 
 @pytest.mark.parametrize("start, stop", [("30n", "20n"), ("1x", "3n"), ("", "3n")])
@@ -180,6 +190,13 @@ def test_bad_window_fails(tmp_path, start, stop):
     project = small_project(tmp_path)
     with pytest.raises(ValueError):
         lvstress.generate(project, project / "benches", start, stop)
+
+
+@pytest.mark.parametrize("long_stop", ["30n", "25n"])
+def test_long_window_must_reach_past_stop(tmp_path, long_stop):
+    project = small_project(tmp_path)
+    with pytest.raises(ValueError):
+        lvstress.generate(project, project / "benches", "20n", "30n", long_stop)
 
 
 def test_main_needs_window(tmp_path):
