@@ -122,7 +122,7 @@ at 1.26 V, 1.575 V and 105 C.
      - 1.186
      - 1.183
      - 1.191
-     - ramp bench, extracted core (signoff sim on 5eec35e); 1.199 at ss and 1.192 at ff, both
+     - ramp bench, extracted core (signoff sim on 8bbe658); 1.199 at ss and 1.192 at ff, both
        at 0 C and high supply
    * - Supply current while oscillating (mA)
      - 12.91

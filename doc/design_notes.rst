@@ -676,6 +676,58 @@ Code step on the extracted core (R19), attempts on the layout
    at slow (mean 0.328) and 0.121 to 0.442 at fast (mean 0.175). code_step_min is met at slow and
    missed at tt and fast, code_step_max missed at tt and slow; both rows stay pending.
 
+   - Attempt 4, for the calibration inside the band (R38) as well: bit 3's unit stays near the
+     smallest MIM and the lighter bits' units grow until they weigh as much, so the mean step
+     rises only by the lighter bits' deficit and not to attempt 3's 0.23 degree at fast. All
+     figures below are on the extracted core, from ``signoff sim`` on a work tree of commit
+     ad90ea9 with the change; signoff/qvco_core.toml passed on every cut.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cut
+        - Unit MIMs, bits 5 to 0 (um square), cf
+        - codestep at tt, slow, fast (deg)
+        - Worst carry, mean steps at fast
+      * - 1
+        - 1.19, 1.21, 1.15, 1.27, 1.245, 1.195; cf 9.05 um
+        - 0.275 to 0.378, 0.342 to 0.455, 0.178 to 0.234
+        - 1.23 into bit 4; tune at slow reached only 4.9954 GHz
+      * - 2
+        - bits 1 and 0 at 1.25 and 1.22; cf 8.94 um
+        - 0.253 to 0.356, 0.344 to 0.427, 0.175 to 0.224
+        - 1.16 into bit 4, 0.91 into bit 3
+      * - 3
+        - bit 3 at 1.165
+        - 0.230 to 0.335, 0.302 to 0.440, 0.155 to 0.226
+        - 0.80 into bit 5 (bit 3 now 1.6 % heavy)
+      * - 4
+        - bit 3 at 1.155
+        - 0.278 to 0.329, 0.357 to 0.396, 0.189 to 0.208
+        - 1.07 into bit 4; every bit within 1.2 % of the mean a unit
+
+   The round unit was sized as bit 0. With cut 4 the mean step was 0.194 degree at fast, 11 %
+   above the 1.15 um units': code_step_max was met at every corner and code_step_min at tt and
+   slow, and fast stayed short at 0.189. cf at 8.94 um put the low end with slow devices and fast
+   passives at 4.8025 GHz, past tuning_low, so cf went to 8.99 um: the tune bench read 4.5344 to
+   5.0041 GHz at slow, 4.7600 to 5.2736 at fast, 4.7971 GHz at the low end with slow devices and
+   fast passives and 5.0096 at slow_hot's top. The cal bench on that core (40 seeds a corner, the
+   band edges of benches/band_edges.toml, not measured again for this core) read
+   phase_error_calibrated 1.336 degrees at tt, 1.295 at slow and 0.985 at fast, every sample
+   ending with done high; fast seed 25 read 0.505 degree. With even carries the row is met at
+   every corner, against 1.674 at slow with the drawn units.
+
+   The outputs bench at slow (cut 4 with cf 8.94 um) read iq_imbalance 0.509 dB against 0.5, at
+   code 0 and vtune 1.1 V (0.497 and 0.486 dB at codes 0 and 63 at vtune 0.6 V), where the output
+   phase error at the bank ends reached 11.9 to 12.4 degrees, about 0.042 dB a degree. The row
+   held at 0.441 dB before, so the attempt was not kept, and the drawn units are 1.15 um square
+   again. Attempts 3 and 4 together bound the units: the imbalance at slow leaves the mean step
+   at most about 6 % above that of the 1.15 um units, and the units alone can even the carries
+   only at bit 3's weight, 9 % above the mean. What is left is on the wiring, not the MIMs: give
+   bit 3's nodes the wiring a unit that the bussed bits 4 and 5 have (their tracks carried down
+   to a bus of their own, or a small MIM to vss on each bit 3 node), so that bit 3 weighs like
+   the others with every unit at about 1.15 um.
+
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
    at fast, at the bank ends. At slow and vtune 0.6 V the points read 0.66, 0.26 and 0.12 dB at
@@ -929,6 +981,11 @@ Calibration inside the band (R38)
    bit-sized unit MIMs, which even the carries, read 1.201 degrees at slow at 0.6 V), and bank range
    at the low edge at fast, which the bank's place behind the series MIMs limits.
 
+   Attempt 2 evened the carries at the band edges with bit-sized units that raised the mean step
+   by 11 % (attempt 4 under "Code step on the extracted core"): the row read 1.336 degrees at tt,
+   1.295 at slow and 0.985 at fast, met, and fast seed 25 ended with done high, but iq_imbalance
+   read 0.509 dB at slow against 0.5, so it was not kept.
+
 Planted fault against model_agreement (R34)
    A slip that the model's benches and the transistors' slope see alike moves both slopes and
    cannot fail agree. The first planted slip wired the core's vdd to en, which the tank readings
@@ -988,7 +1045,7 @@ Start after the supply ramp (R39)
 
    The ramp bench now also ramps both supplies in 20 ns with en low at vtune 1.1 V and code 32,
    raises en a wait after the later supply enters its range (vdd 1.14 V, vddo 1.425 V;
-   benches/start_time.inc), kicks the tank as the outputs bench does, and runs 20 ns past en. We
+   benches/start_time.inc), kicks the tank as the outputs bench does, and ran 20 ns past en. We
    ran it through ``signoff sim`` at tt, slow and fast and, with ``--at temp=0 --at vdd=1.26 --at
    vddo=1.575``, at ss and ff (the second is the fast_cold_high crossing), with waits of 1, 10,
    20, 30 and 50 ns, on the tree of commit 31cadf2 with the bench change. Plain ngspice on the run
@@ -1067,12 +1124,15 @@ Start after the supply ramp (R39)
    same 1.1986 V at 15 ns. The datasheet now requires en to rise at least 15 ns after both
    supplies are in range. supply_ramp_stress holds the start runs at waits of 15 and 50 ns with
    the ramp runs at tt, slow and fast, and the new row supply_ramp_stress_cold_high holds the same
-   bench at ss and ff at 0 C, 1.26 and 1.575 V. ``signoff sim`` of the ramp bench on commit
-   5eec35e, which committed it, read supply_ramp_stress at 1.1863, 1.1829 and 1.1908 V at tt, slow
-   and fast, and supply_ramp_stress_cold_high at 1.1986 V at ss and 1.1916 V at ff. Only ss at 0 C and high supply was swept finer
-   than 10 ns; a wait between the listed ones was not run elsewhere. The circuit was not changed.
-   The start runs add about 80 to 115 s a condition to the bench, which now runs at five
-   conditions.
+   bench at ss and ff at 0 C, 1.26 and 1.575 V. The first committed bench stretched the stress
+   window of the generated includes to 120 ns for the start runs, and signoff then voided the
+   outputs bench, whose 32 ns run ends inside that window. The window is 1 to 32 ns again, and
+   the start runs all run to 95 ns and read the same pairs through lv_peak_long.inc, whose window
+   ends there. ``signoff sim`` of the ramp bench on commit 8bbe658 read supply_ramp_stress at
+   1.1863, 1.1829 and 1.1908 V at tt, slow and fast, and supply_ramp_stress_cold_high at 1.1986 V
+   at ss and 1.1916 V at ff, the figures of the 20 ns runs past en. Only ss at 0 C and high supply
+   was swept finer than 10 ns; a wait between the listed ones was not run elsewhere. The circuit
+   was not changed.
 
 Tuning read before the core settled (R37)
    The tune bench read the frequency 9 to 14 ns after enable, while the bases, the coupling gates
@@ -1242,6 +1302,7 @@ Run table with the model's benches (R33)
    in ``signoff sim`` of the cal bench on commit 24ae5f0, six runs at a time, a sample took 72.9
    s on average (98.5 s the longest), against 44.6 s in the CI run of 176d9be, and codecheck and
    agree each run four hold decks instead of two. From those times the whole of .ci/run should
-   take about 33 to 36 minutes on this machine, over the 30 minutes of the budget; the landing's
-   CI run gives the measured figure. The detector is read once a sample, not at each edge, which
-   saves about 10 s a sample.
+   take about 33 to 36 minutes on this machine, over the 30 minutes of the budget. The CI run of
+   commit 31cadf2 took 1,975 s (32.9 minutes). The detector is read once a sample, not at each
+   edge, which saves about 10 s a sample. The ramp bench's start runs (Start after the supply
+   ramp) take it from about 50 s to 210 to 260 s a condition, at five conditions in place of three.

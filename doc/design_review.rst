@@ -155,7 +155,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - quantisation, model agreement
      - Identical one-MIM cells, banks on the varactor side of the series MIMs. The skew follows the tank amplitude imbalance away from quadrature (AM to PM in the buffers), and vanishes near the calibrated code.
      - codestep bench at every corner. Now on the extracted core (CI run of 176d9be): 0.191 to 0.669 degree at tt, 0.231
-       to 0.833 at slow, 0.121 to 0.442 at fast, both rows pending after three recorded attempts: the bit nodes' wiring takes a third
+       to 0.833 at slow, 0.121 to 0.442 at fast, both rows pending after four recorded attempts: the bit nodes' wiring takes a third
        of each unit's contrast and unevenly between the arrays (design notes, Code step on the
        extracted core).
    * - R20
@@ -276,4 +276,4 @@ whose cover is not built yet stands in ``signoff/pending``.
      - en 1 ns after the ramp: 1.284 V on a buffer gate (ss, 0 C, high supply).
      - lv stress
      - en at least 15 ns after both supplies are in range.
-     - supply_ramp_stress_cold_high, signoff sim of 5eec35e: 1.199 V, met.
+     - supply_ramp_stress_cold_high, signoff sim of 8bbe658: 1.199 V, met.

@@ -43,7 +43,7 @@ two edges at each corner (benches/band_edges.toml, written by `make band`), and 
 (phase_error_calibrated, phase_error_model_code, model_agreement, detector_offset and the cal
 bench's stretch rows) are from `signoff sim` of those benches on commit 24ae5f0. The other rows'
 figures are from the core before the re-size, which moved the band by 1 to 10 MHz (under 0.2 %).
-The two ramp rows are from `signoff sim` of the ramp bench on commit 5eec35e, which added the
+The two ramp rows are from `signoff sim` of the ramp bench on commit 8bbe658, with its
 start runs: en rising 15 and 50 ns after both supplies are in range after a 20 ns ramp.
 The QVCO core with both trim banks is
 simulated as extracted from its drawn layout (capacitance only, with its parallel devices merged,
