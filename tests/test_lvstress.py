@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -68,3 +69,13 @@ def test_committed_includes_are_current(tmp_path):
     lvstress.generate(ROOT, tmp_path, *window)
     for name in ("lv_save.inc", "lv_measure.inc", "hbt_measure.inc", "lv_peak_long.inc"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+def test_ramp_start_runs_end_with_long_window():
+    """The ramp bench's start runs end where lv_peak_long.inc's window ends, and its check on en's
+    time uses the same end, so no part of a run goes unread."""
+    _, _, long_stop = lvstress.window_of(ROOT / "benches" / "lv_peak_long.inc")
+    deck = (ROOT / "benches" / "ramp.sp").read_text()
+    assert re.findall(r"^  tran 10p (\S+) 0 20p$", deck, re.M) == [long_stop]
+    ends = re.findall(r"^  if en_at \+ 20e-9 > (\S+)$", deck, re.M)
+    assert len(ends) == 1 and float(ends[0]) == pytest.approx(lvstress.seconds(long_stop))
