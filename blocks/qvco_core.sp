@@ -84,8 +84,8 @@ xrq_i tank_ip tank_in vss rppd w=2u l=15.2u   ; 2.0 kOhm
 xrq_q tank_qp tank_qn vss rppd w=2u l=15.2u
 
 * FIXED TANK CAPACITANCE
-xcf_i tank_ip tank_in cap_cmim w=9.05u l=9.05u  ; centres the extracted, settled tuning range over the corners and crossings
-xcf_q tank_qp tank_qn cap_cmim w=9.05u l=9.05u
+xcf_i tank_ip tank_in cap_cmim w=9.03u l=9.03u  ; centres the extracted, settled tuning range over the corners and crossings
+xcf_q tank_qp tank_qn cap_cmim w=9.03u l=9.03u
 
 * TRIM BANKS
 * Bank I adds capacitance with the code, bank Q with its inverse. The round unit

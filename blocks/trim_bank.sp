@@ -1,46 +1,23 @@
 * UNIT CAPACITORS
-* One 1.15 um MIM a cell, the smallest that passes the rules. A bit of N cells is N MIMs on one bit
-* node over one switch and one pull-up with m=N, which the kit's model multiplies exactly, so the
-* bits ratio exactly. The cells of a bit share one mismatch draw in simulation.
-.subckt trim_mim top bit
-xc top bit cap_cmim w=1.15u l=1.15u
-.ends trim_mim
-
-.subckt trim_mim2 top bit
-x1 top bit trim_mim
-x2 top bit trim_mim
-.ends trim_mim2
-
-.subckt trim_mim4 top bit
-x1 top bit trim_mim2
-x2 top bit trim_mim2
-.ends trim_mim4
-
-.subckt trim_mim8 top bit
-x1 top bit trim_mim4
-x2 top bit trim_mim4
-.ends trim_mim8
-
-.subckt trim_mim16 top bit
-x1 top bit trim_mim8
-x2 top bit trim_mim8
-.ends trim_mim16
-
-.subckt trim_mim32 top bit
-x1 top bit trim_mim16
-x2 top bit trim_mim16
-.ends trim_mim32
+* One MIM a cell. A bit of N cells is one MIM with m=N on one bit node over one switch and one
+* pull-up with m=N, which the kit's model multiplies exactly. The cells of a bit share one mismatch
+* draw in simulation.
+* An off cell keeps the series of its MIM and its bit node's wiring, so each bit's unit is sized
+* against its own wiring in the drawn bank (layout/bank.py), so that every unit of the extracted
+* core moves the tank by the same step. Bits 5 and 3 keep the smallest MIM that passes the rules,
+* 1.15 um; the other bits' units are up to 13 % larger in area, so the schematic alone does not
+* ratio exactly. The round unit is sized as bit 0.
 
 .subckt trim_bank tank_p tank_n code5 code4 code3 code2 code1 code0 round vdd vss
 
 * POSITIVE SIDE
-xu5_p tank_p bit5_p trim_mim32
-xu4_p tank_p bit4_p trim_mim16
-xu3_p tank_p bit3_p trim_mim8
-xu2_p tank_p bit2_p trim_mim4
-xu1_p tank_p bit1_p trim_mim2
-xu0_p tank_p bit0_p trim_mim
-xur_p tank_p bitr_p trim_mim
+xu5_p tank_p bit5_p cap_cmim w=1.15u l=1.15u m=32
+xu4_p tank_p bit4_p cap_cmim w=1.165u l=1.165u m=16
+xu3_p tank_p bit3_p cap_cmim w=1.15u l=1.15u m=8
+xu2_p tank_p bit2_p cap_cmim w=1.225u l=1.225u m=4
+xu1_p tank_p bit1_p cap_cmim w=1.205u l=1.205u m=2
+xu0_p tank_p bit0_p cap_cmim w=1.175u l=1.175u
+xur_p tank_p bitr_p cap_cmim w=1.175u l=1.175u
 * Each cell's grounded switch is one 1 um finger, about 5 kOhm on. Each cell's pull-up holds the
 * bit node at vdd while the switch is off, so the switch's drain junction stays reverse-biased
 * under the swing and every node has a DC path. It is weak, so the off cell keeps most of its
@@ -61,13 +38,13 @@ xp0_p bit0_p code0 vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p
 xpr_p bitr_p round vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * NEGATIVE SIDE
-xu5_n tank_n bit5_n trim_mim32
-xu4_n tank_n bit4_n trim_mim16
-xu3_n tank_n bit3_n trim_mim8
-xu2_n tank_n bit2_n trim_mim4
-xu1_n tank_n bit1_n trim_mim2
-xu0_n tank_n bit0_n trim_mim
-xur_n tank_n bitr_n trim_mim
+xu5_n tank_n bit5_n cap_cmim w=1.15u l=1.15u m=32
+xu4_n tank_n bit4_n cap_cmim w=1.165u l=1.165u m=16
+xu3_n tank_n bit3_n cap_cmim w=1.15u l=1.15u m=8
+xu2_n tank_n bit2_n cap_cmim w=1.225u l=1.225u m=4
+xu1_n tank_n bit1_n cap_cmim w=1.205u l=1.205u m=2
+xu0_n tank_n bit0_n cap_cmim w=1.175u l=1.175u
+xur_n tank_n bitr_n cap_cmim w=1.175u l=1.175u
 xs5_n bit5_n code5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs4_n bit4_n code4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs3_n bit3_n code3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -8,7 +8,16 @@ BIT_U, BIT_V = 2.3, 1.3                    # bit node stack
 TRACK_U = 5.0                              # bit track on Metal3, clear of the plate and the gate tracks
 VSS_RAIL, VDD_RAIL = (0.15, 0.55), (5.75, 6.15)
 MIM_AT = (1.725, 3.25)
-PLATE_U = (MIM_AT[0] - 0.245, MIM_AT[0] + 1.395)  # TopMetal1 over a unit's MIM, 1.64 um wide
+
+# Unit MIM (w, l) by bit, as in blocks/trim_bank.sp. An off unit keeps the series of its MIM and its
+# bit node's wiring, so each bit's unit is sized against its own wiring on the extracted core, so
+# that every unit moves the tank by the same step. Bits 5 and 3 keep the smallest MIM; the lighter
+# bits' units grow to weigh as much. Set from the codestep bench's single-bit codes: a change to the
+# bank's wiring needs them set again. The round unit is sized as bit 0.
+UNIT_MIM = {5: 1.15, 4: 1.165, 3: 1.15, 2: 1.225, 1: 1.205, 0: 1.175, "r": 1.175}
+PLAIN_MIM = 1.15                           # dummies: the smallest MIM that passes the rules
+MIM_SIZE = max(UNIT_MIM.values())
+PLATE_U = (MIM_AT[0] - 0.245, MIM_AT[0] + MIM_SIZE + 0.245)  # TopMetal1 over a unit's MIM
 
 # BITS
 # A bank's two sides are drawn together: a column holds units of the side whose bank node is in this
@@ -30,6 +39,16 @@ HEIGHT = GRID * PITCH_V
 # TopMetal1 bars that join each side's column plates: near above the array, far below it
 NEAR_BAR = (HEIGHT + 1.8, HEIGHT + 3.8)
 FAR_BAR = (-4.0, -2.0)
+
+# BIT 3'S PARTNER BARS
+# Bits 5 and 4 span pairs of columns and join on Metal4 buses, whose two sides run 0.4 um apart, so
+# each of their units has about 0.16 fF more coupling to its partner than a unit of bit 3. The
+# partner swings the other way while the bit is off, so that coupling counts twice against ground.
+# Bit 3's two tracks therefore go on down to a bar each, Metal3 over Metal2, one above the other
+# under the code lines, whose length gives bit 3's units the wiring of the bussed bits'.
+BIT3_BARS_V = -8.6                         # between the strip and the bit 4 buses
+BIT3_BARS_U = (25.0, 38.5)                 # 13.5 um, which gives bit 3's units bit 5's wiring a unit
+BIT3_BAR_WIDTH = 0.5
 
 # DIFFERENTIAL SWITCH STRIP (under the array, for a pair of whole columns of one bit)
 STRIP_U, STRIP_V = 3.4, -4.0               # eight-finger device, from the left column's left edge
@@ -80,10 +99,9 @@ def mixed_pair(kind):
     return 2 * pairs.index("mixed") + 1 if "mixed" in pairs else None
 
 
-def draw_unit(frame, pcells, dummy, track, gate_to_m4=False):
-    mim = pcells.get("cmim", w="1.15u", l="1.15u")
-    frame.place(mim, *MIM_AT)
-    frame.rect("tm1", PLATE_U[0], MIM_AT[1] - 0.245, PLATE_U[1], MIM_AT[1] + 1.395)
+def draw_unit(frame, pcells, dummy, track, gate_to_m4=False, size=PLAIN_MIM):
+    frame.place(pcells.get("cmim", w=f"{size}u", l=f"{size}u"), *MIM_AT)
+    frame.rect("tm1", PLATE_U[0], MIM_AT[1] - 0.245, PLATE_U[1], MIM_AT[1] + max(size, PLAIN_MIM) + 0.245)
     if dummy:
         # Both plates on the bank node, so lvs drops the unit
         frame.rect("m5", 1.95, 0.9, 2.65, 2.65)
@@ -157,6 +175,24 @@ def draw_row_switch(frame, pcells):
     frame.via(gate, ROW_GATE_V, "m1", "m4")
 
 
+def draw_bit3_bars(frame, segments):
+    """Bit 3's near track goes on down on Metal3 to its bar; the far track steps down to Metal2 above
+    that bar and goes on to its own bar under it."""
+    tracks = {side: column * PITCH_U + TRACK_U for column, bit, side in segments if bit == 3}
+    if not tracks:
+        return
+    low, high = BIT3_BARS_V - BIT3_BAR_WIDTH / 2, BIT3_BARS_V + BIT3_BAR_WIDTH / 2
+    near, far = tracks["near"], tracks["far"]
+    start = STRIP_LEFT_V - 0.4
+    frame.rect("m3", near - 0.15, low, near + 0.15, start)
+    frame.rect("m3", BIT3_BARS_U[0], low, BIT3_BARS_U[1], high)
+    step = BIT3_BARS_V + 0.75
+    frame.rect("m3", far - 0.15, step, far + 0.15, start)
+    frame.via(far, step, "m2", "m3", pad="along")
+    frame.rect("m2", far - 0.15, low, far + 0.15, step)
+    frame.rect("m2", BIT3_BARS_U[0], low, BIT3_BARS_U[1], high)
+
+
 def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
     """Both sides of one part of a trim bank: units in near and far columns on TopMetal1 column plates,
     code lines below, bit buses beside them, and every unit's differential switch."""
@@ -167,7 +203,8 @@ def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
             unit = frame.child(column * PITCH_U, row * PITCH_V)
             found = wired.get((column, row))
             draw_unit(unit, pcells, found is None, found[1] if found else 0,
-                      gate_to_m4=mixed is not None and column == mixed + 1)
+                      gate_to_m4=mixed is not None and column == mixed + 1,
+                      size=UNIT_MIM[found[0]] if found else PLAIN_MIM)
 
     # wells and sheet
     frame.rect("tgo", 0.3, PITCH_V, WIDTH - 0.3, 9 * PITCH_V)
@@ -181,7 +218,7 @@ def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
         if side_of(column) == "near":
             frame.rect("tm1", left + PLATE_U[0], -0.2, left + PLATE_U[1], NEAR_BAR[1])
         else:
-            frame.rect("tm1", left + PLATE_U[0], FAR_BAR[0], left + PLATE_U[1], (GRID - 1) * PITCH_V + MIM_AT[1] + 1.395)
+            frame.rect("tm1", left + PLATE_U[0], FAR_BAR[0], left + PLATE_U[1], (GRID - 1) * PITCH_V + MIM_AT[1] + PLAIN_MIM + 0.245)
     frame.rect("tm1", PLATE_U[0], NEAR_BAR[0], WIDTH, NEAR_BAR[1])
     last_far = max(column for column in range(GRID) if side_of(column) == "far")
     frame.rect("tm1", PLATE_U[0], FAR_BAR[0], last_far * PITCH_U + PLATE_U[1], FAR_BAR[1])
@@ -226,7 +263,7 @@ def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
             frame.rect("m3", u - 0.15, bottom - 0.1, u + 0.15, top + 0.1)
     for side, us in spans.items():
         frame.rect("m4", min(us) - 0.2, BUS_V[side] - 0.2, max(us) + 0.2, BUS_V[side] + 0.2)
-
+    draw_bit3_bars(frame, segments)
     # differential switches
     for pair, bit in enumerate(PAIRS[kind]):
         left = 2 * pair + 1

@@ -18,7 +18,7 @@ VARACTOR = dict(w="240u", l="0.25u", ng="60")             # two parts of w=480u 
 ISOLBOX = dict(w="40u", l="30u", cont_ring="O")
 INVERTER_N = dict(w="0.6u", l="0.45u", ng="1")
 INVERTER_P = dict(w="1.2u", l="0.4u", ng="1")
-MIM = {"cb": 18, "cc": 26, "cv": 30.15, "cf": 9.05, "cbase": 20, "cvb": 10}
+MIM = {"cb": 18, "cc": 26, "cv": 30.15, "cf": 9.03, "cbase": 20, "cvb": 10}
 RESISTOR = {  # (w, l) in um
     "rbb": (0.5, 20), "rb": (0.5, 20), "rl": (2, 0.5), "rv": (0.5, 40), "rq": (2, 15.2),
     "rbase_top": (0.5, 6), "rbase_bottom": (0.5, 32), "rv_top": (0.5, 30), "rv_bottom": (0.5, 47),
