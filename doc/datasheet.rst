@@ -8,11 +8,13 @@ quadrature the trim code lies, and the code detunes the two tanks against each o
 
 All figures in this sheet are from ngspice simulations with the PDK's models, run through
 ``signoff run signoff/kokvane.toml`` in the CI run of commit 176d9be, unless a figure names
-another run. After that run the series MIMs cv and the fixed MIMs cf were re-sized (30.15 and 9.05
-um from 30 and 9.15), which moved the band by 1 to 10 MHz (under 0.2 %); the tuning figures and
-plot are of the re-sized core, and so are the band edges (``make band`` on the tree of bc97da7)
-and the calibration figures (``signoff sim`` on commit 24ae5f0); the rest of the sheet is of the
-core before it. The QVCO core
+another run. After that run the series MIMs cv and the fixed MIMs cf were re-sized, which moved
+the band by 1 to 10 MHz (under 0.2 %), and the trim bank's units were evened (commit 4c26249: bit
+3's tracks carry partner bars, the lighter bits' unit MIMs are up to 13 % larger in area, cf is
+9.03 um), which added about 2 % to the bank's capacitance. The tuning, output, ramp and trim step
+figures and the tuning plot are of that core (``signoff sim`` on the tree of 4c26249), and so are
+the band edges (``make band``, commit 081798a) and the calibration figures and plots (``signoff
+sim`` on commit eb501ab); the rest of the sheet is of the core before the re-size. The QVCO core
 with both trim banks is simulated as extracted from its drawn layout (capacitance only); the
 buffers, detector, comparator and bias are schematic. The calibrated phase error comes from the
 error model, whose parameters are block simulations at the same corner and mismatch seed. Each
@@ -93,37 +95,36 @@ at 1.26 V, 1.575 V and 105 C.
      - fast
      - Source
    * - Frequency at vtune 0.1 and 1.1 V, code 32 (GHz)
-     - 4.629, 5.133
-     - 4.532, 5.005
-     - 4.757, 5.274
-     - tune bench, settled frequency, extracted core (``signoff sim`` on commit 84e22f0)
+     - 4.630, 5.133
+     - 4.533, 5.005
+     - 4.758, 5.274
+     - tune bench, settled frequency, extracted core
    * - vtune of the band edges, 4.8 and 5.0 GHz at code 32 (V)
-     - 0.301, 0.436
-     - 0.288, 0.978
-     - 0.264, 0.456
-     - band_edges bench, settled frequency, extracted core (``make band`` on the tree of bc97da7)
+     - 0.301, 0.435
+     - 0.288, 0.980
+     - 0.262, 0.456
+     - band_edges bench, settled frequency, extracted core (``make band``)
    * - Output swing, peak differential, lowest point (mV)
-     - 393
-     - 421
+     - 392
+     - 420
      - 389
      - outputs bench, extracted core
    * - I/Q amplitude imbalance, worst point (dB)
-     - 0.25
-     - 0.44
+     - 0.26
+     - 0.46
      - 0.20
      - outputs bench, extracted core
    * - Peak npn13G2 Vce, peak thin-oxide stress (V)
-     - 1.255, 1.135
-     - 1.276, 1.118
-     - 1.216, 1.147
+     - 1.256, 1.136
+     - 1.277, 1.119
+     - 1.216, 1.148
      - outputs bench from enable on, extracted core
    * - Peak thin-oxide stress, supplies ramped in 20 and 25 ns with en low, and en rising 15 and
        50 ns after both supplies are in range (V)
      - 1.186
      - 1.183
      - 1.191
-     - ramp bench, extracted core (signoff sim on 8bbe658); 1.199 at ss and 1.192 at ff, both
-       at 0 C and high supply
+     - ramp bench, extracted core; 1.197 at ss and 1.192 at ff, both at 0 C and high supply
    * - Supply current while oscillating (mA)
      - 12.91
      - 12.83
@@ -140,14 +141,14 @@ at 1.26 V, 1.575 V and 105 C.
      - 3.18
      - loopgain bench, extracted core
    * - Trim step, smallest and largest (degree a code)
-     - 0.191, 0.669
-     - 0.231, 0.833
-     - 0.121, 0.442
-     - codestep bench at vtune 0.6 V, extracted core (smallest missed at tt and fast, largest at tt and slow)
+     - 0.244, 0.293
+     - 0.307, 0.376
+     - 0.159, 0.198
+     - codestep bench at vtune 0.6 V, extracted core (smallest missed at fast)
    * - Trim span over codes 0 to 63 (degrees)
-     - 17.0
-     - 20.7
-     - 11.0
+     - 17.5
+     - 21.1
+     - 11.2
      - codestep bench at vtune 0.6 V, extracted core
    * - Detector gain (mV a degree)
      - 5.77
@@ -172,8 +173,9 @@ The current at tt and vtune 0.6 V, code 32, is 5.47 mA from vddo (the cores) and
 .. image:: tuning.png
 
 Frequency against vtune at code 32, settled (tune_curve bench in datasheet/datasheet.toml on the
-extracted core, run through ``signoff sim`` as ``make datasheet`` runs it on commit 84e22f0). The
-curve is steep below 0.6 V and flat above it, where the varactors have left their transition.
+extracted core, run through ``signoff sim`` as ``make datasheet`` runs it, on the tree of
+4c26249). The curve is steep below 0.6 V and flat above it, where the varactors have left their
+transition.
 
 .. image:: startup.png
 
@@ -199,19 +201,19 @@ search run at each edge, and each is the worse of the two edges.
      - fast
      - Source
    * - Phase error at code 32 before trim, worst and mean (degrees)
-     - 3.85, 1.51
-     - 3.95, 1.31
-     - 3.15, 1.14
+     - 3.83, 1.30
+     - 3.89, 1.29
+     - 3.51, 1.04
      - cal bench, model
    * - Phase error after calibration, worst and mean (degrees)
-     - 1.18, 0.37
-     - 1.67, 0.45
-     - 1.00, 0.34
-     - cal bench, model (limit 1.5, missed at slow in one seed)
+     - 1.08, 0.37
+     - 1.30, 0.43
+     - 0.90, 0.34
+     - cal bench, model (limit 1.5)
    * - Code found at one band edge and held at the other, worst and mean (degrees)
-     - 4.22, 1.63
-     - 3.14, 1.19
-     - 2.14, 0.78
+     - 3.65, 1.29
+     - 2.74, 1.18
+     - 2.02, 0.70
      - cal bench, model, stated
    * - Calibration time, enable to done (us)
      - 0.76
@@ -219,43 +221,43 @@ search run at each edge, and each is the worse of the two edges.
      - 0.76 (1.52 in one seed)
      - cal bench, sar_cal's clock counts at 100 MHz
    * - Final codes at the 4.8 and 5.0 GHz edges
-     - 8 to 45, 20 to 39
-     - 19 to 39, 22 to 38
-     - 0 to 52, 9 to 45
+     - 9 to 43, 20 to 38
+     - 18 to 38, 22 to 36
+     - 0 to 49, 8 to 43
      - cal bench, model
    * - Mean step at the 4.8 and 5.0 GHz edges (degree a code)
-     - 0.19 to 0.22, 0.26 to 0.31
-     - 0.28 to 0.35, 0.36 to 0.44
-     - 0.12 to 0.14, 0.16 to 0.18
+     - 0.18 to 0.22, 0.25 to 0.29
+     - 0.27 to 0.33, 0.35 to 0.43
+     - 0.11 to 0.13, 0.15 to 0.17
      - cal bench, model, codes 24 to 40
 
-At slow, seed 15 reads 1.67 degrees at the 4.8 GHz edge: its detector offset, -0.94 degree, and
-the carry into bit 3, 0.79 degree in its model there, leave the search one code short of
-quadrature. At fast, seed 25's search at the 4.8 GHz edge ends at code 0 twice and leaves done
-low: the bank's span there, 7.4 to 8.7 degrees, keeps too little margin beyond that seed's
-pre-trim error of 3.15 degrees and its detector offset. Both stand in ``signoff/pending``. With
-each edge's code held on the whole circuit at that edge (extracted core, five seeds at tt) the
-phase error at the pins read 0.10 to 0.77 degree (codecheck bench). The model's slope between
-codes 24 and 40 read -0.201 degree a code at the 4.8 GHz edge and -0.276 at the 5.0 GHz edge,
-against the transistors' -0.236 at both, 14.6 and 17.3 % apart (agree bench, tt, limit 20 %).
-What is left after calibration comes mostly from the detector's offset (1.14 mV sigma over 10
-seeds at tt, about 0.2 degree, and 1.3 to 1.8 mV over the 40 seeds of each corner), from the
-carries into bit 3, and from the shift of the pins' zero crossings that the detector, which
-mixes their fundamentals, does not see.
+Seed 15 is the worst at every corner; at slow it reads 1.30 degrees at the 5.0 GHz edge, where
+its detector offset is about -0.96 degree. At fast, seed 25's search at the 4.8 GHz edge ends at
+code 0 twice and leaves done low, with its pins 0.38 degree from quadrature: the bank's span
+there, 7.1 to 8.3 degrees, keeps too little margin beyond that seed's pre-trim error of 3.51
+degrees and its detector offset. That stands in ``signoff/pending``. With each edge's code held
+on the whole circuit at that edge (extracted core, five seeds at tt) the phase error at the pins
+read 0.13 to 0.55 degree (codecheck bench). The model's slope between codes 24 and 40 read -0.195
+degree a code at the 4.8 GHz edge and -0.269 at the 5.0 GHz edge, against the transistors' -0.229
+and -0.230, 14.7 and 17.2 % apart (agree bench, tt, limit 20 %). What is left after calibration
+comes mostly from the detector's offset (1.14 mV sigma over 10 seeds at tt, about 0.25 degree,
+and 1.3 to 1.8 mV over the 40 seeds of each corner), from the half step that the code's
+resolution leaves, and from the shift of the pins' zero crossings that the detector, which mixes
+their fundamentals, does not see.
 
 .. image:: phase_vs_code.png
 
 Output phase error against code at tt without mismatch, at the 4.8 and 5.0 GHz edges: the model
 (agree bench's block runs) and the whole circuit at codes 24 and 40 (agree bench, extracted core,
-``signoff sim`` on commit 24ae5f0).
+``signoff sim`` on commit eb501ab).
 
 .. image:: cal_histogram.png
 
 Phase error over the 40 seeds of each corner, worse band edge, before trim at code 32 and at the
-search's code (cal bench, model, ``signoff sim`` on commit 24ae5f0).
+search's code (cal bench, model, ``signoff sim`` on commit eb501ab).
 
-With the code held at 32, the phase error at the pins moves by 0.16 degree at most between vtune
-0.1 and 1.1 V (-0.24 to -0.39 degree at tt, -0.31 to -0.46 at slow, -0.19 to -0.32 at fast,
+With the code held at 32, the phase error at the pins moves by 0.13 degree at most between vtune
+0.1 and 1.1 V (-0.18 to -0.28 degree at tt, -0.22 to -0.35 at slow, -0.15 to -0.24 at fast,
 outputs bench, extracted core, no mismatch).
 
 Search logic
@@ -302,9 +304,9 @@ Integration notes
   hold the loop filter (charge pump off), take en low and high again, and close the loop after
   done; or drive vtune from a preset. The calibrated figures hold at the band's edges with the
   search run there (Phase error and calibration). Under mismatch a code found at one edge and held
-  at the other reads up to 4.2 degrees, so calibrate again when the operating frequency moves
-  across the band. At code 32 and without mismatch the phase error moves by up to 0.16 degree
-  over vtune and by 0.17 degree between the corners (above). How the calibrated error drifts with
+  at the other reads up to 3.7 degrees, so calibrate again when the operating frequency moves
+  across the band. At code 32 and without mismatch the phase error moves by up to 0.13 degree
+  over vtune and by 0.11 degree between the corners (above). How the calibrated error drifts with
   temperature was not simulated.
 - sar_cal (rtl/sar_cal.sv) runs from the 100 MHz calibration clock. It waits 16 clocks after en,
   then decides one bit every 10 clocks, and raises done 76 clocks after en. A result of 0 or 63

@@ -728,6 +728,55 @@ Code step on the extracted core (R19), attempts on the layout
    to a bus of their own, or a small MIM to vss on each bit 3 node), so that bit 3 weighs like
    the others with every unit at about 1.15 um.
 
+   - Attempt 5, kept (commit 4c26249): bit 3's wiring brought up to bit 5's. Summing Magic's
+     netlist as above, with the own bank node left out, the partner counted twice and bit r left
+     out of bit 0 (it is off with it), a unit's bit node had 2.04 fF for bit 5, 2.32 for bit 4,
+     1.68 for bit 3 and 2.34 to 2.91 for the mixed bits. In the divider of a unit's MIM (with its
+     coupling to its own bank node, about 2.4 fF) and this wiring, bit 3's 0.36 fF deficit gives
+     1.088 times bit 5's weight, against 1.079 read. A small MIM was out: the smallest, 1.15 um,
+     is about 2 fF, six times the deficit. Bit 3's near track now goes on down on Metal3 to a bar
+     under the code lines, and its far track steps down to Metal2 above that bar and goes on to
+     a bar under it, so the two sides couple across the bars as the bussed bits' sides do. Bars
+     of 21.2 um gave bit 3 2.22 fF, 13.5 um gave 2.04 and 11 um 1.98 (extraction only); 13.5 um
+     was drawn. Bit 5 and bit 3 keep the 1.15 um MIM, and bits 4, 2, 1 and 0 and the round unit
+     grow to 1.165, 1.225, 1.205 and 1.175 um: attempt 4's cut 4 sizes scaled to bit 5's weight,
+     taking a unit's weight as its side to the power 2.34 (the 1.17 of attempt 3 on the area).
+     The first cut was kept. On the extracted core (``signoff sim`` on the tree of 356b9b0 with
+     the change) the codestep bench read every bit within 1.2 % of the mean a unit at every
+     corner and the carries at 0.88 to 1.12 mean steps. With cf 9.05 um the tune bench read
+     5.0018 GHz at slow's top, 1.8 MHz inside tuning_high, so cf went to 9.03 um. On commit
+     4c26249 (cf 9.03 um):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - slow
+        - fast
+      * - codestep, smallest to largest step (deg)
+        - 0.244 to 0.293
+        - 0.307 to 0.376
+        - 0.159 to 0.198
+      * - codestep, mean step (deg)
+        - 0.277
+        - 0.335
+        - 0.179
+      * - outputs, iq_imbalance (dB)
+        - 0.259
+        - 0.461
+        - 0.204
+      * - tune, vtune 0.1 and 1.1 V (GHz)
+        - 4.6297, 5.1329
+        - 4.5331, 5.0048
+        - 4.7581, 5.2738
+
+   At the crossings the tune bench read 4.7955 GHz at the low end with slow devices and fast
+   passives and 5.0099 at slow_hot's top, and the outputs bench 0.470 dB of iq_imbalance at
+   worst, at slow_hot. code_step_max is met at every corner. code_step_min misses at fast only,
+   where the mean step, 0.179 degree, is itself under the limit; the mean step rose 1 to 2 %
+   over the 1.15 um units', within the 6 % that iq_imbalance at slow leaves.
+
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
    at fast, at the bank ends. At slow and vtune 0.6 V the points read 0.66, 0.26 and 0.12 dB at
@@ -985,6 +1034,60 @@ Calibration inside the band (R38)
    by 11 % (attempt 4 under "Code step on the extracted core"): the row read 1.336 degrees at tt,
    1.295 at slow and 0.985 at fast, met, and fast seed 25 ended with done high, but iq_imbalance
    read 0.509 dB at slow against 0.5, so it was not kept.
+
+   Attempt 3, kept: the carries evened by wiring at a mean step 1 to 2 % higher (attempt 5 under
+   "Code step on the extracted core", commit 4c26249), with the band edges measured again for that
+   core (commit 081798a: 0.3006 and 0.4352 V at tt, 0.2880 and 0.9803 V at slow, 0.2618 and
+   0.4558 V at fast). ``signoff sim`` of the cal bench on commit eb501ab (40 seeds a corner, the
+   search at each edge) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - phase_error_calibrated, worst (seed) and mean (deg)
+        - 1.077 (15), 0.37
+        - 1.302 (15), 0.43
+        - 0.901 (15), 0.34
+      * - before trim at code 32, worst and mean (deg)
+        - 3.83, 1.30
+        - 3.89, 1.29
+        - 3.51, 1.04
+      * - code found at one edge held at the other, worst (deg)
+        - 3.65
+        - 2.74
+        - 2.02
+      * - final codes, 4.8 and 5.0 GHz edges
+        - 9 to 43, 20 to 38
+        - 18 to 38, 22 to 36
+        - 0 to 49, 8 to 43
+      * - model's mean step, 4.8 and 5.0 GHz edges (deg a code)
+        - 0.178 to 0.215, 0.248 to 0.294
+        - 0.269 to 0.334, 0.348 to 0.428
+        - 0.112 to 0.132, 0.151 to 0.173
+
+   The row is met at every corner. Seed 15 is now the worst at each corner; at slow its 1.30
+   degrees is at the 5.0 GHz edge, where its detector offset, -4.74 mV at 4.95 mV a degree, is
+   about -0.96 degree. The codecheck bench read 0.127 to 0.555 degree over its five seeds at tt
+   and the agree bench 14.7 % at the 4.8 GHz edge and 17.2 % at the 5.0 GHz edge (``signoff sim``
+   on eb501ab).
+
+   Still short: at fast, seed 25's search at the 4.8 GHz edge ends at code 0 twice and leaves done
+   low, with its pins 0.38 degree from quadrature there (1.52 us; the other 119 runs end with done
+   high in 0.76 us). Its pre-trim error there is 3.51 degrees, 28.6 codes of its 0.123 degree
+   step, and its detector's offset, -1.55 mV at 4.36 mV a degree, takes the point that the search
+   aims at past code 0. The final codes sit 1.1 to 3.4 codes below 32 on average at every corner
+   and edge (means of the 40 seeds); without mismatch the outputs bench reads -0.15 to -0.35
+   degree at code 32, about one code of that, and the rest was not traced. Centring
+   the bank by the three codes that seed 25 would need (cf_q about 1 fF above cf_i) was worked
+   out and not run: the outputs bench reads iq_imbalance at slow at code 0 (0.461 dB at 11.1
+   degrees, against 0.445 dB at 11.4 degrees at code 63), and three codes there, about 1 degree,
+   would take it to about 0.50 dB. A larger span hits the same row (attempt 2). The bank's share
+   of the tank falls at the fast corner's low edge, where the varactors are inverted; the
+   remedies are the chopped search (detector_offset) or a bank whose share does not fall there.
 
 Planted fault against model_agreement (R34)
    A slip that the model's benches and the transistors' slope see alike moves both slopes and
@@ -1306,3 +1409,4 @@ Run table with the model's benches (R33)
    commit 31cadf2 took 1,975 s (32.9 minutes). The detector is read once a sample, not at each
    edge, which saves about 10 s a sample. The ramp bench's start runs (Start after the supply
    ramp) take it from about 50 s to 210 to 260 s a condition, at five conditions in place of three.
+   The CI run of commit 356b9b0, with them, took 2,289 s (38.2 minutes).

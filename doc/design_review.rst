@@ -31,9 +31,8 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Unit of two minimum cap_cmim in series, one extra unit on bank Q switched by round
        during the search.
      - Logic bench cases with fractional quadrature codes in both directions: pass. cal bench,
-       40 seeds at every corner and both band edges (signoff sim of 24ae5f0): worst calibrated
-       error 1.176, 1.674 and 1.003 degrees at tt, slow and fast; slow missed at the carry into
-       bit 3 (R38), pending.
+       40 seeds at every corner and both band edges (signoff sim of eb501ab): worst calibrated
+       error 1.077, 1.302 and 0.901 degrees at tt, slow and fast, met (R38).
    * - R3
      - The model's K needs the large-signal coupling ratio, which a bias-point bench does not give.
      - model agreement
@@ -139,24 +138,26 @@ whose cover is not built yet stands in ``signoff/pending``.
      - tuning_high at slow kept 25 MHz, less than the layout wiring would take, and the 3 ps step read 0.25% low.
      - tuning rows
      - Tank wire estimate raised from 10 to 25 fF a node, tuning recentred between slow and fast, step converged at 1 ps.
-     - tune bench at every corner on the extracted core, settled reading, cv 30.15 um and cf 9.05 um
-       (R37; signoff sim of 84e22f0): 4.532 to 5.005 GHz at slow and 4.757 to 5.274 at fast, met
-       with 3.2 and 41 MHz, and 1.4 MHz at the low end with slow devices and fast passives (design
-       notes, Tuning re-centred on the extracted core); step converged at 1 ps on the schematic.
+     - tune bench at every corner on the extracted core, settled reading, cv 30.15 um and cf 9.03 um
+       (R37; signoff sim of 4c26249): 4.533 to 5.005 GHz at slow and 4.758 to 5.274 at fast, met
+       with 4.8 and 42 MHz, and 4.5 MHz at the low end with slow devices and fast passives (design
+       notes, Tuning re-centred on the extracted core, and Code step on the extracted core); step
+       converged at 1 ps on the schematic.
    * - R18
      - A 1% load mismatch moved the output crossings by 0.58 degree, mostly as DC offset the detector cannot see.
      - calibrated error
      - Buffer outputs AC-coupled to the pins.
      - buffer bench (10 seeds) 0.259 degree, met; pretrim bench (8 seeds, whole circuit, extracted core)
        0.597 degree against 0.3 (seed 2), pending (CI run of 176d9be), after three recorded attempts. The model carries the shift per seed
-       (a line in the detune from its two core transients), and the calibrated error includes it (missed at slow, R38).
+       (a line in the detune from its two core transients), and the calibrated error includes it (R38).
    * - R19
      - The code step was 0.28 to 0.56 degree at the outputs with an unexplained code-dependent skew.
      - quantisation, model agreement
-     - Identical one-MIM cells, banks on the varactor side of the series MIMs. The skew follows the tank amplitude imbalance away from quadrature (AM to PM in the buffers), and vanishes near the calibrated code.
-     - codestep bench at every corner. Now on the extracted core (CI run of 176d9be): 0.191 to 0.669 degree at tt, 0.231
-       to 0.833 at slow, 0.121 to 0.442 at fast, both rows pending after four recorded attempts: the bit nodes' wiring takes a third
-       of each unit's contrast and unevenly between the arrays (design notes, Code step on the
+     - One-MIM cells, each bit's unit sized against its own bit node's wiring and bit 3's tracks carried to partner bars, banks on the varactor side of the series MIMs. The skew follows the tank amplitude imbalance away from quadrature (AM to PM in the buffers), and vanishes near the calibrated code.
+     - codestep bench at every corner on the extracted core (signoff sim on 4c26249): 0.244 to 0.293
+       degree at tt, 0.307 to 0.376 at slow, 0.159 to 0.198 at fast, every bit within 1.2 % of the
+       mean a unit; code_step_max met, code_step_min pending after five recorded attempts, since
+       the mean step at fast, 0.179 degree, is under the limit (design notes, Code step on the
        extracted core).
    * - R20
      - The HBT base-collector junction was 0.56 V forward in every cycle and 0.81 V in the start-up overshoot.
@@ -221,8 +222,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Sizing cannot reach it without losing the gain row; a chopped search is the remaining fix, not built.
      - row detector_offset from the cal bench's detector run, 10 seeds at tt: 1.142 mV sigma after
        the switches were doubled in area (1.73 before), pending after three recorded attempts
-       (signoff sim of 24ae5f0); the calibrated error, which carries it per seed, misses at slow
-       (R38).
+       (signoff sim of 24ae5f0); the calibrated error carries it per seed (R38).
    * - R31
      - Printing only the lowest loop gain let a 6 at one end pass, and the window is a product of spreads.
      - startup_loop_gain
@@ -265,13 +265,13 @@ whose cover is not built yet stands in ``signoff/pending``.
    * - R37
      - Tune bench read 9 to 14 ns after enable; settled, the slow top was 4.996 GHz.
      - tuning_high
-     - Settled reading from 15 ns, 0.5 MHz check; cv 30.15 um, cf 9.05 um.
-     - tune bench, signoff sim of 84e22f0: 5.005 GHz at slow, met.
+     - Settled reading from 15 ns, 0.5 MHz check; cv 30.15 um, cf 9.03 um.
+     - tune bench, signoff sim of 4c26249: 5.005 GHz at slow, met.
    * - R38
-     - Calibration at vtune 0.6 V, above the band; the code held in band left 2.9 degrees.
+     - Calibrated at 0.6 V, above the band; held in band, 2.9 degrees.
      - phase_error_calibrated
-     - Search at each band edge's vtune.
-     - cal bench, signoff sim of 24ae5f0: 1.674 degrees at slow, pending.
+     - Search at each edge; bank units evened (R19).
+     - cal bench, eb501ab: 1.302 degrees at slow, met; fast seed 25 ends at code 0, pending.
    * - R39
      - en 1 ns after the ramp: 1.284 V on a buffer gate (ss, 0 C, high supply).
      - lv stress

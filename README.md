@@ -34,40 +34,40 @@ code of the cal readers and the MIM merge without changing what they read or wri
 fa78f8b gave every figure again, and the readers and merge after it read the same phases from its
 254 core and 9 hold waveforms and write the same merged netlist. The CI run of beece71, which added
 the ramp bench, gave the same worst figure for every row of the table and the figures of
-supply_ramp_stress (1,677 s of wall time, SIGNOFF OPEN and SIGNOFF PASS again). The tuning rows are
-newer: the tune bench now reads the settled frequency, and cv and cf were re-sized to 30.15 and 9.05
-um (from 30 and 9.15) to re-centre the band on it. Their figures are from `signoff sim` of the tune
-bench at each corner on commit 84e22f0. The calibration rows are newer still: the cal, codecheck
-and agree benches now build the model and run the search at the tuning voltages of the band's
-two edges at each corner (benches/band_edges.toml, written by `make band`), and their figures
-(phase_error_calibrated, phase_error_model_code, model_agreement, detector_offset and the cal
-bench's stretch rows) are from `signoff sim` of those benches on commit 24ae5f0. The other rows'
-figures are from the core before the re-size, which moved the band by 1 to 10 MHz (under 0.2 %).
-The two ramp rows are from `signoff sim` of the ramp bench on commit 8bbe658, with its
-start runs: en rising 15 and 50 ns after both supplies are in range after a 20 ns ramp.
-The QVCO core with both trim banks is
-simulated as extracted from its drawn layout (capacitance only, with its parallel devices merged,
-plus an estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and coils are
-schematic. signoff labels every row "on the schematic" for that reason. Each figure is the worst
+supply_ramp_stress (1,677 s of wall time, SIGNOFF OPEN and SIGNOFF PASS again). The rows of the
+tune, outputs, codestep and ramp benches are newer: they are from `signoff sim` of those benches at
+each corner on the tree of commit 4c26249, which evened the trim bank's units (bit 3's tracks carry
+partner bars, the lighter bits' unit MIMs are up to 13 % larger in area) and set cf to 9.03 um; the
+ramp runs let en rise 15 and 50 ns after both supplies are in range after a 20 ns ramp. The
+calibration rows (phase_error_calibrated, phase_error_model_code, model_agreement and the cal
+bench's stretch rows) are from `signoff sim` of the cal, codecheck and agree benches on commit
+eb501ab, which build the model and run the search at the tuning voltages of the band's two edges at
+each corner (benches/band_edges.toml, written by `make band` on that core, commit 081798a).
+detector_offset is from `signoff sim` of the cal bench on commit 24ae5f0. The other rows' figures
+are from the core before the tuning re-size of 84e22f0, which moved the band by 1 to 10 MHz (under
+0.2 %), and before the bank change, which added about 2 % to the bank's capacitance and moved the
+band's ends by under 2 MHz. The QVCO core with both trim
+banks is simulated as extracted from its drawn layout (capacitance only, with its parallel devices
+merged, plus an estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and coils
+are schematic. signoff labels every row "on the schematic" for that reason. Each figure is the worst
 over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes 0, 32 and 63 where the
 bank matters, the band's two edges for the calibration rows, and the worst seed where a row has
-samples. The margin is the worst corner's distance
-to the limit, negative where it is missed. Rows that miss are listed, with their reasons, in
-`signoff/pending`.
+samples. The margin is the worst corner's distance to the limit, negative where it is missed. Rows
+that miss are listed, with their reasons, in `signoff/pending`.
 
 | row | bench figure | limit | tt | slow | fast | source | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| tuning_low | tune.f_vlo_ghz, settled | at most 4.8 GHz | 4.629 | 4.532 | 4.757 | extracted core | 0.043 GHz | met |
+| tuning_low | tune.f_vlo_ghz, settled | at most 4.8 GHz | 4.630 | 4.533 | 4.758 | extracted core | 0.042 GHz | met |
 | tuning_high | tune.f_vhi_ghz, settled | at least 5.0 GHz | 5.133 | 5.005 | 5.274 | extracted core | 0.005 GHz | met |
-| phase_error_calibrated | cal.err_after_deg, worst of 40 seeds and of both band edges | at most 1.5 deg | 1.176 | 1.674 | 1.003 | model, parameters from the extracted core | -0.174 deg | missed at slow (seed 15, 4.8 GHz edge), pending |
-| phase_error_model_code | codecheck.err_deg, worst of 5 seeds and of both band edges | at most 2.0 deg | 0.765 | | | extracted core | 1.24 deg | met |
-| model_agreement | agree.slope_err_pct, worse band edge | at most 20 % | 17.34 | | | model against extracted core | 2.7 % | met (14.6 % at the 4.8 GHz edge) |
-| output_swing | outputs.swing_min_mv | at least 300 mV | 392.7 | 421.0 | 389.0 | extracted core | 89 mV | met |
-| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.249 | 0.441 | 0.197 | extracted core | 0.059 dB | met |
-| vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.255 | 1.276 | 1.216 | extracted core | 0.224 V | met |
-| lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.135 | 1.118 | 1.147 | extracted core | 0.053 V | met |
+| phase_error_calibrated | cal.err_after_deg, worst of 40 seeds and of both band edges | at most 1.5 deg | 1.077 | 1.302 | 0.901 | model, parameters from the extracted core | 0.198 deg | met (seed 15 the worst at each corner) |
+| phase_error_model_code | codecheck.err_deg, worst of 5 seeds and of both band edges | at most 2.0 deg | 0.555 | | | extracted core | 1.45 deg | met |
+| model_agreement | agree.slope_err_pct, worse band edge | at most 20 % | 17.16 | | | model against extracted core | 2.8 % | met (14.7 % at the 4.8 GHz edge) |
+| output_swing | outputs.swing_min_mv | at least 300 mV | 392.2 | 420.1 | 388.5 | extracted core | 88 mV | met |
+| iq_imbalance | outputs.imbalance_db | at most 0.5 dB | 0.259 | 0.461 | 0.204 | extracted core | 0.039 dB | met |
+| vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.256 | 1.277 | 1.216 | extracted core | 0.223 V | met |
+| lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.136 | 1.119 | 1.148 | extracted core | 0.052 V | met |
 | supply_ramp_stress | ramp.lv_vmax_v, supplies ramped in 20 and 25 ns with en low, and en rising 15 and 50 ns after both supplies are in range after a 20 ns ramp | at most 1.2 V | 1.186 | 1.183 | 1.191 | extracted core | 0.009 V | met (design notes, Supply ramp, and Start after the supply ramp) |
-| supply_ramp_stress_cold_high | ramp.lv_vmax_v, the same runs at 0 C, 1.26 and 1.575 V | at most 1.2 V | | 1.199 (ss) | 1.192 (ff) | extracted core | 0.0014 V | met; 14 ns in place of 15 read 1.2005 V at ss |
+| supply_ramp_stress_cold_high | ramp.lv_vmax_v, the same runs at 0 C, 1.26 and 1.575 V | at most 1.2 V | | 1.197 (ss) | 1.192 (ff) | extracted core | 0.0027 V | met; 14 ns in place of 15 read 1.2005 V at ss on the core before the bank change |
 | supply_current | outputs.idd_ma | at most 14 mA at tt | 12.91 | (12.83) | (13.52) | extracted core | 1.09 mA | met |
 | startup | startup.t90_ns | at most 15 ns at slow | | 7.92 | | extracted core | 7.1 ns | met |
 | startup_loop_gain | loopgain.gm_r (lowest/3 or 5/highest) | 3 to 5 | 3.34 | 3.11 | 3.18 | extracted core | 0.11 | met |
@@ -80,16 +80,16 @@ to the limit, negative where it is missed. Rows that miss are listed, with their
 | flow_setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5% derate | at least 0 ns | 5.88 | | | routed logic | 5.88 ns | met |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.13 | | | routed logic | 0.13 ns | met |
 | flow_violations | flow.violations | 0 | 0 | | | routed logic | 0 | met |
-| code_step_max | codestep.step_max_deg | at most 0.5 deg | 0.669 | 0.833 | 0.442 | extracted core | -0.333 deg | missed at tt and slow, pending |
-| code_step_min | codestep.step_min_deg | at least 0.2 deg | 0.191 | 0.231 | 0.121 | extracted core | -0.080 deg | missed at tt and fast, pending |
+| code_step_max | codestep.step_max_deg | at most 0.5 deg | 0.293 | 0.376 | 0.198 | extracted core | 0.124 deg | met |
+| code_step_min | codestep.step_min_deg | at least 0.2 deg | 0.244 | 0.307 | 0.159 | extracted core | -0.041 deg | missed at fast, pending |
 | buffer_stability | stability.g_min_ms | at least 0.1 mS | 1.163 | 0.886 | 1.311 | schematic | 0.79 mS | met |
 | buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.259 | | | schematic | 0.041 deg | met |
 | crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.597 | | | extracted core | -0.297 deg | missed, pending |
 | detector_offset | cal.det_offset_mv, sigma of 10 seeds | at most 0.75 mV | 1.142 | | | schematic (core idle) | -0.39 mV | missed, pending |
 | phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.71 | -107.37 | -107.89 | extracted core | -0.63 dB | missed, gates nothing |
 | calibration_time (stretch) | cal.t_cal_us, 40 seeds | at most 2 us | 0.76 | 0.76 | 1.52 | model of sar_cal | 0.48 us | met; 1.52 us where fast seed 25 restarts and ends with done low, pending |
-| phase_error_before_trim (stretch) | cal.err_before_deg, 40 seeds, worse band edge | stated | 3.85 | 3.95 | 3.15 | model | | stated |
-| phase_error_held_across_band (stretch) | cal.err_held_other_deg, 40 seeds | stated | 4.22 | 3.14 | 2.14 | model | | stated: a code found at one band edge, held at the other |
+| phase_error_before_trim (stretch) | cal.err_before_deg, 40 seeds, worse band edge | stated | 3.83 | 3.89 | 3.51 | model | | stated |
+| phase_error_held_across_band (stretch) | cal.err_held_other_deg, 40 seeds | stated | 3.65 | 2.74 | 2.02 | model | | stated: a code found at one band edge, held at the other |
 | phase_error_pretrim (stretch) | pretrim.out_err_abs_deg, 8 seeds | stated | 1.81 | | | extracted core | | stated |
 | planted faults | faults | each caught | | | | | | 3 of 3 caught: strobe_not_reset fails logic_reset, assist_pair_oversized fails buffer_stability, diff_switch_off fails model_agreement; qvco_core's dropped_gate_via fails its lvs |
 
