@@ -5,7 +5,7 @@
 * An off cell keeps the series of its MIM and its bit node's wiring, so each bit's unit is sized
 * against its own wiring in the drawn bank (layout/bank.py), so that every unit of the extracted
 * core moves the tank by the same step. Bits 5 and 3 keep the smallest MIM that passes the rules,
-* 1.15 um; the other bits' units are up to 13 % larger in area, so the schematic alone does not
+* 1.15 um; the other bits' units are up to 14 % larger in area, so the schematic alone does not
 * ratio exactly. The round unit is sized as bit 0.
 
 .subckt trim_bank tank_p tank_n code5 code4 code3 code2 code1 code0 round vdd vss

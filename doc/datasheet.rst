@@ -10,7 +10,7 @@ All figures in this sheet are from ngspice simulations with the PDK's models, ru
 ``signoff run signoff/kokvane.toml`` in the CI run of commit 176d9be, unless a figure names
 another run. After that run the series MIMs cv and the fixed MIMs cf were re-sized, which moved
 the band by 1 to 10 MHz (under 0.2 %), and the trim bank's units were evened (commit 4c26249: bit
-3's tracks carry partner bars, the lighter bits' unit MIMs are up to 13 % larger in area, cf is
+3's tracks carry partner bars, the lighter bits' unit MIMs are up to 14 % larger in area, cf is
 9.03 um), which added about 2 % to the bank's capacitance. The tuning, output, ramp and trim step
 figures and the tuning plot are of that core (``signoff sim`` on the tree of 4c26249), and so are
 the band edges (``make band``, commit 081798a) and the calibration figures and plots (``signoff

@@ -728,24 +728,23 @@ Code step on the extracted core (R19), attempts on the layout
    to a bus of their own, or a small MIM to vss on each bit 3 node), so that bit 3 weighs like
    the others with every unit at about 1.15 um.
 
-   - Attempt 5, kept (commit 4c26249): bit 3's wiring brought up to bit 5's. Summing Magic's
-     netlist as above, with the own bank node left out, the partner counted twice and bit r left
-     out of bit 0 (it is off with it), a unit's bit node had 2.04 fF for bit 5, 2.32 for bit 4,
-     1.68 for bit 3 and 2.34 to 2.91 for the mixed bits. In the divider of a unit's MIM (with its
-     coupling to its own bank node, about 2.4 fF) and this wiring, bit 3's 0.36 fF deficit gives
-     1.088 times bit 5's weight, against 1.079 read. A small MIM was out: the smallest, 1.15 um,
-     is about 2 fF, six times the deficit. Bit 3's near track now goes on down on Metal3 to a bar
-     under the code lines, and its far track steps down to Metal2 above that bar and goes on to
-     a bar under it, so the two sides couple across the bars as the bussed bits' sides do. Bars
-     of 21.2 um gave bit 3 2.22 fF, 13.5 um gave 2.04 and 11 um 1.98 (extraction only); 13.5 um
-     was drawn. Bit 5 and bit 3 keep the 1.15 um MIM, and bits 4, 2, 1 and 0 and the round unit
-     grow to 1.165, 1.225, 1.205 and 1.175 um: attempt 4's cut 4 sizes scaled to bit 5's weight,
-     taking a unit's weight as its side to the power 2.34 (the 1.17 of attempt 3 on the area).
-     The first cut was kept. On the extracted core (``signoff sim`` on the tree of 356b9b0 with
-     the change) the codestep bench read every bit within 1.2 % of the mean a unit at every
-     corner and the carries at 0.88 to 1.12 mean steps. With cf 9.05 um the tune bench read
-     5.0018 GHz at slow's top, 1.8 MHz inside tuning_high, so cf went to 9.03 um. On commit
-     4c26249 (cf 9.03 um):
+   - Attempt 5, kept (commit 4c26249): bit 3's wiring brought up to bit 5's. Summing Magic's netlist
+     as above, with the own bank node left out, the partner counted twice and bit r left out of bit
+     0 (it is off with it), a unit's bit node had 2.04 fF for bit 5, 2.32 for bit 4, 1.68 for bit 3
+     and 2.34 to 2.87 for the mixed bits. In the divider of a unit's MIM (with its coupling to its
+     own bank node, about 2.4 fF) and this wiring, bit 3's 0.36 fF deficit gives 1.088 times bit 5's
+     weight, against 1.079 read. A small MIM was out: the smallest, 1.15 um, is about 2 fF, more
+     than five times the deficit. Bit 3's near track now goes on down on Metal3 to a bar under the
+     code lines, and its far track steps down to Metal2 above that bar and goes on to a bar under
+     it, so the two sides couple across the bars as the bussed bits' sides do. Bars of 21.2 um gave
+     bit 3 2.22 fF, 13.5 um gave 2.04 and 11 um 1.98 (extraction only); 13.5 um was drawn. Bit 5 and
+     bit 3 keep the 1.15 um MIM, bits 4, 2, 1 and 0 grow to 1.165, 1.225, 1.205 and 1.175 um, and
+     the round unit is sized as bit 0: attempt 4's cut 4 sizes scaled to bit 5's weight, taking a
+     unit's weight as its side to the power 2.34 (the 1.17 of attempt 3 on the area). The first cut
+     was kept. On the extracted core (``signoff sim`` on the tree of 356b9b0 with the change) the
+     codestep bench read every bit within 1.2 % of the mean a unit at every corner and the carries
+     at 0.88 to 1.12 mean steps. With cf 9.05 um the tune bench read 5.0018 GHz at slow's top, 1.8
+     MHz inside tuning_high, so cf went to 9.03 um. On commit 4c26249 (cf 9.03 um):
 
    .. list-table::
       :header-rows: 1
@@ -774,8 +773,9 @@ Code step on the extracted core (R19), attempts on the layout
    At the crossings the tune bench read 4.7955 GHz at the low end with slow devices and fast
    passives and 5.0099 at slow_hot's top, and the outputs bench 0.470 dB of iq_imbalance at
    worst, at slow_hot. code_step_max is met at every corner. code_step_min misses at fast only,
-   where the mean step, 0.179 degree, is itself under the limit; the mean step rose 1 to 2 %
-   over the 1.15 um units', within the 6 % that iq_imbalance at slow leaves.
+   where the mean step, 0.179 degree, is itself under the limit; the mean step is about 2 % above
+   that of the 1.15 um units (0.271, 0.328 and 0.175 degree in the CI run of 176d9be), within
+   the 6 % that iq_imbalance at slow leaves.
 
 I/Q imbalance on the extracted core
    The outputs bench on the extracted core read 0.67 dB at slow (0.39 on the schematic) and 0.36
@@ -1035,7 +1035,7 @@ Calibration inside the band (R38)
    1.295 at slow and 0.985 at fast, met, and fast seed 25 ended with done high, but iq_imbalance
    read 0.509 dB at slow against 0.5, so it was not kept.
 
-   Attempt 3, kept: the carries evened by wiring at a mean step 1 to 2 % higher (attempt 5 under
+   Attempt 3, kept: the carries evened by wiring at a mean step about 2 % higher (attempt 5 under
    "Code step on the extracted core", commit 4c26249), with the band edges measured again for that
    core (commit 081798a: 0.3006 and 0.4352 V at tt, 0.2880 and 0.9803 V at slow, 0.2618 and
    0.4558 V at fast). ``signoff sim`` of the cal bench on commit eb501ab (40 seeds a corner, the

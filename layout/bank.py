@@ -9,11 +9,11 @@ TRACK_U = 5.0                              # bit track on Metal3, clear of the p
 VSS_RAIL, VDD_RAIL = (0.15, 0.55), (5.75, 6.15)
 MIM_AT = (1.725, 3.25)
 
-# Unit MIM (w, l) by bit, as in blocks/trim_bank.sp. An off unit keeps the series of its MIM and its
-# bit node's wiring, so each bit's unit is sized against its own wiring on the extracted core, so
-# that every unit moves the tank by the same step. Bits 5 and 3 keep the smallest MIM; the lighter
-# bits' units grow to weigh as much. Set from the codestep bench's single-bit codes: a change to the
-# bank's wiring needs them set again. The round unit is sized as bit 0.
+# Unit MIM side by bit (square), as in blocks/trim_bank.sp. An off unit keeps the series of its MIM
+# and its bit node's wiring, so each bit's unit is sized against its own wiring on the extracted
+# core, so that every unit moves the tank by the same step. Bits 5 and 3 keep the smallest MIM; the
+# lighter bits' units grow to weigh as much. Set from the codestep bench's single-bit codes: a
+# change to the bank's wiring needs them set again. The round unit is sized as bit 0.
 UNIT_MIM = {5: 1.15, 4: 1.165, 3: 1.15, 2: 1.225, 1: 1.205, 0: 1.175, "r": 1.175}
 PLAIN_MIM = 1.15                           # dummies: the smallest MIM that passes the rules
 MIM_SIZE = max(UNIT_MIM.values())
@@ -47,7 +47,8 @@ FAR_BAR = (-4.0, -2.0)
 # Bit 3's two tracks therefore go on down to a bar each, Metal3 over Metal2, one above the other
 # under the code lines, whose length gives bit 3's units the wiring of the bussed bits'.
 BIT3_BARS_V = -8.6                         # between the strip and the bit 4 buses
-BIT3_BARS_U = (25.0, 38.5)                 # 13.5 um, which gives bit 3's units bit 5's wiring a unit
+BIT3_BARS_U = (25.0, 38.5)                 # around bit 3's tracks (columns 3 and 4); 13.5 um, which
+                                           # gives bit 3's units bit 5's wiring a unit
 BIT3_BAR_WIDTH = 0.5
 
 # DIFFERENTIAL SWITCH STRIP (under the array, for a pair of whole columns of one bit)
@@ -264,6 +265,7 @@ def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
     for side, us in spans.items():
         frame.rect("m4", min(us) - 0.2, BUS_V[side] - 0.2, max(us) + 0.2, BUS_V[side] + 0.2)
     draw_bit3_bars(frame, segments)
+
     # differential switches
     for pair, bit in enumerate(PAIRS[kind]):
         left = 2 * pair + 1

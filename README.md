@@ -37,7 +37,7 @@ the ramp bench, gave the same worst figure for every row of the table and the fi
 supply_ramp_stress (1,677 s of wall time, SIGNOFF OPEN and SIGNOFF PASS again). The rows of the
 tune, outputs, codestep and ramp benches are newer: they are from `signoff sim` of those benches at
 each corner on the tree of commit 4c26249, which evened the trim bank's units (bit 3's tracks carry
-partner bars, the lighter bits' unit MIMs are up to 13 % larger in area) and set cf to 9.03 um; the
+partner bars, the lighter bits' unit MIMs are up to 14 % larger in area) and set cf to 9.03 um; the
 ramp runs let en rise 15 and 50 ns after both supplies are in range after a 20 ns ramp. The
 calibration rows (phase_error_calibrated, phase_error_model_code, model_agreement and the cal
 bench's stretch rows) are from `signoff sim` of the cal, codecheck and agree benches on commit
