@@ -7,18 +7,16 @@ passive I x Q mixer and a StrongARM comparator tell the 6-bit search logic on wh
 quadrature the trim code lies, and the code detunes the two tanks against each other.
 
 All figures in this sheet are from ngspice simulations with the PDK's models, run through
-``signoff run signoff/kokvane.toml`` in the CI run of commit 176d9be, unless a figure names
-another run. After that run the series MIMs cv and the fixed MIMs cf were re-sized, which moved
-the band by 1 to 10 MHz (under 0.2 %), and the trim bank's units were evened (commit 4c26249: bit
-3's tracks carry partner bars, the lighter bits' unit MIMs are up to 14 % larger in area, cf is
-9.03 um), which added about 2 % to the bank's capacitance. The tuning, output, ramp and trim step
-figures and the tuning plot are of that core (``signoff sim`` on the tree of 4c26249), and so are
-the band edges (``make band``, commit 081798a) and the calibration figures and plots (``signoff
-sim`` on commit eb501ab); the rest of the sheet is of the core before the re-size. The QVCO core
-with both trim banks is simulated as extracted from its drawn layout (capacitance only); the
-buffers, detector, comparator and bias are schematic. The calibrated phase error comes from the
-error model, whose parameters are block simulations at the same corner and mismatch seed. Each
-figure names its source. The README's results table gives each row's limit and margin.
+``signoff run signoff/kokvane.toml`` in the CI run of commit 0b01f5f, unless a figure names another
+run. The band edges are from ``make band`` on commit 081798a. The tuning and start-up plots are from
+the datasheet's own benches, and the calibration plots from ``signoff sim`` of the cal and agree
+benches, on the same core (tree of 4c26249 and commit eb501ab); the commits after them change the
+documents, the planted fault's hunk offsets and the code of the bank's layout script, which draws
+the same GDS. The QVCO core with both trim banks is simulated as extracted from its drawn layout
+(capacitance only); the buffers, detector, comparator and bias are schematic. The calibrated phase
+error comes from the error model, whose parameters are block simulations at the same corner and
+mismatch seed. Each figure names its source. The README's results table gives each row's limit and
+margin.
 
 Pins
 ----
@@ -162,7 +160,7 @@ at 1.26 V, 1.575 V and 105 C.
      - comparator bench, schematic
    * - Phase noise at 1 MHz, Leeson estimate (dBc/Hz)
      - -107.7
-     - -107.4
+     - -107.3
      - -107.9
      - noise bench, extracted core (stretch row missed)
 

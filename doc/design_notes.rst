@@ -1409,4 +1409,5 @@ Run table with the model's benches (R33)
    commit 31cadf2 took 1,975 s (32.9 minutes). The detector is read once a sample, not at each
    edge, which saves about 10 s a sample. The ramp bench's start runs (Start after the supply
    ramp) take it from about 50 s to 210 to 260 s a condition, at five conditions in place of three.
-   The CI run of commit 356b9b0, with them, took 2,289 s (38.2 minutes).
+   The CI run of commit 356b9b0, with them, took 2,289 s (38.2 minutes), and that of 0b01f5f,
+   with the evened bank, 2,295 s.

@@ -148,7 +148,7 @@ whose cover is not built yet stands in ``signoff/pending``.
      - calibrated error
      - Buffer outputs AC-coupled to the pins.
      - buffer bench (10 seeds) 0.259 degree, met; pretrim bench (8 seeds, whole circuit, extracted core)
-       0.597 degree against 0.3 (seed 2), pending (CI run of 176d9be), after three recorded attempts. The model carries the shift per seed
+       0.516 degree against 0.3 (seed 2), pending (CI run of 0b01f5f), after three recorded attempts. The model carries the shift per seed
        (a line in the detune from its two core transients), and the calibrated error includes it (R38).
    * - R19
      - The code step was 0.28 to 0.56 degree at the outputs with an unexplained code-dependent skew.
@@ -220,9 +220,9 @@ whose cover is not built yet stands in ``signoff/pending``.
      - Detector offset sigma about 1.9 mV against 0.75 mV.
      - calibrated error
      - Sizing cannot reach it without losing the gain row; a chopped search is the remaining fix, not built.
-     - row detector_offset from the cal bench's detector run, 10 seeds at tt: 1.142 mV sigma after
+     - row detector_offset from the cal bench's detector run, 10 seeds at tt: 1.140 mV sigma after
        the switches were doubled in area (1.73 before), pending after three recorded attempts
-       (signoff sim of 24ae5f0); the calibrated error carries it per seed (R38).
+       (CI run of 0b01f5f); the calibrated error carries it per seed (R38).
    * - R31
      - Printing only the lowest loop gain let a 6 at one end pass, and the window is a product of spreads.
      - startup_loop_gain

@@ -50,6 +50,7 @@ BIT3_BARS_V = -8.6                         # between the strip and the bit 4 bus
 BIT3_BARS_U = (25.0, 38.5)                 # around bit 3's tracks (columns 3 and 4); 13.5 um, which
                                            # gives bit 3's units bit 5's wiring a unit
 BIT3_BAR_WIDTH = 0.5
+BIT3_STEP_V = BIT3_BARS_V + 0.75           # the far track's step to Metal2, clear of the Metal3 bar
 
 # DIFFERENTIAL SWITCH STRIP (under the array, for a pair of whole columns of one bit)
 STRIP_U, STRIP_V = 3.4, -4.0               # eight-finger device, from the left column's left edge
@@ -176,21 +177,12 @@ def draw_row_switch(frame, pcells):
     frame.via(gate, ROW_GATE_V, "m1", "m4")
 
 
-def draw_bit3_bars(frame, segments):
-    """Bit 3's near track goes on down on Metal3 to its bar; the far track steps down to Metal2 above
-    that bar and goes on to its own bar under it."""
-    tracks = {side: column * PITCH_U + TRACK_U for column, bit, side in segments if bit == 3}
-    if not tracks:
-        return
+def draw_bit3_bars(frame, far):
+    """Bit 3's far track's step to Metal2 and its way down, and the two bars, Metal3 over Metal2."""
     low, high = BIT3_BARS_V - BIT3_BAR_WIDTH / 2, BIT3_BARS_V + BIT3_BAR_WIDTH / 2
-    near, far = tracks["near"], tracks["far"]
-    start = STRIP_LEFT_V - 0.4
-    frame.rect("m3", near - 0.15, low, near + 0.15, start)
+    frame.via(far, BIT3_STEP_V, "m2", "m3", pad="along")
+    frame.rect("m2", far - 0.15, low, far + 0.15, BIT3_STEP_V)
     frame.rect("m3", BIT3_BARS_U[0], low, BIT3_BARS_U[1], high)
-    step = BIT3_BARS_V + 0.75
-    frame.rect("m3", far - 0.15, step, far + 0.15, start)
-    frame.via(far, step, "m2", "m3", pad="along")
-    frame.rect("m2", far - 0.15, low, far + 0.15, step)
     frame.rect("m2", BIT3_BARS_U[0], low, BIT3_BARS_U[1], high)
 
 
@@ -260,11 +252,17 @@ def draw_array(frame, pcells, kind, tie_round_to_vss, reach):
                 bottom = BUS_V[side]
                 frame.via(u, bottom, "m3", "m4", pad="along")
                 spans.setdefault(side, []).append(u)
+            elif bit == 3:
+                # on down to the partner bars: the near track onto its bar, the far one to its step
+                # to Metal2 (the track is drawn to 0.1 um past bottom)
+                end = BIT3_BARS_V - BIT3_BAR_WIDTH / 2 if side == "near" else BIT3_STEP_V
+                bottom = end + 0.1
+                if side == "far":
+                    draw_bit3_bars(frame, u)
         if top > bottom:
             frame.rect("m3", u - 0.15, bottom - 0.1, u + 0.15, top + 0.1)
     for side, us in spans.items():
         frame.rect("m4", min(us) - 0.2, BUS_V[side] - 0.2, max(us) + 0.2, BUS_V[side] + 0.2)
-    draw_bit3_bars(frame, segments)
 
     # differential switches
     for pair, bit in enumerate(PAIRS[kind]):

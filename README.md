@@ -27,33 +27,19 @@ opposite senses.
 
 ## Results
 
-The figures below come from the CI run (`bash .ci/run`) of commit 176d9be on a clean clone with an
-empty HOME, bench by bench; it ended SIGNOFF OPEN for kokvane and SIGNOFF PASS for qvco_core. The
-commits after it change the documents, the plots, one check in the cal bench's detector fit, and the
-code of the cal readers and the MIM merge without changing what they read or write. The CI run of
-fa78f8b gave every figure again, and the readers and merge after it read the same phases from its
-254 core and 9 hold waveforms and write the same merged netlist. The CI run of beece71, which added
-the ramp bench, gave the same worst figure for every row of the table and the figures of
-supply_ramp_stress (1,677 s of wall time, SIGNOFF OPEN and SIGNOFF PASS again). The rows of the
-tune, outputs, codestep and ramp benches are newer: they are from `signoff sim` of those benches at
-each corner on the tree of commit 4c26249, which evened the trim bank's units (bit 3's tracks carry
-partner bars, the lighter bits' unit MIMs are up to 14 % larger in area) and set cf to 9.03 um; the
-ramp runs let en rise 15 and 50 ns after both supplies are in range after a 20 ns ramp. The
-calibration rows (phase_error_calibrated, phase_error_model_code, model_agreement and the cal
-bench's stretch rows) are from `signoff sim` of the cal, codecheck and agree benches on commit
-eb501ab, which build the model and run the search at the tuning voltages of the band's two edges at
-each corner (benches/band_edges.toml, written by `make band` on that core, commit 081798a).
-detector_offset is from `signoff sim` of the cal bench on commit 24ae5f0. The other rows' figures
-are from the core before the tuning re-size of 84e22f0, which moved the band by 1 to 10 MHz (under
-0.2 %), and before the bank change, which added about 2 % to the bank's capacitance and moved the
-band's ends by under 2 MHz. The QVCO core with both trim
-banks is simulated as extracted from its drawn layout (capacitance only, with its parallel devices
-merged, plus an estimated 0.1 Ohm a tank route); the buffers, detector, comparator, bias and coils
-are schematic. signoff labels every row "on the schematic" for that reason. Each figure is the worst
-over the operating points its bench runs: vtune 0.1, 0.6 and 1.1 V, and codes 0, 32 and 63 where the
-bank matters, the band's two edges for the calibration rows, and the worst seed where a row has
-samples. The margin is the worst corner's distance to the limit, negative where it is missed. Rows
-that miss are listed, with their reasons, in `signoff/pending`.
+The figures below come from the CI run (`bash .ci/run`) of commit 0b01f5f on a clean clone with an
+empty HOME (2,295 s), bench by bench; it ended SIGNOFF OPEN for kokvane and SIGNOFF PASS for
+qvco_core. The commits after it change the documents, the planted fault's hunk offsets and the code
+of the bank's layout script, which draws the same GDS (the extracted, merged netlist is the same
+file). The band edges that the calibration rows use are from `make band` on commit 081798a
+(benches/band_edges.toml). The QVCO core with both trim banks is simulated as extracted from its
+drawn layout (capacitance only, with its parallel devices merged, plus an estimated 0.1 Ohm a tank
+route); the buffers, detector, comparator, bias and coils are schematic. signoff labels every row
+"on the schematic" for that reason. Each figure is the worst over the operating points its bench
+runs: vtune 0.1, 0.6 and 1.1 V, and codes 0, 32 and 63 where the bank matters, the band's two edges
+for the calibration rows, and the worst seed where a row has samples. The margin is the worst
+corner's distance to the limit, negative where it is missed. Rows that miss are listed, with their
+reasons, in `signoff/pending`.
 
 | row | bench figure | limit | tt | slow | fast | source | margin | status |
 |---|---|---|---|---|---|---|---|---|
@@ -67,14 +53,14 @@ that miss are listed, with their reasons, in `signoff/pending`.
 | vce_peak | outputs.vce_peak_v | at most 1.5 V | 1.256 | 1.277 | 1.216 | extracted core | 0.223 V | met |
 | lv_stress | outputs.lv_vmax_v | at most 1.2 V | 1.136 | 1.119 | 1.148 | extracted core | 0.052 V | met |
 | supply_ramp_stress | ramp.lv_vmax_v, supplies ramped in 20 and 25 ns with en low, and en rising 15 and 50 ns after both supplies are in range after a 20 ns ramp | at most 1.2 V | 1.186 | 1.183 | 1.191 | extracted core | 0.009 V | met (design notes, Supply ramp, and Start after the supply ramp) |
-| supply_ramp_stress_cold_high | ramp.lv_vmax_v, the same runs at 0 C, 1.26 and 1.575 V | at most 1.2 V | | 1.197 (ss) | 1.192 (ff) | extracted core | 0.0027 V | met; 14 ns in place of 15 read 1.2005 V at ss on the core before the bank change |
+| supply_ramp_stress_cold_high | ramp.lv_vmax_v, the same runs at 0 C, 1.26 and 1.575 V | at most 1.2 V | | 1.197 (ss) | 1.192 (ff) | extracted core | 0.0027 V | met; 14 ns in place of 15 read 1.2005 V at ss (signoff sim on 8bbe658, core before the bank change) |
 | supply_current | outputs.idd_ma | at most 14 mA at tt | 12.91 | (12.83) | (13.52) | extracted core | 1.09 mA | met |
 | startup | startup.t90_ns | at most 15 ns at slow | | 7.92 | | extracted core | 7.1 ns | met |
 | startup_loop_gain | loopgain.gm_r (lowest/3 or 5/highest) | 3 to 5 | 3.34 | 3.11 | 3.18 | extracted core | 0.11 | met |
 | detector_gain | detector.gain_mv_deg | at least 5 mV/deg | 5.77 | 6.88 | 5.20 | schematic | 0.20 mV/deg | met |
 | comparator_offset | comparator.offset_mv, sigma of 30 seeds | at most 1.0 mV | 0.474 | 0.472 | 0.503 | schematic | 0.50 mV | met |
-| decision_typical | decision.right | 1 | 1 | | | extracted core | margin 10.9 mV | met |
-| decision_corners | decision.right | 1 | 1 | 1 | 1 | extracted core | margin 5.7 mV at fast | met |
+| decision_typical | decision.right | 1 | 1 | | | extracted core | margin 11.8 mV | met |
+| decision_corners | decision.right | 1 | 1 | 1 | 1 | extracted core | margin 6.2 mV at fast | met |
 | logic_bench | logic.failures | 0 | 0 | | | model of the loop | 0 | met |
 | logic_reset | reset.unknowns | 0 | 0 | | | RTL in Icarus | 0 | met |
 | flow_setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5% derate | at least 0 ns | 5.88 | | | routed logic | 5.88 ns | met |
@@ -84,22 +70,22 @@ that miss are listed, with their reasons, in `signoff/pending`.
 | code_step_min | codestep.step_min_deg | at least 0.2 deg | 0.244 | 0.307 | 0.159 | extracted core | -0.041 deg | missed at fast, pending |
 | buffer_stability | stability.g_min_ms | at least 0.1 mS | 1.163 | 0.886 | 1.311 | schematic | 0.79 mS | met |
 | buffer_crossing_shift | buffer.shift_deg, 10 seeds | at most 0.3 deg | 0.259 | | | schematic | 0.041 deg | met |
-| crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.597 | | | extracted core | -0.297 deg | missed, pending |
-| detector_offset | cal.det_offset_mv, sigma of 10 seeds | at most 0.75 mV | 1.142 | | | schematic (core idle) | -0.39 mV | missed, pending |
-| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.71 | -107.37 | -107.89 | extracted core | -0.63 dB | missed, gates nothing |
+| crossing_shift | pretrim.unseen_abs_deg, 8 seeds | at most 0.3 deg | 0.516 | | | extracted core | -0.216 deg | missed, pending |
+| detector_offset | cal.det_offset_mv, sigma of 10 seeds | at most 0.75 mV | 1.140 | | | schematic (core idle) | -0.39 mV | missed, pending |
+| phase_noise (stretch) | noise.pn_1mhz_dbc, Leeson estimate | at most -108 dBc/Hz | -107.69 | -107.34 | -107.88 | extracted core | -0.66 dB | missed, gates nothing |
 | calibration_time (stretch) | cal.t_cal_us, 40 seeds | at most 2 us | 0.76 | 0.76 | 1.52 | model of sar_cal | 0.48 us | met; 1.52 us where fast seed 25 restarts and ends with done low, pending |
 | phase_error_before_trim (stretch) | cal.err_before_deg, 40 seeds, worse band edge | stated | 3.83 | 3.89 | 3.51 | model | | stated |
 | phase_error_held_across_band (stretch) | cal.err_held_other_deg, 40 seeds | stated | 3.65 | 2.74 | 2.02 | model | | stated: a code found at one band edge, held at the other |
-| phase_error_pretrim (stretch) | pretrim.out_err_abs_deg, 8 seeds | stated | 1.81 | | | extracted core | | stated |
+| phase_error_pretrim (stretch) | pretrim.out_err_abs_deg, 8 seeds | stated | 1.73 | | | extracted core | | stated |
 | planted faults | faults | each caught | | | | | | 3 of 3 caught: strobe_not_reset fails logic_reset, assist_pair_oversized fails buffer_stability, diff_switch_off fails model_agreement; qvco_core's dropped_gate_via fails its lvs |
 
-The drawn core alone (`signoff run signoff/qvco_core.toml` on the tree of commit 84e22f0, SIGNOFF
-PASS): drc clean, lvs matched, area 94,027 um2, and core_tune at code 32 and vtune 0.6 V, with the
-coil model, read 5.189 GHz at tt, 5.076 at slow and 5.248 at fast (limit 4.6 to 5.4 GHz). In the CI
-run of 176d9be the search logic, routed by the stock flow, took 2,751 um2 of cells and 0.27 mW at
-the fast corner from the flow's power report (0.23 mA at 1.2 V, with the flow's default switching
-activity), beside the 12.91 mA that the analog blocks drew at tt (5.47 mA from vddo and 7.44 mA from
-vdd at vtune 0.6 V and code 32).
+The drawn core alone (`signoff run signoff/qvco_core.toml` in the same CI run, SIGNOFF PASS): drc
+clean, lvs matched, area 94,027 um2, and core_tune at code 32 and vtune 0.6 V, with the coil model,
+read 5.189 GHz at tt, 5.076 at slow and 5.248 at fast (limit 4.6 to 5.4 GHz). In the same run the
+search logic, routed by the stock flow, took 2,751 um2 of cells and 0.27 mW at the fast corner from
+the flow's power report (0.23 mA at 1.2 V, with the flow's default switching activity), beside the
+12.91 mA that the analog blocks drew at tt (5.47 mA from vddo and 7.44 mA from vdd at vtune 0.6 V
+and code 32).
 
 ## Layout of the repository
 
